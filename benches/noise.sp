@@ -1,0 +1,34 @@
+Truka noise figure
+.include $ROOT/circuit/coil_q10.spice
+.include $ROOT/circuit/cb_stage.spice
+.include $ROOT/circuit/cascode_stage.spice
+.include $ROOT/circuit/truka_lna.spice
+
+* supply through its feed
+Vsupply supply 0 {vdd}
+Lfeed supply vcc 200p
+
+* source at 290 K, load noiseless
+Vsource source 0 dc 0 ac 1
+Rsource source port1 50 temp=16.85
+Cblock port1 rfin 100p
+Rload rfout 0 50 noisy=0
+
+Xdut rfin rfout vcc 0 truka_lna
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* sweep the band
+noise v(rfout) vsource lin 21 26G 36G
+setplot noise1
+let inoise = inoise_spectrum
+wrdata noise.txt inoise
+
+* split the output noise by device at 31 GHz
+noise v(rfout) vsource lin 1 31G 31G 1
+set filetype=ascii
+write noise_devices.raw all
+.endc
+.end

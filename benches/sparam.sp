@@ -1,0 +1,33 @@
+Truka S-parameters
+.include $ROOT/circuit/coil_q10.spice
+.include $ROOT/circuit/cb_stage.spice
+.include $ROOT/circuit/cascode_stage.spice
+.include $ROOT/circuit/truka_lna.spice
+
+* supply through its feed
+Vsupply supply 0 {vdd}
+Lfeed supply vcc 200p
+
+* ports, input AC-coupled
+Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+Cblock port1 rfin 100p
+Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+.csparam Rbase=50
+
+Xdut rfin rfout vcc 0 truka_lna
+
+.control
+* sweep 1 to 80 GHz in 0.5 GHz steps
+sp lin 159 1G 80G
+wrs2p sparam.s2p
+
+* gain to Q2's base with port 2 silent
+alter vport2 ac = 0
+ac lin 2 31G 36G
+let base_gain = db(v(xdut.xgain.xcore.base2) / v(rfin))
+let base_gain_31 = base_gain[0]
+let base_gain_36 = base_gain[1]
+echo "q2_base_gain_31_db = $&base_gain_31"
+echo "q2_base_gain_36_db = $&base_gain_36"
+.endc
+.end

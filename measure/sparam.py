@@ -1,0 +1,63 @@
+"""S-parameter figures of the amplifier"""
+
+import os
+import sys
+
+import numpy as np
+import skrf
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from runfiles import MeasureError, main, window  # noqa: E402
+
+BAND_HZ = (26e9, 36e9)
+STABILITY_HZ = (1e9, 80e9)
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"Touchstone file {path} is missing")
+    try:
+        network = skrf.Network(path)
+    except Exception as error:
+        raise MeasureError(f"Touchstone file {path} cannot be read: {error}") from None
+    if network.nports != 2 or len(network.f) < 2:
+        raise MeasureError(f"Touchstone file {path} is not a two-port with data")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"Touchstone file {path} holds a value that is not finite")
+    return network
+
+
+def stability(s):
+    """Rollett K and the magnitude of delta at each frequency."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise MeasureError("S12 S21 is zero, so K is undefined")
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    return k, np.abs(delta)
+
+
+def figures(network):
+    frequency = network.f
+    band = window(frequency, *BAND_HZ)
+    wide = window(frequency, *STABILITY_HZ)
+    s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
+    s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
+    k, delta = stability(network.s)
+    return {
+        "s21_min_db": float(s21_db[band].min()),
+        "s21_max_db": float(s21_db[band].max()),
+        "flatness_db": float(s21_db[band].max() - s21_db[band].min()),
+        "s11_max_db": float(s11_db[band].max()),
+        "k_min": float(k[wide].min()),
+        "delta_max": float(delta[wide].max()),
+    }
+
+
+def measure(folder):
+    return figures(load(os.path.join(folder, "sparam.s2p")))
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,200 @@
+"""Measurement scripts against cases with known answers"""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def run_script(script, tmp_path, files, log="clean_run.log", temperature="27"):
+    """Lay case files out as a run folder, run one script on it, and parse its figures."""
+    for case, name in files.items():
+        shutil.copy(os.path.join(CASES, case), tmp_path / name)
+    if log:
+        shutil.copy(os.path.join(CASES, log), tmp_path / "run.log")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP=temperature)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", script)],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    print(result.stdout, result.stderr)
+    run_script.output = result.stdout
+    return result.returncode, figures
+
+
+# sparam
+def test_sparam_known_two_port(tmp_path):
+    code, figures = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p"})
+    assert code == 0
+    assert figures["s21_min_db"] == pytest.approx(9.5424, abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(-13.979, abs=1e-3)
+    assert figures["flatness_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["k_min"] == pytest.approx(2.927, abs=1e-3)
+    assert figures["delta_max"] == pytest.approx(0.09, abs=1e-6)
+
+
+def test_sparam_swapped_ports_are_seen(tmp_path):
+    code, figures = run_script("sparam.py", tmp_path, {"swapped_ports.s2p": "sparam.s2p"})
+    assert code == 0
+    assert figures["s21_min_db"] == pytest.approx(-26.021, abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(-10.458, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["gain_low_at_band_start.s2p", "gain_low_at_band_end.s2p"])
+def test_sparam_worst_in_band_either_order(tmp_path, case):
+    code, figures = run_script("sparam.py", tmp_path, {case: "sparam.s2p"})
+    assert code == 0
+    assert figures["s21_min_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["s21_max_db"] == pytest.approx(12.0412, abs=1e-3)
+    assert figures["flatness_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_sparam_k_at_the_last_point(tmp_path):
+    code, figures = run_script("sparam.py", tmp_path, {"unstable_at_80ghz.s2p": "sparam.s2p"})
+    assert code == 0
+    assert figures["k_min"] == pytest.approx(0.87533, abs=1e-4)
+    assert figures["delta_max"] == pytest.approx(0.84, abs=1e-6)
+
+
+@pytest.mark.parametrize("files", [{}, {"garbled.s2p": "sparam.s2p"}, {"short_sweep.s2p": "sparam.s2p"}])
+def test_sparam_fails_without_good_data(tmp_path, files):
+    code, figures = run_script("sparam.py", tmp_path, files)
+    assert code != 0
+    assert "s21_min_db" not in figures
+
+
+def test_sparam_fails_on_stalled_log(tmp_path):
+    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p"}, log="stalled_run.log")
+    assert code != 0
+
+
+def test_sparam_fails_without_log(tmp_path):
+    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p"}, log=None)
+    assert code != 0
+
+
+# noise
+def noise_files(case):
+    return {case: "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"}
+
+
+def test_noise_flat_factor_two(tmp_path):
+    code, figures = run_script("noise.py", tmp_path, noise_files("noise_factor_two.txt"))
+    assert code == 0
+    assert figures["nf_avg_db"] == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_averages_the_factor_in_band(tmp_path):
+    code, figures = run_script("noise.py", tmp_path, noise_files("noise_factor_ramp.txt"))
+    assert code == 0
+    assert figures["nf_avg_db"] == pytest.approx(4.7712, abs=1e-3)
+    assert figures["nf_max_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["nf_min_db"] == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_names_the_largest_device(tmp_path):
+    code, _ = run_script("noise.py", tmp_path, noise_files("noise_factor_two.txt"))
+    assert code == 0
+    lines = [line.split() for line in run_script.output.splitlines() if line.startswith("  ")]
+    assert lines[0][0] == "q.x1" and float(lines[0][1]) == pytest.approx(90.0, abs=0.1)
+    assert lines[1][0] == "rsource" and float(lines[1][1]) == pytest.approx(10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("files", [
+    {},
+    {"noise_short_band.txt": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
+    {"noise_below_source.txt": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
+    {"noise_factor_two.txt": "noise.txt"},
+    {"garbled.s2p": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
+    {"noise_factor_two.txt": "noise.txt", "garbled.s2p": "noise_devices.raw"},
+])
+def test_noise_fails_without_good_data(tmp_path, files):
+    code, figures = run_script("noise.py", tmp_path, files)
+    assert code != 0
+    assert "nf_avg_db" not in figures
+
+
+# startup
+def test_startup_precharged_core_is_seen(tmp_path):
+    code, figures = run_script("startup.py", tmp_path, {"startup_ramp_precharged.txt": "startup_ramp.txt",
+                                                         "startup_live.txt": "startup_live.txt"})
+    assert code == 0
+    assert figures["core_start_max_v"] == pytest.approx(0.7, abs=1e-12)
+
+
+def test_startup_settled(tmp_path):
+    code, figures = run_script("startup.py", tmp_path, {"startup_ramp_settled.txt": "startup_ramp.txt",
+                                                         "startup_live.txt": "startup_live.txt"})
+    assert code == 0
+    assert figures["settle_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["ip1_error_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["ip1_settle_us"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["core_start_max_v"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["startup_ramp_ip1_worst.txt", "startup_ramp_ic2_worst.txt"])
+def test_startup_worst_either_order(tmp_path, case):
+    code, figures = run_script("startup.py", tmp_path, {case: "startup_ramp.txt",
+                                                         "startup_live.txt": "startup_live.txt"})
+    assert code == 0
+    assert figures["settle_error_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_startup_dead_core_reads_as_failure(tmp_path):
+    code, figures = run_script("startup.py", tmp_path, {"startup_ramp_dead.txt": "startup_ramp.txt",
+                                                         "startup_live.txt": "startup_live.txt"})
+    assert code == 0
+    assert figures["settle_error_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["settle_error_pct"] > 2
+
+
+@pytest.mark.parametrize("files", [
+    {"startup_ramp_cut.txt": "startup_ramp.txt", "startup_live.txt": "startup_live.txt"},
+    {"startup_ramp_dead.txt": "startup_ramp.txt", "startup_live_dead.txt": "startup_live.txt"},
+    {"startup_ramp_settled.txt": "startup_ramp.txt"},
+    {"garbled.s2p": "startup_ramp.txt", "startup_live.txt": "startup_live.txt"},
+])
+def test_startup_fails_without_good_data(tmp_path, files):
+    code, figures = run_script("startup.py", tmp_path, files)
+    assert code != 0
+    assert "settle_error_pct" not in figures
+
+
+def test_startup_fails_on_stalled_log(tmp_path):
+    code, _ = run_script("startup.py", tmp_path, {"startup_ramp_settled.txt": "startup_ramp.txt",
+                                                   "startup_live.txt": "startup_live.txt"}, log="stalled_run.log")
+    assert code != 0
+
+
+# dc
+@pytest.mark.parametrize("case", ["dc_q1_highest.txt", "dc_q3_highest.txt"])
+def test_dc_end_of_ramp_either_order(tmp_path, case):
+    code, figures = run_script("dc.py", tmp_path, {case: "dc.txt"})
+    assert code == 0
+    assert figures["vce_max_v"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["power_mw"] == pytest.approx(6.15, abs=1e-6)
+    assert figures["ic1_ma"] == pytest.approx(0.52, abs=1e-9)
+    assert figures["ic1_error_pct"] == pytest.approx(-0.05, abs=1e-3)
+    assert figures["vsd_min_v"] == pytest.approx(0.45, abs=1e-9)
+
+
+def test_dc_scales_current_with_temperature(tmp_path):
+    code, figures = run_script("dc.py", tmp_path, {"dc_q1_highest.txt": "dc.txt"}, temperature="125")
+    assert code == 0
+    assert figures["ic1_error_pct"] == pytest.approx(100 * (300 / 398.15 - 1), abs=1e-3)
+
+
+@pytest.mark.parametrize("files", [{"dc_cut.txt": "dc.txt"}, {}, {"garbled.s2p": "dc.txt"}])
+def test_dc_fails_without_good_data(tmp_path, files):
+    code, figures = run_script("dc.py", tmp_path, files)
+    assert code != 0
+    assert "vce_max_v" not in figures
