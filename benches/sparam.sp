@@ -23,10 +23,11 @@ wrs2p sparam.s2p
 
 * gain to Q2's base with port 2 silent
 alter vport2 ac = 0
-ac lin 2 31G 36G
+* 1 GHz steps: a two-point linear sweep gives one row
+ac lin 11 26G 36G
 let base_gain = db(v(xdut.xgain.xcore.base2) / v(rfin))
-let base_gain_31 = base_gain[0]
-let base_gain_36 = base_gain[1]
+let base_gain_31 = base_gain[5]
+let base_gain_36 = base_gain[10]
 echo "q2_base_gain_31_db = $&base_gain_31"
 echo "q2_base_gain_36_db = $&base_gain_36"
 .endc

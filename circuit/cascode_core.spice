@@ -1,11 +1,15 @@
-* Cascode core
+* Cascode core of Truka
+* Q2 with its emitter coil gives the gain; Q3 holds Q2's collector still.
+* C_b3 and the supply bypass return on their own pins, so the stage can put
+* its ground-return inductance in each path.
 .subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2
 
-* Input coupling and bias
+* Cc, 0.60 pF: DC block into Q2's base, -j8.5 ohm at 31 GHz
 XCc ls2 base2 cap_cmim w=20u l=20u
+* R_iso2, 4.0 kohm: the least the plan allows, so its noise stays near 0.06 of F
 XRiso2 vb2 base2 gnd rppd w=1u l=15.23u b=0
 
-* Transconductor
+* Transconductor, 8 units at 3.0 mA: gm2 = 115 mS
 XQ2a mid base2 e2 gnd npn13G2 Nx=1
 XQ2b mid base2 e2 gnd npn13G2 Nx=1
 XQ2c mid base2 e2 gnd npn13G2 Nx=1
@@ -15,7 +19,7 @@ XQ2f mid base2 e2 gnd npn13G2 Nx=1
 XQ2g mid base2 e2 gnd npn13G2 Nx=1
 XQ2h mid base2 e2 gnd npn13G2 Nx=1
 
-* Cascode device
+* Cascode device, 8 units like Q2 so both run at the same density
 XQ3a col3 base3 mid gnd npn13G2 Nx=1
 XQ3b col3 base3 mid gnd npn13G2 Nx=1
 XQ3c col3 base3 mid gnd npn13G2 Nx=1
@@ -24,19 +28,24 @@ XQ3e col3 base3 mid gnd npn13G2 Nx=1
 XQ3f col3 base3 mid gnd npn13G2 Nx=1
 XQ3g col3 base3 mid gnd npn13G2 Nx=1
 XQ3h col3 base3 mid gnd npn13G2 Nx=1
+* R_b3, 1.0 kohm: feeds Q3's base from VCC, so Vce2 = VCC - Vbe3
 XRb3 vcc base3 gnd rppd w=1u l=3.6u b=0
+* C_b3, 2.0 pF: grounds Q3's base at RF
 XCb3 base3 gnd_b3 cap_cmim w=36.5u l=36.5u
 
-* Load and output coupling
+* R2, 5 ohm rsil: load loss with a 15 mV DC drop at 3 mA
 XR2 lp2 vcc gnd rsil w=4u l=1.58u b=0
+* Cout, 81 fF: output coupling, sized with Lp2 for the 50 ohm output match
 XCout col3 rfout cap_cmim w=7.3u l=7.3u
 
-* Supply bypass
+* Supply bypass beside R2, so the load returns to ground at RF whatever the feed
+* C_dec2, 2.0 pF: -j2.6 ohm at 31 GHz
 XCdec2 vcc gnd_dec2 cap_cmim w=36.5u l=36.5u
+* R_damp 10 ohm and C_damp 6.0 pF: damp the resonance of the bypass with the supply feed
 XRdamp vcc damp gnd rppd w=20u l=0.5u b=0
 XCdamp damp gnd_dec2 cap_cmim w=63.2u l=63.2u
 
-* Wire loads
+* Wire loads, 5 fF a RF net and 2 fF a bias net, until the core is drawn
 XCw_ls2 ls2 gnd cparasitic c=5f
 XCw_e2 e2 gnd cparasitic c=5f
 XCw_col3 col3 gnd cparasitic c=5f

@@ -1,14 +1,16 @@
-* Cascode output stage
+* Cascode output stage of Truka: cascode_core with its coils and ground returns
 .subckt cascode_stage in rfout vb2 vcc gnd
 
 Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 cascode_core
 
-* Input, degeneration and load coils
+* Ls, 1.6 nH: series coil between the stages, peaks Q2's base at 36 GHz
 XLs in ls2 coil_q10 l=1.6e-09
+* L_E2, 0.18 nH: gm2 x w x L_E2 = 4.0 at 31 GHz, so the stage is set by the coil
 XLe2 e2 emitter_return coil_q10 l=1.8e-10
+* Lp2, 0.42 nH: shunt peaking of the output, with Cout as the output match
 XLp2 col3 lp2 coil_q10 l=4.2e-10
 
-* Ground returns
+* Ground returns, 20 pH each, for what extraction leaves out
 Lreturn_e2 emitter_return gnd 20p
 Lreturn_b3 gnd_b3 gnd 20p
 Lreturn_dec2 gnd_dec2 gnd 20p

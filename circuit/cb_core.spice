@@ -1,7 +1,10 @@
-* Common-base input core
+* Common-base input core of Truka
+* Q1 sets the 50 ohm input as 1/gm; its base is grounded at RF by C_b1.
+* C_b1 and C_dec1 return on their own pins, so the stage can put its
+* ground-return inductance in each path.
 .subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1
 
-* Input device
+* Input device, 6 units at 0.52 mA: gm1 = 20 mS gives 1/gm1 = 50 ohm
 XQ1a col base rfin gnd npn13G2 Nx=1
 XQ1b col base rfin gnd npn13G2 Nx=1
 XQ1c col base rfin gnd npn13G2 Nx=1
@@ -9,16 +12,19 @@ XQ1d col base rfin gnd npn13G2 Nx=1
 XQ1e col base rfin gnd npn13G2 Nx=1
 XQ1f col base rfin gnd npn13G2 Nx=1
 
-* Base bias and bypass
+* R_iso1, 2.0 kohm: keeps the mirror's 10 pF off Q1's base at RF
 XRiso1 vb1 base gnd rppd w=1u l=7.48u b=0
+* C_b1, 2.0 pF: -j2.6 ohm at 31 GHz grounds the base against rb
 XCb1 base gnd_b1 cap_cmim w=36.5u l=36.5u
 
-* Load and supply drop
+* R1, 10 ohm rsil: damps the Lp1 peak without a DC drop of note
 XR1 lp1 drop gnd rsil w=2u l=1.58u b=0
+* R_drop, 0.95 kohm rppd: 0.52 mA x (R_drop + R1) = 0.50 V keeps Vce1 near 1.0 V
 XRdrop drop vcc gnd rppd w=1u l=3.42u b=0
+* C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 
-* Wire loads
+* Wire loads, 5 fF a RF net and 2 fF a bias net, until the core is drawn
 XCw_rfin rfin gnd cparasitic c=5f
 XCw_col col gnd cparasitic c=5f
 XCw_lp1 lp1 gnd cparasitic c=5f

@@ -1,7 +1,10 @@
-* PTAT bias core
+* PTAT bias core of Truka
+* A delta-Vbe pair sets 25 uA a unit = VT ln 8 / R_P; a PMOS mirror copies it
+* to ip1 and ip2. A start-up device wakes the core from the zero-current state
+* and a sensed copy of the core current releases it.
 .subckt ptat_core ip1 ip2 vcc gnd
 
-* Delta-Vbe pair, 2 and 16 units
+* Delta-Vbe pair, 2 and 16 units: area ratio 8 gives VT ln 8 = 54 mV at 27 C
 XQA1 nb nb gnd gnd npn13G2 Nx=1
 XQA2 nb nb gnd gnd npn13G2 Nx=1
 XQB1 pg nb eb gnd npn13G2 Nx=1
@@ -21,32 +24,34 @@ XQB14 pg nb eb gnd npn13G2 Nx=1
 XQB15 pg nb eb gnd npn13G2 Nx=1
 XQB16 pg nb eb gnd npn13G2 Nx=1
 
-* PTAT resistor, VT ln 8 / 25 uA
+* R_P, 2.2 kohm rppd: 54 mV / 25 uA; the stage drop resistors are rppd too, so they track it
 XRP eb gnd gnd rppd w=1u l=8.35u b=0
 
-* Hold the pair off while the supply ramps, so only the start-up can wake it
+* C_H, 1.5 pF from VCC: holds the PMOS gates to the rail through supply steps
 XCH vcc pg cap_cmim w=31.6u l=31.6u
+* C_N, 1.0 pF: dominant pole of the core loop at nb
 XCN nb gnd cap_cmim w=25.8u l=25.8u
 
-* PMOS mirror, 25 uA unit W/L = 9u/1.5u
+* PMOS mirror, 25 uA a unit at W/L = 9u/1.5u; long channel for output resistance
 XMA nb pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 XMB pg pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 
-* Outputs, 6.93 and 15 units
+* Outputs: 6.93 units = 0.17 mA for the Q1 reference, 15 units = 0.375 mA for Q2's
 XMO1 ip1 pg vcc vcc sg13_lv_pmos w=62.4u l=1.5u ng=14 as=13.19p ad=11.86p ps=77.23u pd=67.72u
 XMO2 ip2 pg vcc vcc sg13_lv_pmos w=135u l=1.5u ng=30 as=27.0p ad=25.65p ps=156.0u pd=146.4u
 
-* Start-up
+* Start-up: R_SU, 0.2 Mohm, lifts su with the supply, and M_S1 pulls the PMOS
+* gates down, so the core is at half current by VCC = 0.9 V
 XRSU vcc su gnd rppd w=0.5u l=390u b=0
-XMS1 pg su sx gnd sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2 sx su gnd gnd sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1 pg su gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Start-up release, core current sensed at one third
+* Release: M_SD copies a third of the unit current, M_SR and M_SN double it onto su;
+* 0.67 of the unit current outruns R_SU's 7 uA once the core is at about half current
 XMSD sd pg vcc vcc sg13_lv_pmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMSR sd sd gnd gnd sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSN su sd gnd gnd sg13_lv_nmos w=8u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMSN su sd gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Wire loads
+* Wire loads, 2 fF a bias net
 XCW1 nb gnd cparasitic c=2f
 XCW2 pg gnd cparasitic c=2f
 XCW3 eb gnd cparasitic c=2f
