@@ -9,7 +9,7 @@ PYTHON ?= python3
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# S-parameters and noise figure at one corner
+# run S-parameters and noise figure at one corner
 main: deps
 	signoff sim $(CONFIG) sparam --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
@@ -23,10 +23,13 @@ signoff: deps
 sparam noise startup dc: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# transistor two-tone run, outside CI
+# run the transistor two-tone outside CI, a folder a corner
+IIP3_CORNERS := tt slow_cold fast_cold
+
 iip3-transient: deps
-	signoff sim benches/iip3_transient.toml iip3 --corner tt
-	signoff sim benches/iip3_transient.toml iip3 --corner slow_cold
+	for corner in $(IIP3_CORNERS); do \
+		signoff sim benches/iip3_transient.toml iip3 --corner $$corner --out build/iip3/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

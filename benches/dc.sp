@@ -5,11 +5,11 @@ Truka operating point
 .include $ROOT/circuit/truka_lna.spice
 .options method=gear reltol=1e-4
 
-* supply ramp through its feed
+* ramp the supply through its feed
 Vsupply supply 0 pwl(0 0 1u {vdd})
 Lfeed supply vcc 200p
 
-* source and load
+* terminate both ports
 Rsource source 0 50
 Cblock source rfin 100p
 Rload rfout 0 50
@@ -31,7 +31,7 @@ let isupply = -i(vsupply)
 let ic1 = @r.xdut.xinput.xle.rseries[i]
 let ic2 = @r.xdut.xgain.xle2.rseries[i]
 
-* every HBT, references and core included
+* take every HBT's Vce, references and core included
 let vce_q1 = v(xdut.col) - v(rfin)
 let vce_q2 = v(xdut.xgain.xcore.mid) - v(xdut.xgain.e2)
 let vce_q3 = v(xdut.xgain.col3) - v(xdut.xgain.xcore.mid)
@@ -40,7 +40,7 @@ let vce_ptat_wide = v(xdut.xptat.pg) - v(xdut.xptat.eb)
 let vce_reference1 = v(xdut.ip1) - v(xdut.xmirror.e1)
 let vce_reference2 = v(xdut.ip2) - v(xdut.xmirror.e2)
 
-* reference collectors and PMOS output headroom
+* take the reference collectors and PMOS headroom
 let vref_ip1 = v(xdut.ip1)
 let vref_ip2 = v(xdut.ip2)
 let vsd_ip1 = v(vcc) - v(xdut.ip1)

@@ -4,11 +4,11 @@ Truka noise figure
 .include $ROOT/circuit/cascode_stage.spice
 .include $ROOT/circuit/truka_lna.spice
 
-* supply through its feed
+* feed the supply through 0.2 nH
 Vsupply supply 0 {vdd}
 Lfeed supply vcc 200p
 
-* source at 290 K, load noiseless
+* hold the source at 290 K and silence the load
 Vsource source 0 dc 0 ac 1
 Rsource source port1 50 temp=16.85
 Cblock port1 rfin 100p

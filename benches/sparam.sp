@@ -4,11 +4,11 @@ Truka S-parameters
 .include $ROOT/circuit/cascode_stage.spice
 .include $ROOT/circuit/truka_lna.spice
 
-* supply through its feed
+* feed the supply through 0.2 nH
 Vsupply supply 0 {vdd}
 Lfeed supply vcc 200p
 
-* ports, input AC-coupled
+* drive the ports, input AC-coupled
 Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 Cblock port1 rfin 100p
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
@@ -21,9 +21,9 @@ Xdut rfin rfout vcc 0 truka_lna
 sp lin 159 1G 80G
 wrs2p sparam.s2p
 
-* gain to Q2's base with port 2 silent
+* find the gain to Q2's base with port 2 silent
 alter vport2 ac = 0
-* 1 GHz steps: a two-point linear sweep gives one row
+* Sweep in 1 GHz steps, because a two-point linear sweep gives a single row.
 ac lin 11 26G 36G
 let base_gain = db(v(xdut.xgain.xcore.base2) / v(rfin))
 let base_gain_31 = base_gain[5]

@@ -5,18 +5,18 @@ Truka start-up
 .include $ROOT/circuit/truka_lna.spice
 .options method=gear reltol=1e-4
 
-* supply ramp through its feed
+* ramp the supply through its feed
 Vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 Lfeed supply vcc 200p
 
-* source and load
+* terminate both ports
 Rsource source 0 50
 Cblock source rfin 100p
 Rload rfout 0 50
 
 Xdut rfin rfout vcc 0 truka_lna
 
-* live state of the core
+* guide the operating point to the live core
 * A nodeset only guides the operating point, so the ramp from 0 V still starts discharged, where a .ic would precharge it.
 .nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
 
@@ -26,7 +26,7 @@ set wr_singlescale
 save v(xdut.xmirror.e1) v(xdut.xmirror.e2) v(xdut.xptat.eb) v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.su)
 save v(xdut.xmirror.b1) v(xdut.xmirror.b2) @r.xdut.xinput.xle.rseries[i] @r.xdut.xgain.xle2.rseries[i]
 
-* ramp from 0 V
+* ramp the supply from 0 V
 tran 1n 1.6u 0 2n
 * Emitter resistor voltages stand for ip1, ip2 and the PTAT current, because the error is a ratio.
 let ip1 = v(xdut.xmirror.e1)
@@ -41,7 +41,7 @@ let vcore_b1 = v(xdut.xmirror.b1)
 let vcore_b2 = v(xdut.xmirror.b2)
 wrdata startup_ramp.txt ip1 ip2 iptat ic1 ic2 vcore_nb vcore_pg vcore_su vcore_b1 vcore_b2
 
-* live reference at full supply
+* start live at full supply
 let full = @vsupply[dc]
 alter @vsupply[pwl] = [ 0 $&full 2e-6 $&full ]
 tran 1n 1.6u 0 2n

@@ -1,7 +1,4 @@
-* Base-bias mirror of Truka
-* Each reference is diode-connected through N x (R_iso + R_S), so its base
-* drop matches its RF device's whatever beta is, and carries N times its
-* stage's emitter-coil DC resistance in its emitter.
+* Base-bias mirror
 .subckt bias_mirror ip1 ip2 vb1 vb2 vcc gnd
 
 * DC resistance of each emitter coil, l x 1.9478e11 / 20 (coil_q10):
@@ -11,9 +8,9 @@
 * Q1 reference, 2 units for 6: N = 3, 0.17 mA from ip1
 XQR1a ip1 b1 e1 gnd npn13G2 Nx=1
 XQR1b ip1 b1 e1 gnd npn13G2 Nx=1
-* 9.0 kohm = 3 x (R_iso1 2.0 kohm + R_S1 1.0 kohm)
+* 9.0 kohm = 3 x (R_iso1 2.0 kohm + R_S1 1.0 kohm), so the base drops match whatever beta is
 XRB1 ip1 b1 gnd rppd w=1u l=34.75u b=0
-* 35 ohm = 3 x rcoil1; 3.5 ohm of contacts taken off the length
+* 35 ohm = 3 x rcoil1, so Le's DC drop does not pull the mirror; 3.5 ohm of contacts comes off the length
 XRE1 e1 gnd gnd rppd w=20u l={(3*rcoil1-3.5)/1.2996e7} b=0
 * R_S1 1.0 kohm with C_B1 10 pF: 10 ns filter of the reference noise
 XRS1 ip1 vb1 gnd rppd w=1u l=3.62u b=0

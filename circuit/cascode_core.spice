@@ -1,7 +1,4 @@
-* Cascode core of Truka
-* Q2 with its emitter coil gives the gain; Q3 holds Q2's collector still.
-* C_b3 and the supply bypass return on their own pins, so the stage can put
-* its ground-return inductance in each path.
+* Cascode core
 .subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2
 
 * Cc, 0.60 pF: DC block into Q2's base, -j8.5 ohm at 31 GHz
@@ -31,6 +28,7 @@ XQ3h col3 base3 mid gnd npn13G2 Nx=1
 * R_b3, 1.0 kohm: feeds Q3's base from VCC, so Vce2 = VCC - Vbe3
 XRb3 vcc base3 gnd rppd w=1u l=3.6u b=0
 * C_b3, 2.0 pF: grounds Q3's base at RF
+* C_b3 and the supply bypass return on pins of their own, so that the stage can put 20 pH in each path.
 XCb3 base3 gnd_b3 cap_cmim w=36.5u l=36.5u
 
 * R2, 5 ohm rsil: load loss with a 15 mV DC drop at 3 mA

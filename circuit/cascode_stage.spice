@@ -1,4 +1,4 @@
-* Cascode output stage of Truka: cascode_core with its coils and ground returns
+* Cascode output stage
 .subckt cascode_stage in rfout vb2 vcc gnd
 
 Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 cascode_core

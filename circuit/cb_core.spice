@@ -1,7 +1,4 @@
-* Common-base input core of Truka
-* Q1 sets the 50 ohm input as 1/gm; its base is grounded at RF by C_b1.
-* C_b1 and C_dec1 return on their own pins, so the stage can put its
-* ground-return inductance in each path.
+* Common-base input core
 .subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1
 
 * Input device, 6 units at 0.52 mA: gm1 = 20 mS gives 1/gm1 = 50 ohm
@@ -15,6 +12,7 @@ XQ1f col base rfin gnd npn13G2 Nx=1
 * R_iso1, 2.0 kohm: keeps the mirror's 10 pF off Q1's base at RF
 XRiso1 vb1 base gnd rppd w=1u l=7.48u b=0
 * C_b1, 2.0 pF: -j2.6 ohm at 31 GHz grounds the base against rb
+* C_b1 and C_dec1 return on pins of their own, so that the stage can put 20 pH in each path.
 XCb1 base gnd_b1 cap_cmim w=36.5u l=36.5u
 
 * R1, 10 ohm rsil: damps the Lp1 peak without a DC drop of note

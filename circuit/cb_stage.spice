@@ -1,4 +1,4 @@
-* Common-base input stage of Truka: cb_core with its coils and ground returns
+* Common-base input stage
 .subckt cb_stage rfin col vb1 vcc gnd
 
 Xcore rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1 cb_core

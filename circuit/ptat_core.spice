@@ -1,7 +1,4 @@
-* PTAT bias core of Truka
-* A delta-Vbe pair sets 25 uA a unit = VT ln 8 / R_P; a PMOS mirror copies it
-* to ip1 and ip2. A start-up device wakes the core from the zero-current state
-* and a sensed copy of the core current releases it.
+* PTAT bias core
 .subckt ptat_core ip1 ip2 vcc gnd
 
 * Delta-Vbe pair, 2 and 16 units: area ratio 8 gives VT ln 8 = 54 mV at 27 C

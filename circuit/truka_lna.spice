@@ -1,11 +1,13 @@
 * Truka low-noise amplifier
 .subckt truka_lna rfin rfout vcc gnd
+
+* place the blocks
 Xinput rfin col vb1 vcc gnd cb_stage
 Xgain col rfout vb2 vcc gnd cascode_stage
 Xptat ip1 ip2 vcc gnd ptat_core
 Xmirror ip1 ip2 vb1 vb2 vcc gnd bias_mirror
 
-* wiring between the blocks
+* load the wiring between the blocks
 * These nets run between the drawn cores, so their loads stay after extraction.
 Xwire_rfin rfin gnd cparasitic c=5f
 Xwire_col col gnd cparasitic c=5f

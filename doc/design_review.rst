@@ -16,12 +16,12 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - A beta helper stacks a second Vbe in the mirror. At slow_cold the Q2 reference needs 1.66 V above ground on a 1.4 V supply, and at 1.6 V and 125 C it sits at two Vbe, above the breakdown limit.
      - serious
      - Diode-connected references, each collector tied to its base through N times the base resistance of its RF device. Every reference sits at one Vbe, and the error is (N+1)/beta.
-     - Now: ``dc`` prints every reference collector (``vref_*``) and every PMOS output's Vsd (``vsd_*``, at least 0.2 V), and the breakdown row covers every reference HBT in ``vce_max_v``.
+     - Now: ``dc`` prints every reference collector (``vref_*``) and every PMOS output's Vsd (``vsd_*``, at least 0.2 V), and the breakdown row covers every reference HBT in ``vce_max_v``. CI runs ``dc`` at tt and at 1.6 V and 125 C. The slow_cold run was made once with ``signoff sim`` (least Vsd 0.50 V) and joins CI with the corners.
    * - 2
      - The emitter coils' DC resistance is not mirrored. A 1 nH Le has about 10 ohm in the Q = 10 model, which pulls Ic1 to 0.43 to 0.47 mA, and L_E2 pulls Ic2 to about 2.6 mA.
      - serious
      - Each reference emitter carries N times the DC resistance of its stage's emitter coil.
-     - Now: ``dc`` prints ``ic1_error_pct`` and ``ic2_error_pct`` against 0.52 mA and 3.0 mA scaled by T/300 K at every corner that it runs.
+     - Now: ``dc`` prints ``ic1_error_pct`` and ``ic2_error_pct`` against 0.52 mA and 3.0 mA scaled by T/300 K at every corner that it runs. They are within 3 % at tt and outside it at the resistor corners, which stands in ``signoff/pending``.
    * - 3
      - Mismatch uses up Q1's breakdown margin. With a 0.40 V drop the expected worst Vce1 of 20 samples at 1.6 V and 125 C is 1.21 to 1.22 V, and the locked breakdown row draws no mismatch.
      - serious
@@ -36,12 +36,12 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - A cubic-only memoryless model misses the IIP3 row. The second-order products at 50 MHz and 62 GHz move both stages by several dB.
      - serious
      - The model fits a1, a2 and a3 of each stage and carries the second-order products through the network impedances at the difference and the second harmonic. It prints the cubic-only IIP3 beside the full one.
-     - Now: ``make iip3-transient`` at tt and slow_cold, recorded in the design notes. Later: the ``model`` bench at slow_cold and fast_cold.
+     - Now: ``make iip3-transient`` at tt, slow_cold and fast_cold, recorded in the design notes. It gives -12.6 dBm at tt and -15.8 dBm at slow_cold, so the finding holds on the schematic and stands in ``signoff/pending``. Later: the ``model`` bench at slow_cold and fast_cold.
    * - 6
      - The noise budget left out re and the scaling of internal sources with temperature. At slow_hot the noise figure reaches 6.44 to 6.57 dB against the 6.5 dB row.
      - serious
      - Q1 from 4 to 6 units, and the budget rebuilt for each corner.
-     - Now: ``noise`` prints the largest device shares of the output noise at 31 GHz. The slow_hot run comes with the corners.
+     - Now: ``noise`` prints the largest device shares of the output noise at 31 GHz, and the noise row runs at every corner, slow_hot included.
    * - 7
      - The start-up figure cannot see a dead core. A core stuck at zero gives the same current at 1.2 us and 4 us, so the error reads 0 %.
      - serious

@@ -1,0 +1,43 @@
+Truka two-tone transient
+.include $ROOT/circuit/coil_q10.spice
+.include $ROOT/circuit/cb_stage.spice
+.include $ROOT/circuit/cascode_stage.spice
+.include $ROOT/circuit/truka_lna.spice
+.options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8 interp
+
+* feed the supply through 0.2 nH
+Vsupply supply 0 {vdd}
+Lfeed supply vcc 200p
+
+* drive two tones, 31.000 and 31.050 GHz, from 50 ohm
+Vtone1 source mid 0 sin(0 1m 31.000G)
+Vtone2 mid 0 0 sin(0 1m 31.050G)
+Rsource source port1 50
+Cblock port1 rfin 100p
+Rload rfout 0 50
+
+Xdut rfin rfout vcc 0 truka_lna
+
+* guide the operating point to the live core
+.nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(rfout)
+
+* drive -50 dBm available a tone (2.0 mV peak open-circuit)
+alter vtone1 sin = [ 0 2e-3 31.000e9 ]
+alter vtone2 sin = [ 0 2e-3 31.050e9 ]
+tran 0.25p 30n 0 0.25p
+let vout = v(rfout)
+wrdata iip3_low.txt vout
+
+* drive -40 dBm available a tone (6.32 mV peak)
+alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
+alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
+tran 0.25p 30n 0 0.25p
+let vout = v(rfout)
+wrdata iip3_high.txt vout
+.endc
+.end
