@@ -11,8 +11,7 @@ deps:
 
 # run S-parameters and noise figure at one corner
 main: deps
-	signoff sim $(CONFIG) sparam --corner $(CORNER)
-	signoff sim $(CONFIG) noise --corner $(CORNER)
+	signoff sim $(CONFIG) sparam noise --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -v tests

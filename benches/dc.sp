@@ -22,14 +22,16 @@ set wr_singlescale
 save v(vcc) i(vsupply) v(rfin) v(xdut.col) v(xdut.ip1) v(xdut.ip2)
 save v(xdut.xgain.xcore.mid) v(xdut.xgain.e2) v(xdut.xgain.col3)
 save v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.eb) v(xdut.xmirror.e1) v(xdut.xmirror.e2)
-save @r.xdut.xinput.xle.rseries[i] @r.xdut.xgain.xle2.rseries[i]
+save @r.xdut.xinput.xlp1.rseries[i]
+save @q.xdut.xgain.xcore.xq2a.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2b.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2c.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2d.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2e.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2f.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2g.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2h.qnpn13g2[ic]
 
 * settle after the ramp
 tran 1n 3u 0 5n
 let vcc = v(vcc)
 let isupply = -i(vsupply)
-let ic1 = @r.xdut.xinput.xle.rseries[i]
-let ic2 = @r.xdut.xgain.xle2.rseries[i]
+* Q1's whole collector current runs in Lp1, because Cc blocks the path to Q2.
+let ic1 = -@r.xdut.xinput.xlp1.rseries[i]
+let ic2 = @q.xdut.xgain.xcore.xq2a.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2b.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2c.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2d.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2e.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2f.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2g.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2h.qnpn13g2[ic]
 
 * take every HBT's Vce, references and core included
 let vce_q1 = v(xdut.col) - v(rfin)

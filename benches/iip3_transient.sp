@@ -24,20 +24,22 @@ Xdut rfin rfout vcc 0 truka_lna
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rfout)
+save v(rfout) v(source)
 
 * drive -50 dBm available a tone (2.0 mV peak open-circuit)
 alter vtone1 sin = [ 0 2e-3 31.000e9 ]
 alter vtone2 sin = [ 0 2e-3 31.050e9 ]
 tran 0.25p 30n 0 0.25p
 let vout = v(rfout)
-wrdata iip3_low.txt vout
+let vsource = v(source)
+wrdata iip3_low.txt vout vsource
 
 * drive -40 dBm available a tone (6.32 mV peak)
 alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
 alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
 tran 0.25p 30n 0 0.25p
 let vout = v(rfout)
-wrdata iip3_high.txt vout
+let vsource = v(source)
+wrdata iip3_high.txt vout vsource
 .endc
 .end

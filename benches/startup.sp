@@ -28,7 +28,7 @@ save v(xdut.xmirror.b1) v(xdut.xmirror.b2) @r.xdut.xinput.xle.rseries[i] @r.xdut
 
 * ramp the supply from 0 V
 tran 1n 1.6u 0 2n
-* Emitter resistor voltages stand for ip1, ip2 and the PTAT current, because the error is a ratio.
+* Emitter resistor voltages stand for ip1, ip2 and the PTAT current, and emitter coil currents for Ic1 and Ic2, because the error is a ratio.
 let ip1 = v(xdut.xmirror.e1)
 let ip2 = v(xdut.xmirror.e2)
 let iptat = v(xdut.xptat.eb)

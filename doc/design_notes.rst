@@ -47,7 +47,7 @@ The 20 pH ground returns are placed in the stage files rather than the top file,
 
 The rppd mirror resistors are given in ohms by their length, less 3.5 Ω of contacts for the wide emitter resistors. The mirror's coil resistances follow the coil model (``rcoil1`` = 11.687 Ω for 1.2 nH, ``rcoil2`` = 1.753 Ω for 0.18 nH).
 
-With these sizes the budgets hold at tt. ``signoff sim signoff/truka.toml dc --corner tt`` of 2026-12-22 gives 6.11 mW against the planned 6.2 mW, Ic1 = 0.523 mA and Ic2 = 2.94 mA.
+With these sizes the budgets hold at tt. ``signoff sim signoff/truka.toml dc --corner tt`` of 2026-12-22 gives 6.11 mW against the planned 6.2 mW, Ic1 = 0.522 mA and Ic2 = 2.94 mA.
 
 Design failures
 ---------------
@@ -59,7 +59,10 @@ Q2's base gain not printed
    ``ac lin 2 31G 36G`` gives a single row in ngspice 45, so indexing the second point failed and the whole ``sparam`` bench erred. It now sweeps 11 points in 1 GHz steps and takes the 31 and 36 GHz points.
 
 Mirror left at the old coil
-   When Le moved from 1.0 to 1.2 nH, the mirror kept the DC resistance of a 1.0 nH coil (9.74 Ω), and Ic1 read 2.2 % low at tt. ``rcoil1`` is now 11.687 Ω, and Ic1 is 0.44 % high.
+   When Le moved from 1.0 to 1.2 nH, the mirror kept the DC resistance of a 1.0 nH coil (9.74 Ω), and Q1's emitter current read 2.2 % low at tt. ``rcoil1`` is now 11.687 Ω, and Ic1 is 0.3 % high.
+
+Emitter current read as collector current
+   ``dc`` first took Ic1 and Ic2 from the emitter coils, which carry the base current too, so both read about 0.13 % high. Ic1 is now the current in Lp1, which is Q1's whole collector current because Cc blocks the path to Q2, and Ic2 is the sum of Q2's eight collector currents. The error is small beside the 3 % target, but the figure now measures what its name says. ``startup`` still uses the emitter coils, because its error is a ratio of the same current in two runs.
 
 Live reference precharging the ramp
    A ``.ic`` for the live run of ``startup`` also held the core's nodes at their live voltages at time zero of the ramp, because ngspice applies ``.ic`` to every transient of a deck. A scratch deck showed a node at 0.7 V at time zero. The live run is now found with ``.nodeset``, and the bench prints ``core_start_max_v``, the largest core node voltage at the start of the ramp. It is below 2 nV at every corner.
@@ -71,13 +74,13 @@ The ``signoff run signoff/truka.toml`` of 2026-12-22 gives these misses, which s
 
 * S21 is 8.94 dB at slow_hot, and 12.0 dB at slow_cold. At slow_hot the gain falls at the top of the band (13.7 dB at 31 GHz, 8.94 dB at 36 GHz), as the HBTs slow down when hot.
 * The stretch rows miss at slow_hot: NF 5.92 dB against 5 dB, and flatness 4.8 dB against 1.5 dB.
-* Ic1 and Ic2 follow R_P's corner. At ss with wcs resistors they are 7 % and 11 % low, and at ff with bcs resistors 19 % high (1.6 V, 125 C), against the plan's 3 %.
+* Ic1 and Ic2 follow R_P's corner. At ss with wcs resistors they are 7 % and 11 % low, and at ff with bcs resistors 19 % high (1.6 V, 125 C), against the plan's 3 %. At tt, 1.6 V and 125 C, Ic1 is 3.7 % high.
 * Q1's Vce is 1.198 V at fast_cold (1.6 V, -40 C) from ``signoff sim signoff/truka.toml dc --corner fast_cold``. The breakdown row is judged at 1.6 V and 125 C, where the worst is 0.90 V, so no row fails, but the margin at the cold end is gone.
 
 Two-tone transient
 ------------------
 
-``make iip3-transient`` runs the whole amplifier in transistors with two tones at 31.000 and 31.050 GHz, each at -40 dBm and at -30 dBm of available power, and takes IIP3 from the tones and the third-order products over one 20 ns period of the spacing.
+``make iip3-transient`` runs the whole amplifier in transistors with two tones at 31.000 and 31.050 GHz, each at -50 dBm and at -40 dBm of available power. The script reads the available power from the source's open-circuit voltage and the delivered power at the 50 ohm load, and takes IIP3 from the tones and the third-order products over one 20 ns period of the spacing.
 
 The figures below come from ``make iip3-transient`` of 2026-12-22, which ran ``signoff sim benches/iip3_transient.toml iip3 --corner CORNER`` for each corner. The two levels agree within 0.3 dB, so both are in the small-signal region.
 

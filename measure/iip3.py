@@ -13,33 +13,50 @@ TONE1_HZ = 31.000e9
 TONE2_HZ = 31.050e9
 WINDOW_S = (10e-9, 30e-9)  # one whole period of the 50 MHz spacing, after the coupling settles
 STEP_S = 0.25e-12
-LEVELS_DBM = {"low": -50.0, "high": -40.0}  # available power of each tone
+LEVELS = ("low", "high")
 
 
-def tone_dbm(time, volts, frequency):
-    """Power in 50 ohm of one tone, by a single-bin DFT over whole periods."""
-    phase = np.exp(-2j * math.pi * frequency * time)
-    amplitude = 2 * abs(np.mean(volts * phase))
-    return 10 * math.log10(amplitude**2 / (2 * 50) / 1e-3)
+def tone_amplitude(time, volts, frequency):
+    """Peak amplitude of one tone, by a single-bin DFT over whole periods."""
+    return 2 * abs(np.mean(volts * np.exp(-2j * math.pi * frequency * time)))
 
 
-def iip3_dbm(table, pin_dbm):
-    time = table["time"]
-    mask = window(time, *WINDOW_S)
+def dbm(watts):
+    if watts <= 0:
+        raise MeasureError("a tone has no power")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def figures(table):
+    """Tone powers in 50 ohm: available from the source's open-circuit voltage, delivered at the output."""
+    mask = window(table["time"], *WINDOW_S)
     grid = np.arange(WINDOW_S[0], WINDOW_S[1], STEP_S)
-    volts = np.interp(grid, time[mask], table["vout"][mask])
-    fundamental = min(tone_dbm(grid, volts, TONE1_HZ), tone_dbm(grid, volts, TONE2_HZ))
-    product = max(tone_dbm(grid, volts, 2 * TONE1_HZ - TONE2_HZ), tone_dbm(grid, volts, 2 * TONE2_HZ - TONE1_HZ))
-    return pin_dbm + (fundamental - product) / 2, fundamental - pin_dbm
+    source = np.interp(grid, table["time"][mask], table["vsource"][mask])
+    output = np.interp(grid, table["time"][mask], table["vout"][mask])
+
+    def available(frequency):
+        return dbm(tone_amplitude(grid, source, frequency) ** 2 / (8 * 50))
+
+    def delivered(frequency):
+        return dbm(tone_amplitude(grid, output, frequency) ** 2 / (2 * 50))
+
+    pin = min(available(TONE1_HZ), available(TONE2_HZ))
+    fundamental = min(delivered(TONE1_HZ), delivered(TONE2_HZ))
+    product = max(delivered(2 * TONE1_HZ - TONE2_HZ), delivered(2 * TONE2_HZ - TONE1_HZ))
+    return pin, fundamental - pin, pin + (fundamental - product) / 2
 
 
 def measure(folder):
     result = {}
-    for name, pin in LEVELS_DBM.items():
-        table = read_table(os.path.join(folder, f"iip3_{name}.txt"))
-        iip3, gain = iip3_dbm(table, pin)
-        result[f"iip3_{name}_dbm"] = iip3
-        result[f"gain_{name}_db"] = gain
+    for level in LEVELS:
+        table = read_table(os.path.join(folder, f"iip3_{level}.txt"))
+        for name in ("vout", "vsource"):
+            if name not in table:
+                raise MeasureError(f"iip3_{level}.txt has no column {name}")
+        pin, gain, iip3 = figures(table)
+        result[f"pin_{level}_dbm"] = pin
+        result[f"gain_{level}_db"] = gain
+        result[f"iip3_{level}_dbm"] = iip3
     return result
 
 

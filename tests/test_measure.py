@@ -202,35 +202,37 @@ def test_dc_fails_without_good_data(tmp_path, files):
 
 
 # iip3
-def write_two_tone(path, stop, tones, products):
-    """Write a wrdata-style two-tone output with given amplitudes at 31.000, 31.050, 30.950 and 31.100 GHz."""
+def write_two_tone(path, stop, source, tones, products):
+    """Write a two-tone run: source tones at 31.000 and 31.050 GHz, output tones there and products at 30.950 and 31.100 GHz."""
     time = np.arange(0, stop + 1e-16, 0.25e-12)
     frequencies = (31.000e9, 31.050e9, 30.950e9, 31.100e9)
-    amplitudes = (*tones, *products)
-    volts = sum(a * np.cos(2 * np.pi * f * time + 0.3) for a, f in zip(amplitudes, frequencies))
-    np.savetxt(path, np.column_stack([time, volts]), header="time vout", comments="")
+    vout = sum(a * np.cos(2 * np.pi * f * time + 0.3) for a, f in zip((*tones, *products), frequencies))
+    vsource = sum(a * np.cos(2 * np.pi * f * time) for a, f in zip(source, frequencies))
+    np.savetxt(path, np.column_stack([time, vout, vsource]), header="time vout vsource", comments="")
 
 
 def test_iip3_known_tones_either_order(tmp_path):
-    # -10 dBm and -4 dBm out, products -70 dBm and -76 dBm, lower product worst at one level and upper at the other
-    write_two_tone(tmp_path / "iip3_low.txt", 30e-9, (0.1, 0.2), (1e-4, 0.5e-4))
-    write_two_tone(tmp_path / "iip3_high.txt", 30e-9, (0.2, 0.1), (0.5e-4, 1e-4))
+    # sources -50 and -40 dBm available, outputs -10 and -4 dBm, products -70 and -76 dBm, worst of each in both orders
+    write_two_tone(tmp_path / "iip3_low.txt", 30e-9, (2e-3, 2.2e-3), (0.1, 0.2), (1e-4, 0.5e-4))
+    write_two_tone(tmp_path / "iip3_high.txt", 30e-9, (6.9e-3, 6.32456e-3), (0.2, 0.1), (0.5e-4, 1e-4))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code == 0
+    assert figures["pin_low_dbm"] == pytest.approx(-50.0, abs=0.01)
     assert figures["gain_low_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["iip3_low_dbm"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["pin_high_dbm"] == pytest.approx(-40.0, abs=0.01)
     assert figures["gain_high_db"] == pytest.approx(30.0, abs=0.01)
     assert figures["iip3_high_dbm"] == pytest.approx(-10.0, abs=0.01)
 
 
 def test_iip3_fails_on_short_run(tmp_path):
-    write_two_tone(tmp_path / "iip3_low.txt", 20e-9, (0.1, 0.1), (1e-4, 1e-4))
-    write_two_tone(tmp_path / "iip3_high.txt", 30e-9, (0.1, 0.1), (1e-4, 1e-4))
+    write_two_tone(tmp_path / "iip3_low.txt", 20e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
+    write_two_tone(tmp_path / "iip3_high.txt", 30e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code != 0
 
 
 def test_iip3_fails_without_data(tmp_path):
-    write_two_tone(tmp_path / "iip3_low.txt", 30e-9, (0.1, 0.1), (1e-4, 1e-4))
+    write_two_tone(tmp_path / "iip3_low.txt", 30e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code != 0
