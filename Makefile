@@ -22,13 +22,11 @@ signoff: deps
 sparam noise startup dc: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# run the transistor two-tone outside CI, a folder a corner
-IIP3_CORNERS := tt slow_cold fast_cold
+# run the transistor two-tone outside CI, at every corner
+IIP3_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
 
 iip3-transient: deps
-	for corner in $(IIP3_CORNERS); do \
-		signoff sim benches/iip3_transient.toml iip3 --corner $$corner --out build/iip3/$$corner || exit 1; \
-	done
+	signoff sim benches/iip3_transient.toml iip3 --corner $(IIP3_CORNERS) -j 5 --out build/iip3
 
 clean:
 	rm -rf build

@@ -16,22 +16,35 @@ Rload rfout 0 50
 
 Xdut rfin rfout vcc 0 truka_lna
 
+* guide the operating point to the live core
+.nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
++ v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84
+
 .control
 set wr_vecnames
 set wr_singlescale
 save v(vcc) i(vsupply) v(rfin) v(xdut.col) v(xdut.ip1) v(xdut.ip2)
+save v(xdut.xinput.xcore.base) v(xdut.xgain.xcore.base2) v(xdut.xgain.xcore.base3)
 save v(xdut.xgain.xcore.mid) v(xdut.xgain.e2) v(xdut.xgain.col3)
-save v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.eb) v(xdut.xmirror.e1) v(xdut.xmirror.e2)
-save @r.xdut.xinput.xlp1.rseries[i]
-save @q.xdut.xgain.xcore.xq2a.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2b.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2c.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2d.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2e.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2f.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2g.qnpn13g2[ic] @q.xdut.xgain.xcore.xq2h.qnpn13g2[ic]
+save v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.eb)
+save v(xdut.xmirror.e1) v(xdut.xmirror.e2a) v(xdut.xmirror.e2b)
+save @r.xdut.xinput.xlp1.rseries[i] @r.xdut.xgain.xle2.rseries[i] @r.xdut.xgain.xlp2.rseries[i]
+save @n.xdut.xptat.xmo1.nsg13_lv_pmos[ids] @n.xdut.xptat.xmo2.nsg13_lv_pmos[ids]
 
 * settle after the ramp
 tran 1n 3u 0 5n
 let vcc = v(vcc)
 let isupply = -i(vsupply)
+
+* take the stage currents from the coils, outside the drawn cores
 * Q1's whole collector current runs in Lp1, because Cc blocks the path to Q2.
 let ic1 = -@r.xdut.xinput.xlp1.rseries[i]
-let ic2 = @q.xdut.xgain.xcore.xq2a.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2b.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2c.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2d.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2e.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2f.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2g.qnpn13g2[ic] + @q.xdut.xgain.xcore.xq2h.qnpn13g2[ic]
+let ie2 = @r.xdut.xgain.xle2.rseries[i]
+let ic3 = -@r.xdut.xgain.xlp2.rseries[i]
+
+* take the mirror inputs from the PMOS outputs
+let ip1 = @n.xdut.xptat.xmo1.nsg13_lv_pmos[ids]
+let ip2 = @n.xdut.xptat.xmo2.nsg13_lv_pmos[ids]
 
 * take every HBT's Vce, references and core included
 let vce_q1 = v(xdut.col) - v(rfin)
@@ -40,13 +53,19 @@ let vce_q3 = v(xdut.xgain.col3) - v(xdut.xgain.xcore.mid)
 let vce_ptat_diode = v(xdut.xptat.nb)
 let vce_ptat_wide = v(xdut.xptat.pg) - v(xdut.xptat.eb)
 let vce_reference1 = v(xdut.ip1) - v(xdut.xmirror.e1)
-let vce_reference2 = v(xdut.ip2) - v(xdut.xmirror.e2)
+let vce_reference2a = v(xdut.ip2) - v(xdut.xmirror.e2a)
+let vce_reference2b = v(xdut.ip2) - v(xdut.xmirror.e2b)
+
+* take the RF devices' collector-base voltages
+let vcb_q1 = v(xdut.col) - v(xdut.xinput.xcore.base)
+let vcb_q2 = v(xdut.xgain.xcore.mid) - v(xdut.xgain.xcore.base2)
+let vcb_q3 = v(xdut.xgain.col3) - v(xdut.xgain.xcore.base3)
 
 * take the reference collectors and PMOS headroom
 let vref_ip1 = v(xdut.ip1)
 let vref_ip2 = v(xdut.ip2)
 let vsd_ip1 = v(vcc) - v(xdut.ip1)
 let vsd_ip2 = v(vcc) - v(xdut.ip2)
-wrdata dc.txt vcc isupply ic1 ic2 vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_reference1 vce_reference2 vref_ip1 vref_ip2 vsd_ip1 vsd_ip2
+wrdata dc.txt vcc isupply ic1 ie2 ic3 ip1 ip2 vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_reference1 vce_reference2a vce_reference2b vcb_q1 vcb_q2 vcb_q3 vref_ip1 vref_ip2 vsd_ip1 vsd_ip2
 .endc
 .end

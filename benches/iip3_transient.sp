@@ -20,11 +20,12 @@ Xdut rfin rfout vcc 0 truka_lna
 
 * guide the operating point to the live core
 .nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
++ v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rfout) v(source)
+save v(rfout) v(source) v(xdut.xgain.xcore.base2)
 
 * drive -50 dBm available a tone (2.0 mV peak open-circuit)
 alter vtone1 sin = [ 0 2e-3 31.000e9 ]
@@ -32,7 +33,8 @@ alter vtone2 sin = [ 0 2e-3 31.050e9 ]
 tran 0.25p 30n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
-wrdata iip3_low.txt vout vsource
+let vbase2 = v(xdut.xgain.xcore.base2)
+wrdata iip3_low.txt vout vsource vbase2
 
 * drive -40 dBm available a tone (6.32 mV peak)
 alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
@@ -40,6 +42,7 @@ alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
 tran 0.25p 30n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
-wrdata iip3_high.txt vout vsource
+let vbase2 = v(xdut.xgain.xcore.base2)
+wrdata iip3_high.txt vout vsource vbase2
 .endc
 .end

@@ -8,13 +8,18 @@ Truka noise figure
 Vsupply supply 0 {vdd}
 Lfeed supply vcc 200p
 
-* hold the source at 290 K and silence the load
+* silence the source and the load
+* ngspice 45 takes a resistor's temp in .noise as an offset from TNOM, so the source's 290 K noise is added in the script.
 Vsource source 0 dc 0 ac 1
-Rsource source port1 50 temp=16.85
+Rsource source port1 50 noisy=0
 Cblock port1 rfin 100p
 Rload rfout 0 50 noisy=0
 
 Xdut rfin rfout vcc 0 truka_lna
+
+* guide the operating point to the live core
+.nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
++ v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84
 
 .control
 set wr_vecnames

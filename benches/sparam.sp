@@ -16,6 +16,10 @@ Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 Xdut rfin rfout vcc 0 truka_lna
 
+* guide the operating point to the live core
+.nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
++ v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84
+
 .control
 * sweep 1 to 80 GHz in 0.5 GHz steps
 sp lin 159 1G 80G

@@ -19,18 +19,19 @@ Xdut rfin rfout vcc 0 truka_lna
 * guide the operating point to the live core
 * A nodeset only guides the operating point, so the ramp from 0 V still starts discharged, where a .ic would precharge it.
 .nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
++ v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(xdut.xmirror.e1) v(xdut.xmirror.e2) v(xdut.xptat.eb) v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.su)
+save v(xdut.xmirror.e1) v(xdut.xmirror.e2a) v(xdut.xptat.eb) v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.su)
 save v(xdut.xmirror.b1) v(xdut.xmirror.b2) @r.xdut.xinput.xle.rseries[i] @r.xdut.xgain.xle2.rseries[i]
 
 * ramp the supply from 0 V
 tran 1n 1.6u 0 2n
 * Emitter resistor voltages stand for ip1, ip2 and the PTAT current, and emitter coil currents for Ic1 and Ic2, because the error is a ratio.
 let ip1 = v(xdut.xmirror.e1)
-let ip2 = v(xdut.xmirror.e2)
+let ip2 = v(xdut.xmirror.e2a)
 let iptat = v(xdut.xptat.eb)
 let ic1 = @r.xdut.xinput.xle.rseries[i]
 let ic2 = @r.xdut.xgain.xle2.rseries[i]
@@ -46,7 +47,7 @@ let full = @vsupply[dc]
 alter @vsupply[pwl] = [ 0 $&full 2e-6 $&full ]
 tran 1n 1.6u 0 2n
 let ip1 = v(xdut.xmirror.e1)
-let ip2 = v(xdut.xmirror.e2)
+let ip2 = v(xdut.xmirror.e2a)
 let iptat = v(xdut.xptat.eb)
 let ic1 = @r.xdut.xinput.xle.rseries[i]
 let ic2 = @r.xdut.xgain.xle2.rseries[i]

@@ -16,9 +16,10 @@ XRiso1 vb1 base gnd rppd w=1u l=7.48u b=0
 XCb1 base gnd_b1 cap_cmim w=36.5u l=36.5u
 
 * R1, 10 ohm rsil: damps the Lp1 peak without a DC drop of note
-XR1 lp1 drop gnd rsil w=2u l=1.58u b=0
-* R_drop, 0.95 kohm rppd: 0.52 mA x (R_drop + R1) = 0.50 V keeps Vce1 near 1.0 V
-XRdrop drop vcc gnd rppd w=1u l=3.42u b=0
+XR1 lp1 drop gnd rsil w=8u l=1.58u b=0
+* R_drop 0.663 kohm and R_tap 3.24 kohm: Q1's collector sits at 0.83 VCC less Ic1 x 0.55 kohm
+XRdrop drop vcc gnd rppd w=1u l=2.277u b=0
+XRtap drop gnd gnd rppd w=1u l=12.31u b=0
 * C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 

@@ -33,9 +33,9 @@ XCN nb gnd cap_cmim w=25.8u l=25.8u
 XMA nb pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 XMB pg pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 
-* Outputs: 6.93 units = 0.17 mA for the Q1 reference, 15 units = 0.375 mA for Q2's
+* Outputs: 6.93 units = 0.17 mA for the Q1 reference, 33 units = 0.825 mA for Q2's
 XMO1 ip1 pg vcc vcc sg13_lv_pmos w=62.4u l=1.5u ng=14 as=13.19p ad=11.86p ps=77.23u pd=67.72u
-XMO2 ip2 pg vcc vcc sg13_lv_pmos w=135u l=1.5u ng=30 as=27.0p ad=25.65p ps=156.0u pd=146.4u
+XMO2 ip2 pg vcc vcc sg13_lv_pmos w=297u l=1.5u ng=66 as=57.78p ad=56.43p ps=331.68u pd=322.08u
 
 * Start-up: R_SU, 0.2 Mohm, lifts su with the supply, and M_S1 pulls the PMOS
 * gates down, so the core is at half current by VCC = 0.9 V

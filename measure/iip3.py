@@ -46,17 +46,31 @@ def figures(table):
     return pin, fundamental - pin, pin + (fundamental - product) / 2
 
 
+def base_figures(table, pin):
+    """IIP3 of stage 1 alone, from the tone and product voltages at Q2's base."""
+    mask = window(table["time"], *WINDOW_S)
+    grid = np.arange(WINDOW_S[0], WINDOW_S[1], STEP_S)
+    base = np.interp(grid, table["time"][mask], table["vbase2"][mask])
+    tone = min(tone_amplitude(grid, base, frequency) for frequency in (TONE1_HZ, TONE2_HZ))
+    product = max(tone_amplitude(grid, base, frequency)
+                  for frequency in (2 * TONE1_HZ - TONE2_HZ, 2 * TONE2_HZ - TONE1_HZ))
+    if tone <= 0 or product <= 0:
+        raise MeasureError("a tone or product at Q2's base is zero")
+    return pin + 10 * math.log10(tone / product)
+
+
 def measure(folder):
     result = {}
     for level in LEVELS:
         table = read_table(os.path.join(folder, f"iip3_{level}.txt"))
-        for name in ("vout", "vsource"):
+        for name in ("vout", "vsource", "vbase2"):
             if name not in table:
                 raise MeasureError(f"iip3_{level}.txt has no column {name}")
         pin, gain, iip3 = figures(table)
         result[f"pin_{level}_dbm"] = pin
         result[f"gain_{level}_db"] = gain
         result[f"iip3_{level}_dbm"] = iip3
+        result[f"iip3_base2_{level}_dbm"] = base_figures(table, pin)
     return result
 
 

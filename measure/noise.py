@@ -15,8 +15,8 @@ BAND_HZ = (26e9, 36e9)
 
 
 def noise_factor(inoise_density):
-    """Noise factor from the input-referred noise density of a 50 ohm source at 290 K."""
-    return inoise_density ** 2 / (4 * BOLTZMANN * T0_KELVIN * SOURCE_OHM)
+    """Noise factor from the amplifier's input-referred noise density, with a silent source."""
+    return 1 + inoise_density ** 2 / (4 * BOLTZMANN * T0_KELVIN * SOURCE_OHM)
 
 
 def figures(table):
@@ -27,9 +27,9 @@ def figures(table):
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("noise frequencies do not rise")
     band = window(frequency, *BAND_HZ)
+    if np.any(table["inoise"][band] <= 0):
+        raise MeasureError("input-referred noise is zero in the band, so the amplifier's devices are silent")
     factor = noise_factor(table["inoise"][band])
-    if np.any(factor < 1):
-        raise MeasureError("noise factor below 1, so the source noise is not what the bench claims")
 
     # average the factor, not the dB figure, which reads no lower
     spacing = np.diff(frequency[band])

@@ -45,6 +45,8 @@ def read_table(path):
     if len(lines) < 3:
         raise MeasureError(f"data file {path} holds fewer than two rows")
     names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"data file {path} repeats a column name, as a complex vector does")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):

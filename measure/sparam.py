@@ -44,12 +44,14 @@ def figures(network):
     wide = window(frequency, *STABILITY_HZ)
     s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
     s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
+    s22_db = 20 * np.log10(np.abs(network.s[:, 1, 1]))
     k, delta = stability(network.s)
     return {
         "s21_min_db": float(s21_db[band].min()),
         "s21_max_db": float(s21_db[band].max()),
         "flatness_db": float(s21_db[band].max() - s21_db[band].min()),
         "s11_max_db": float(s11_db[band].max()),
+        "s22_max_db": float(s22_db[band].max()),
         "k_min": float(k[wide].min()),
         "delta_max": float(delta[wide].max()),
     }

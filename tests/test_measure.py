@@ -37,6 +37,7 @@ def test_sparam_known_two_port(tmp_path):
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(9.5424, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-13.979, abs=1e-3)
+    assert figures["s22_max_db"] == pytest.approx(-10.458, abs=1e-3)
     assert figures["flatness_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["k_min"] == pytest.approx(2.927, abs=1e-3)
     assert figures["delta_max"] == pytest.approx(0.09, abs=1e-6)
@@ -113,7 +114,7 @@ def test_noise_names_the_largest_device(tmp_path):
 @pytest.mark.parametrize("files", [
     {},
     {"noise_short_band.txt": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
-    {"noise_below_source.txt": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
+    {"noise_silent.txt": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
     {"noise_factor_two.txt": "noise.txt"},
     {"garbled.s2p": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
     {"noise_factor_two.txt": "noise.txt", "garbled.s2p": "noise_devices.raw"},
@@ -122,6 +123,22 @@ def test_noise_fails_without_good_data(tmp_path, files):
     code, figures = run_script("noise.py", tmp_path, files)
     assert code != 0
     assert "nf_avg_db" not in figures
+
+
+@pytest.mark.parametrize("temperature, expected_db", [
+    ("16.85", 10 * np.log10(4)),
+    ("125", 10 * np.log10(1 + 3 * 398.15 / 290)),
+])
+def test_noise_of_a_pad_through_ngspice(tmp_path, temperature, expected_db):
+    # A matched pad of loss L at T has F = 1 + (L - 1) T / 290 K, whatever the source's own temperature.
+    deck = open(os.path.join(CASES, "pad_noise.sp")).read().replace(".temp 16.85", f".temp {temperature}")
+    (tmp_path / "pad_noise.sp").write_text(deck)
+    with open(tmp_path / "run.log", "w") as log:
+        ngspice = subprocess.run(["ngspice", "-b", "pad_noise.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
+    assert ngspice.returncode == 0
+    code, figures = run_script("noise.py", tmp_path, {}, log=None)
+    assert code == 0
+    assert figures["nf_avg_db"] == pytest.approx(expected_db, abs=1e-3)
 
 
 # startup
@@ -184,17 +201,16 @@ def test_dc_end_of_ramp_either_order(tmp_path, case):
     assert figures["vce_max_v"] == pytest.approx(1.0, abs=1e-9)
     assert figures["power_mw"] == pytest.approx(6.15, abs=1e-6)
     assert figures["ic1_ma"] == pytest.approx(0.52, abs=1e-9)
-    assert figures["ic1_error_pct"] == pytest.approx(-0.05, abs=1e-3)
+    assert figures["ic2_ma"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["mirror1_error_pct"] == pytest.approx(100 * (0.52 / (3 * 0.175) - 1), abs=1e-4)
+    assert figures["mirror2_error_pct"] == pytest.approx(100 * (3.0 / (4 * 0.76) - 1), abs=1e-4)
+    assert figures["vcb_q1_v"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["vcb_q2_v"] == pytest.approx(-0.1, abs=1e-9)
     assert figures["vsd_min_v"] == pytest.approx(0.45, abs=1e-9)
 
 
-def test_dc_scales_current_with_temperature(tmp_path):
-    code, figures = run_script("dc.py", tmp_path, {"dc_q1_highest.txt": "dc.txt"}, temperature="125")
-    assert code == 0
-    assert figures["ic1_error_pct"] == pytest.approx(100 * (300 / 398.15 - 1), abs=1e-3)
-
-
-@pytest.mark.parametrize("files", [{"dc_cut.txt": "dc.txt"}, {}, {"garbled.s2p": "dc.txt"}])
+@pytest.mark.parametrize("files", [{"dc_cut.txt": "dc.txt"}, {}, {"garbled.s2p": "dc.txt"},
+                                   {"dc_core_off.txt": "dc.txt"}])
 def test_dc_fails_without_good_data(tmp_path, files):
     code, figures = run_script("dc.py", tmp_path, files)
     assert code != 0
@@ -202,19 +218,21 @@ def test_dc_fails_without_good_data(tmp_path, files):
 
 
 # iip3
-def write_two_tone(path, stop, source, tones, products):
-    """Write a two-tone run: source tones at 31.000 and 31.050 GHz, output tones there and products at 30.950 and 31.100 GHz."""
+def write_two_tone(path, stop, source, tones, products, base=((0.04, 0.05), (2e-5, 4e-6))):
+    """Write a two-tone run: source tones at 31.000 and 31.050 GHz, output and base tones there and products at 30.950 and 31.100 GHz."""
     time = np.arange(0, stop + 1e-16, 0.25e-12)
     frequencies = (31.000e9, 31.050e9, 30.950e9, 31.100e9)
     vout = sum(a * np.cos(2 * np.pi * f * time + 0.3) for a, f in zip((*tones, *products), frequencies))
     vsource = sum(a * np.cos(2 * np.pi * f * time) for a, f in zip(source, frequencies))
-    np.savetxt(path, np.column_stack([time, vout, vsource]), header="time vout vsource", comments="")
+    vbase2 = sum(a * np.cos(2 * np.pi * f * time - 0.2) for a, f in zip((*base[0], *base[1]), frequencies))
+    np.savetxt(path, np.column_stack([time, vout, vsource, vbase2]), header="time vout vsource vbase2", comments="")
 
 
 def test_iip3_known_tones_either_order(tmp_path):
     # sources -50 and -40 dBm available, outputs -10 and -4 dBm, products -70 and -76 dBm, worst of each in both orders
     write_two_tone(tmp_path / "iip3_low.txt", 30e-9, (2e-3, 2.2e-3), (0.1, 0.2), (1e-4, 0.5e-4))
-    write_two_tone(tmp_path / "iip3_high.txt", 30e-9, (6.9e-3, 6.32456e-3), (0.2, 0.1), (0.5e-4, 1e-4))
+    write_two_tone(tmp_path / "iip3_high.txt", 30e-9, (6.9e-3, 6.32456e-3), (0.2, 0.1), (0.5e-4, 1e-4),
+                   base=((0.05, 0.04), (4e-6, 2e-5)))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code == 0
     assert figures["pin_low_dbm"] == pytest.approx(-50.0, abs=0.01)
@@ -223,6 +241,21 @@ def test_iip3_known_tones_either_order(tmp_path):
     assert figures["pin_high_dbm"] == pytest.approx(-40.0, abs=0.01)
     assert figures["gain_high_db"] == pytest.approx(30.0, abs=0.01)
     assert figures["iip3_high_dbm"] == pytest.approx(-10.0, abs=0.01)
+    # base tones 0.04 V at worst, products 20 uV at worst: 33.01 dB of ratio
+    assert figures["iip3_base2_low_dbm"] == pytest.approx(-50.0 + 10 * np.log10(2000), abs=0.01)
+    assert figures["iip3_base2_high_dbm"] == pytest.approx(-40.0 + 10 * np.log10(2000), abs=0.01)
+
+
+def test_iip3_of_a_known_cubic_through_ngspice(tmp_path):
+    shutil.copy(os.path.join(CASES, "cubic_two_tone.sp"), tmp_path)
+    with open(tmp_path / "run.log", "w") as log:
+        ngspice = subprocess.run(["ngspice", "-b", "cubic_two_tone.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
+    assert ngspice.returncode == 0
+    code, figures = run_script("iip3.py", tmp_path, {}, log=None)
+    assert code == 0
+    for level in ("low", "high"):
+        assert figures[f"iip3_{level}_dbm"] == pytest.approx(-10.0, abs=0.02)
+        assert figures[f"iip3_base2_{level}_dbm"] == pytest.approx(10 * np.log10(4 / 3 * 2 / 20 / 400 / 1e-3), abs=0.02)
 
 
 def test_iip3_fails_on_short_run(tmp_path):
