@@ -4,7 +4,7 @@
 Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 cascode_core
 
 * Ls, 1.6 nH: series coil between the stages, peaks Q2's base at 36 GHz
-XLs in ls2 coil_q10 l=1.3e-09
+XLs in ls2 coil_q10 l=1.2e-09
 * L_E2, 0.18 nH: gm2 x w x L_E2 = 4.0 at 31 GHz, so the stage is set by the coil
 XLe2 e2 emitter_return coil_q10 l=1.5e-10
 * Lp2, 0.42 nH: shunt peaking of the output, with Cout as the output match

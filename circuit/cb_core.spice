@@ -15,7 +15,7 @@ XRiso1 vb1 base gnd rppd w=1u l=7.48u b=0
 * C_b1 and C_dec1 return on pins of their own, so that the stage can put 20 pH in each path.
 XCb1 base gnd_b1 cap_cmim w=36.5u l=36.5u
 
-* R1, 10 ohm rsil: damps the Lp1 peak without a DC drop of note
+* R1, 2.5 ohm rsil: light damping of the Lp1 peak, whose own loss sets most of it
 XR1 lp1 drop gnd rsil w=8u l=1.58u b=0
 * R_drop 0.663 kohm and R_tap 3.24 kohm: Q1's collector sits at 0.83 VCC less Ic1 x 0.55 kohm
 XRdrop drop vcc gnd rppd w=1u l=2.277u b=0
