@@ -17,9 +17,11 @@ XCb1 base gnd_b1 cap_cmim w=36.5u l=36.5u
 
 * R1, 2.5 ohm rsil: light damping of the Lp1 peak, whose own loss sets most of it
 XR1 lp1 drop gnd rsil w=8u l=1.58u b=0
-* R_drop 0.663 kohm and R_tap 3.24 kohm: Q1's collector sits at 0.83 VCC less Ic1 x 0.55 kohm
-XRdrop drop vcc gnd rppd w=1u l=2.277u b=0
-XRtap drop gnd gnd rppd w=1u l=12.31u b=0
+* R_drop 0.5625 kohm and R_tap 2.25 kohm: Q1's collector sits at 0.80 VCC less Ic1 x 0.45 kohm
+* The drop grows with the supply as well as with Ic1, so Vce1 stays under 1.15 V at 1.6 V and -40 C while Q1's
+* collector stays above its base at 1.4 V and 125 C, which a drop in Ic1 alone cannot do.
+XRdrop drop vcc gnd rppd w=1u l=1.886u b=0
+XRtap drop gnd gnd rppd w=1u l=8.455u b=0
 * C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 
