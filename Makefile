@@ -3,37 +3,58 @@
 CONFIG := signoff/truka.toml
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORES := cb_core cascode_core bias_mirror
+GDS := $(patsubst %,build/gds/%.gds,$(CORES))
 
-.PHONY: deps main test signoff sparam noise startup dc iip3-transient breakdown-mismatch crossings clean
+.PHONY: deps main test layout snapshots signoff sparam noise startup dc iip3-transient breakdown-mismatch crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # run S-parameters and noise figure at one corner
-main: deps
+main: deps layout
 	signoff sim $(CONFIG) sparam noise --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: deps
-	signoff run $(CONFIG)
+# draw each core in Magic, then add EXTBlock over its rppd bodies
+layout: $(GDS)
 
-sparam noise startup dc: deps
+build/gds/%.gds: layout/%.tcl layout/add_extblock.py
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	$(PYTHON_EXE) layout/add_extblock.py $@
+
+# picture each core for the documents
+snapshots: $(GDS)
+	for core in $(CORES); do \
+		klayout -zz -r layout/snapshot.py -rd gds=build/gds/$$core.gds -rd png=doc/layout_$$core.png || exit 1; \
+	done
+
+signoff: deps layout
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+sparam noise startup dc: deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # run the transistor two-tone outside CI, at every corner
 IIP3_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
 
-iip3-transient: deps
+iip3-transient: deps layout
 	signoff sim benches/iip3_transient.toml iip3 --corner $(IIP3_CORNERS) -j 5 --out build/iip3
 
 # run dc over 20 seeded mismatch samples at each process, outside CI
-breakdown-mismatch: deps
+breakdown-mismatch: deps layout
 	signoff sim benches/breakdown_mismatch.toml dc -j 4 --out build/breakdown-mismatch
 
 # run every bench once at the crossings of process, supply and temperature, outside CI
-crossings: deps
+crossings: deps layout
 	signoff sim benches/crossings.toml sparam noise startup dc -j 4 --out build/crossings
 
 clean:

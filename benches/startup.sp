@@ -17,6 +17,8 @@ Rload rfout 0 50
 Xdut rfin rfout vcc 0 truka_lna
 
 * guide the operating point to the live core
+* The 1 Tohm shunts keep the HBT substrate nodes from a singular matrix while gmin stepping runs.
+.options rshunt=1e12
 * A nodeset only guides the operating point, so the ramp from 0 V still starts discharged, where a .ic would precharge it.
 .nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
 + v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84

@@ -2,19 +2,21 @@
 .subckt bias_mirror ip1 ip2 vb1 vb2 vcc gnd
 
 * DC resistance of each emitter coil, l x 1.9478e11 / 20 (coil_q10):
-* Le = 1.2 nH gives 11.687 ohm, L_E2 = 0.15 nH gives 1.461 ohm.
-* rppd lengths: 78 ohm + 256.9 ohm/um at w = 1 um; 3.5 ohm of contacts + 13.0 ohm/um at w = 20 um
+* Le = 1.2 nH gives 11.687 ohm, L_E2 = 0.09 nH gives 0.8765 ohm.
+* rppd lengths: 78 ohm + 256.9 ohm/um at w = 1 um; 1.75 ohm of contacts + 6.5 ohm/um at w = 40 um
 
 * Q1 reference, 2 units for 6: N = 3, 0.17 mA from ip1
 XQR1a ip1 b1 e1 gnd npn13G2 Nx=1
 XQR1b ip1 b1 e1 gnd npn13G2 Nx=1
 * 9.0 kohm = 3 x (R_iso1 2.0 kohm + R_S1 1.0 kohm), so the base drops match whatever beta is
 XRB1 ip1 b1 gnd rppd w=1u l=34.75u b=0
-* 35 ohm = 3 x 11.687 ohm, so Le's DC drop does not pull the mirror
+* 35 ohm = 3 x 11.687 ohm, so Le's DC drop does not pull the mirror (3.5 ohm of contacts at w = 20 um)
 XRE1 e1 gnd gnd rppd w=20u l=2.43u b=0
 * R_S1 1.0 kohm with C_B1 10 pF: 10 ns filter of the reference noise
+* Each 10 pF is two cap_cmim of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
 XRS1 ip1 vb1 gnd rppd w=1u l=3.62u b=0
-XCB1 vb1 gnd cap_cmim w=81.65u l=81.65u
+XCB1a vb1 gnd cap_cmim w=57.73u l=57.73u
+XCB1b vb1 gnd cap_cmim w=57.73u l=57.73u
 
 * Q2 reference, 2 units for 8: N = 4, Ic2 / 4 from ip2
 * Two units halve the share of one unit's 10 % area sigma in Ic2's spread.
@@ -22,22 +24,12 @@ XQR2a ip2 b2 e2a gnd npn13G2 Nx=1
 XQR2b ip2 b2 e2b gnd npn13G2 Nx=1
 * 6.12 kohm = 4 x (R_iso2 0.53 kohm + R_S2 1.0 kohm)
 XRB2 ip2 b2 gnd rppd w=1u l=23.52u b=0
-* 11.7 ohm a unit = 8 x 1.461 ohm, 5.8 ohm for the pair
-XRE2a e2a gnd gnd rppd w=20u l=0.63u b=0
-XRE2b e2b gnd gnd rppd w=20u l=0.63u b=0
+* 7.01 ohm a unit = 8 x 0.8765 ohm, 3.5 ohm for the pair
+XRE2a e2a gnd gnd rppd w=40u l=0.81u b=0
+XRE2b e2b gnd gnd rppd w=40u l=0.81u b=0
 * R_S2 1.0 kohm with C_B2 10 pF, as for Q1
 XRS2 ip2 vb2 gnd rppd w=1u l=3.62u b=0
-XCB2 vb2 gnd cap_cmim w=81.65u l=81.65u
-
-* Wire loads, 2 fF a bias net, until the core is drawn
-XCW1 ip1 gnd cparasitic c=2f
-XCW2 b1 gnd cparasitic c=2f
-XCW3 e1 gnd cparasitic c=2f
-XCW4 vb1 gnd cparasitic c=2f
-XCW5 ip2 gnd cparasitic c=2f
-XCW6 b2 gnd cparasitic c=2f
-XCW7 e2a gnd cparasitic c=2f
-XCW8 e2b gnd cparasitic c=2f
-XCW9 vb2 gnd cparasitic c=2f
+XCB2a vb2 gnd cap_cmim w=57.73u l=57.73u
+XCB2b vb2 gnd cap_cmim w=57.73u l=57.73u
 
 .ends bias_mirror

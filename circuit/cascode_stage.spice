@@ -3,12 +3,12 @@
 
 Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 cascode_core
 
-* Ls, 1.6 nH: series coil between the stages, peaks Q2's base at 36 GHz
-XLs in ls2 coil_q10 l=1.2e-09
-* L_E2, 0.18 nH: gm2 x w x L_E2 = 4.0 at 31 GHz, so the stage is set by the coil
-XLe2 e2 emitter_return coil_q10 l=1.5e-10
-* Lp2, 0.42 nH: shunt peaking of the output, with Cout as the output match
-XLp2 col3 lp2 coil_q10 l=4.2e-10
+* Ls, 1.0 nH: series coil between the stages, centred on the extracted cores so that slow_hot keeps its gain at 36 GHz
+XLs in ls2 coil_q10 l=1e-09
+* L_E2, 0.09 nH: gm2 x w x L_E2 = 2.2 at 31 GHz, so the coil still sets the stage
+XLe2 e2 emitter_return coil_q10 l=9e-11
+* Lp2, 0.35 nH: shunt peaking of the output, with Cout as the output match
+XLp2 col3 lp2 coil_q10 l=3.5e-10
 
 * Ground returns, 20 pH each, for what extraction leaves out
 Lreturn_e2 emitter_return gnd 20p

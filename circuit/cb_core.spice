@@ -25,12 +25,4 @@ XRtap drop gnd gnd rppd w=1u l=8.455u b=0
 * C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 
-* Wire loads, 5 fF a RF net and 2 fF a bias net, until the core is drawn
-XCw_rfin rfin gnd cparasitic c=5f
-XCw_col col gnd cparasitic c=5f
-XCw_lp1 lp1 gnd cparasitic c=5f
-XCw_base base gnd cparasitic c=5f
-XCw_vb1 vb1 gnd cparasitic c=2f
-XCw_drop drop gnd cparasitic c=2f
-XCw_vcc vcc gnd cparasitic c=2f
 .ends cb_core

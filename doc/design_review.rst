@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
+The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, and cases 22 to 25 from a review of the changed plan. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - Mismatch uses up Q1's breakdown margin. With a 0.40 V drop the expected worst Vce1 of 20 samples at 1.6 V and 125 C is 1.21 to 1.22 V, and the locked breakdown row draws no mismatch.
      - serious
      - A 0.50 V drop at 27 C, two reference units for Q1, and the fix of case 2.
-     - Later: ``dc`` at 1.6 V and 125 C over 20 seeded mismatch samples at each process, with the corners of the next release.
+     - Run: ``make breakdown-mismatch`` draws 20 seeded samples at each process at 1.6 V and 125 C. The worst Vce is 1.000 V (slow_hot, sample 17), recorded in the design notes. The same target runs at 1.6 V and -40 C for case 16.
    * - 4
      - The gain split was undefined, and the cascode cannot give 9 dB. With a feedback factor of 4 the cascode gives at most 3.1 dB, so a 6 plus 9 dB split gives at most 9.1 dB.
      - serious
@@ -36,7 +36,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - A cubic-only memoryless model misses the IIP3 row. The second-order products at 50 MHz and 62 GHz move both stages by several dB.
      - serious
      - The model fits a1, a2 and a3 of each stage and carries the second-order products through the network impedances at the difference and the second harmonic. It prints the cubic-only IIP3 beside the full one.
-     - Now: ``make iip3-transient`` at tt, slow_cold and fast_cold, recorded in the design notes. It gives -12.6 dBm at tt and -15.8 dBm at slow_cold, so the finding holds on the schematic and stands in ``signoff/pending``. Later: the ``model`` bench at slow_cold and fast_cold.
+     - Run: ``make iip3-transient`` at all five corners, recorded in the design notes. After the rework of case 14 the worst is -8.2 dBm (slow_cold). Later: the ``model`` bench at every corner, whose row stands in ``signoff/pending``.
    * - 6
      - The noise budget left out re and the scaling of internal sources with temperature. At slow_hot the noise figure reaches 6.44 to 6.57 dB against the 6.5 dB row.
      - serious
@@ -77,3 +77,63 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - serious
      - The live reference is found with ``.nodeset``, which only guides the operating point. At VCC = 0 that point is all zero, so the ramp starts discharged.
      - Now: ``startup`` prints the largest core node voltage at time zero of the ramp (``core_start_max_v``).
+   * - 14
+     - Q2's base sees about 2.3 kohm at the 50 MHz two-tone difference (R_iso2 = 4 kohm with Cc), so the second-order base current develops a voltage there that mixes back into IM3. The transistor two-tone gave -12.6 dBm at tt and -15.8 dBm at slow_cold.
+     - serious
+     - R_iso2 is 0.53 kohm and Q2's reference has two units, so the base sees about 0.6 kohm at 50 MHz. Ic2 rose by 8 % to 3.23 mA and L_E2 fell to 0.15 nH to win back the gain. The products are also read at Q2's base, which splits the two stages' shares.
+     - Run: ``make iip3-transient`` at all five corners gives -5.7 dBm at tt and -8.2 dBm at slow_cold at worst. Later: the ``model`` bench at every corner.
+   * - 15
+     - S21 was 8.94 dB at 36 GHz at slow_hot, because the inter-stage resonance moves down as the HBTs slow and the MIM capacitors grow.
+     - serious
+     - Ls from 1.6 to 1.2 nH, Lp1 from 2.0 to 1.8 nH and Cc from 0.60 to 0.34 pF centre the network with room at both band edges. S21 is at least 11.4 dB at every corner on the schematic.
+     - Now: ``sparam`` at every corner, with Q2's base gain at 31 and 36 GHz printed.
+   * - 16
+     - Q1's drop was PTAT, so Vce1 was 1.198 V at 1.6 V and -40 C while Q1's collector-base voltage was near 0 V at 1.4 V and 125 C.
+     - serious
+     - Q1's collector sits on a divider (R_drop and R_tap), at 0.80 VCC less Ic1 times 0.45 kohm. The drop grows with the supply as well as with Ic1.
+     - Now: the project's rows ``breakdown_cold`` (at most 1.15 V at 1.6 V and -40 C) and ``q1_headroom`` (Vcb1 at least 0 V at 1.4 V and 125 C) at every process. Run: ``make breakdown-mismatch`` over 20 samples at each process.
+   * - 17
+     - A mismatch sample at slow_hot stopped ``sparam`` with 'singular matrix' in the operating point.
+     - serious
+     - Every bench guides the PTAT core and the mirror nodes with ``.nodeset``. The scripts still fail on 'singular matrix'.
+     - Now: the gain and match mismatch rows at tt and slow_hot, 20 samples each.
+   * - 18
+     - One reference unit set most of Ic2's spread, so S21 spread by 1.7 dB over 20 samples at slow_cold.
+     - moderate
+     - Q2's reference has two units (N = 4), each with its own emitter resistor. The reference current is 0.81 mA at tt, and the supply power is 7.88 mW.
+     - Now: the mismatch rows at tt and slow_hot. The worst S21 of 40 samples is 10.7 dB (slow_hot) on the schematic.
+   * - 19
+     - The pending row ``bias-corners`` held Ic1 and Ic2 to 3 % of their planned values, which the plan never meant, because the absolute currents follow R_P.
+     - minor
+     - The row is removed. ``dc`` prints each mirror's ratio error against its unit ratio.
+     - Now: ``dc`` prints ``mirror1_error_pct`` and ``mirror2_error_pct`` at every corner.
+   * - 20
+     - The noise bench's source resistor was at 317 K, because ngspice 45 reads a resistor's ``temp`` in ``.noise`` as an offset from TNOM, so every noise figure read about 0.15 dB high.
+     - moderate
+     - The source resistor is silent (``noisy=0``) and ``measure/noise.py`` adds its 290 K noise, F = 1 + inoise^2/(4kT0 50 ohm).
+     - Now: ``tests/test_measure.py`` runs a matched 6 dB pad through ngspice and the script at 290 K and at 125 C (6.02 and 7.09 dB).
+   * - 21
+     - The output is poorly matched, S22 of -2.1 dB at 36 GHz, so the gain depends on the next stage's input.
+     - moderate
+     - No gate. Cout (64 fF) was trimmed with the gain. Sections that improved S22 cost S21 at slow_hot, so none was kept.
+     - Now: ``sparam`` prints ``s22_max_db`` at every corner, and the design notes record it.
+   * - 22
+     - A PTAT drop cannot keep Vce1 under 1.15 V at 1.6 V and -40 C and Q1's collector-base voltage positive at 1.4 V and 125 C, because its hot-to-cold ratio is 1.72 and both ends need at most 1.53.
+     - serious
+     - The divider of case 16 serves both ends with one resistor, because the two ends also sit at opposite supplies.
+     - As case 16.
+   * - 23
+     - A DC sweep with self-heating on runs the thermal loop at full gain, so a3 would come out about three times too large at tt and change sign at slow_cold.
+     - serious
+     - The model sweeps with ``selft=0`` at the operating temperature and adds the thermal loop as its own impedance at 50 MHz.
+     - Later: the model bench, beside the transistor two-tone at tt, slow_cold and fast_cold.
+   * - 24
+     - The 6.5 mW power target blocked the fixes of cases 14, 18 and 22.
+     - moderate
+     - The target is 8 mW at tt, inside the 9 mW row.
+     - Now: the supply power row at tt gives 7.88 mW.
+   * - 25
+     - The plan's mirror rule said N times R_iso, while the base resistor also carries R_S's drop, so following it with a small R_iso2 would put Ic2 10 to 19 % low.
+     - moderate
+     - Each reference's base resistor is N (R_iso + R_S): 9.0 kohm for Q1 and 6.12 kohm for Q2.
+     - Now: ``dc`` prints each mirror's ratio error at every corner. It is within 2.6 % at the five corners.

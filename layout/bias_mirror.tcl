@@ -1,0 +1,208 @@
+# Bias mirror layout
+
+# paint one rectangle, in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# paint a metal rectangle and label it as a port
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# name an inner net where it is already painted
+proc tag {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+# stack vias from metal $low up to metal $high over one rectangle
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        # Magic puts the cuts only 5 nm inside a painted Via1 to Via4 and 0.1 um inside TopVia1.
+        # Inset them so that the end caps (V*.c1) and TopMetal1's 0.42 um around TopVia1 (TV1.d) hold.
+        set inset [expr {$level == 5 ? 0.35 : ($level == 6 ? 0.0 : 0.1)}]
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# place a cell with its origin at x y, optionally turned
+proc place {cell x y {turn 0}} {
+    getcell $cell $turn child 0 0 parent $x $y
+}
+
+# read the kit HBT and make the generator devices
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set rb1 [magic::gencell_makecell sg13g2::rppd w 1.0 l 34.75 bar 0]
+set rb2 [magic::gencell_makecell sg13g2::rppd w 1.0 l 23.52 bar 0]
+set re1 [magic::gencell_makecell sg13g2::rppd w 20.0 l 2.43 bar 0]
+set re2 [magic::gencell_makecell sg13g2::rppd w 20.0 l 0.63 bar 0]
+set rs [magic::gencell_makecell sg13g2::rppd w 1.0 l 3.62 bar 0]
+set cb [magic::gencell_makecell sg13g2::cap_cmim w 57.73 l 57.73]
+
+load bias_mirror
+
+# place the capacitors, two under each reference, top edges at y = 0
+place $cb 29.665 -29.665
+place $cb 29.665 -92.0
+place $cb 92.395 -29.665
+place $cb 92.395 -92.0
+
+# join each pair's top plates and bottom plates across the gap between them
+rect metal6 20.0 -63.5 40.0 -58.0
+rect metal5 45.0 -63.0 50.0 -58.7
+rect metal6 82.73 -63.5 102.73 -58.0
+rect metal5 107.73 -63.0 112.73 -58.7
+
+# place the HBT row: D QR1a QR1b QR2a QR2b D
+# Each reference keeps its two units together, so its collector and base straps stay short
+# and never cross the other reference. The end dummies give all four units the same neighbours.
+set row 17.0
+set dummies {45.0 81.0}
+set q1 {52.2 59.4}
+set q2a 66.6
+set q2b 73.8
+foreach x [concat $dummies $q1 $q2a $q2b] {
+    place npn13G2 $x $row
+}
+
+# place the base resistors along the row, turned to lie flat
+place $rb1 20.955 $row 90
+place $rb2 104.0 $row 90
+
+# place the emitter and filter resistors between the row and the capacitors
+place $re1 55.8 6.0
+place $re2 78.28 6.0
+place $re2 100.76 6.0
+place $rs 3.34 6.0
+place $rs 116.0 6.0
+
+# run the ground bus along the capacitors' top edges
+rect metal1 0.0 1.0 122.06 2.0
+
+# tie the capacitors' bottom plates to the bus
+foreach x {30.0 92.73} {
+    stack 1 5 $x 0.5 [expr {$x + 2.5}] 2.5
+    rect metal5 $x -0.5 [expr {$x + 2.5}] 2.5
+}
+
+# join collectors and bases of each reference on Metal1 buses
+foreach x [concat $q1 $q2a $q2b] {
+    rect metal1 [expr {$x - 0.5}] [expr {$row + 1.01}] [expr {$x + 0.5}] [expr {$row + 5.0}]
+    rect metal1 [expr {$x - 0.5}] [expr {$row - 5.0}] [expr {$x + 0.5}] [expr {$row - 1.26}]
+}
+rect metal1 51.275 [expr {$row + 4.0}] 60.325 [expr {$row + 5.0}]
+rect metal1 51.275 [expr {$row - 5.0}] 60.325 [expr {$row - 4.0}]
+rect metal1 65.675 [expr {$row + 4.0}] 74.725 [expr {$row + 5.0}]
+rect metal1 65.675 [expr {$row - 5.0}] 74.725 [expr {$row - 4.0}]
+tag b1 metal1 56.5 [expr {$row - 5.0}] 58.5 [expr {$row - 4.0}]
+tag b2 metal1 66.0 [expr {$row - 5.0}] 68.0 [expr {$row - 4.0}]
+
+# land a Via2 on every emitter
+foreach x [concat $q1 $q2a $q2b] {
+    rect metal2 [expr {$x - 0.925}] [expr {$row - 0.785}] [expr {$x + 0.925}] [expr {$row + 0.77}]
+    rect via2 [expr {$x - 0.75}] [expr {$row - 0.6}] [expr {$x + 0.75}] [expr {$row + 0.6}]
+}
+
+# join the Q1 emitters and drop them to RE1
+rect metal3 51.275 [expr {$row - 1.2}] 60.325 [expr {$row + 1.2}]
+rect metal3 55.3 8.6 56.3 [expr {$row - 1.2}]
+stack 2 3 54.8 8.6 56.8 10.0
+rect metal2 54.8 7.27 56.8 10.0
+tag e1 metal3 51.5 [expr {$row - 1.0}] 53.0 [expr {$row + 1.0}]
+
+# drop the QR2a emitter to RE2a
+rect metal3 65.675 [expr {$row - 1.2}] 69.5 [expr {$row + 1.2}]
+rect metal3 68.5 7.7 69.5 [expr {$row - 1.2}]
+stack 2 3 68.5 7.7 70.5 9.2
+rect metal2 68.5 6.37 70.5 9.2
+tag e2a metal3 68.5 10.0 69.5 12.0
+
+# run the QR2b emitter over to RE2b
+rect metal3 72.875 [expr {$row - 1.2}] 74.725 [expr {$row + 1.2}]
+rect metal3 73.3 9.5 74.3 [expr {$row - 1.2}]
+rect metal3 73.3 9.5 93.0 10.5
+stack 2 3 91.0 9.0 93.0 10.5
+rect metal2 91.0 6.37 93.0 10.5
+tag e2b metal3 80.0 9.5 82.0 10.5
+
+# take the emitter resistors' lower ends and guard rings to ground
+foreach {x ring bottom} {55.8 47.0 4.73 78.28 71.0 5.63 100.76 94.0 5.63} {
+    rect metal2 [expr {$x - 1.0}] 1.0 [expr {$x + 1.0}] $bottom
+    stack 1 2 [expr {$x - 1.0}] 1.0 [expr {$x + 1.0}] 2.0
+    rect metal1 $ring 1.5 [expr {$ring + 1.0}] [expr {$bottom - 0.8}]
+}
+
+# tie every dummy terminal to a ground spine beside it
+foreach {x spine} {45.0 40.5 81.0 84.5} {
+    set left [expr {min($x - 0.5, $spine)}]
+    set right [expr {max($x + 0.5, $spine + 1.0)}]
+    rect metal1 [expr {$x - 0.5}] [expr {$row + 1.01}] [expr {$x + 0.5}] [expr {$row + 4.5}]
+    rect metal1 $left [expr {$row + 3.9}] $right [expr {$row + 4.5}]
+    rect metal1 [expr {$x - 0.5}] [expr {$row - 4.5}] [expr {$x + 0.5}] [expr {$row - 1.26}]
+    rect metal1 $left [expr {$row - 4.5}] $right [expr {$row - 3.9}]
+    rect metal2 [expr {min($x, $spine)}] [expr {$row - 0.5}] [expr {max($x, $spine + 1.0)}] [expr {$row + 0.5}]
+    stack 1 2 $spine [expr {$row - 0.5}] [expr {$spine + 1.0}] [expr {$row + 0.5}]
+}
+
+# run the left spine from the bus to the top edge
+# The right spine ends on RE2a's guard ring, which is tied to the bus below it.
+rect metal1 40.5 1.0 41.5 23.5
+rect metal1 84.5 7.25 85.5 [expr {$row + 4.5}]
+pin gnd metal1 40.5 22.5 41.5 23.5
+
+# tie the base resistors' guard rings to the spines
+rect metal1 39.2 [expr {$row - 0.5}] 40.6 [expr {$row + 0.5}]
+rect metal1 85.4 [expr {$row - 0.5}] 91.3 [expr {$row + 0.5}]
+
+# tie the filter resistors' guard rings to the bus
+rect metal1 2.2 1.0 2.8 3.3
+rect metal1 114.86 1.0 115.4 3.3
+
+# bring RB1 back to the Q1 base bus
+rect metal2 38.07 [expr {$row - 5.0}] 39.07 [expr {$row + 0.43}]
+rect metal2 38.07 [expr {$row - 5.0}] 55.0 [expr {$row - 4.0}]
+stack 1 2 52.0 [expr {$row - 5.0}] 55.0 [expr {$row - 4.0}]
+
+# bring RB2 back to the Q2 base bus
+rect metal2 91.5 [expr {$row - 5.0}] 92.5 [expr {$row + 0.43}]
+rect metal2 70.5 [expr {$row - 5.0}] 92.5 [expr {$row - 4.0}]
+stack 1 2 70.5 [expr {$row - 5.0}] 73.5 [expr {$row - 4.0}]
+
+# join ip1: Q1 collectors, RB1 and RS1
+rect metal2 2.84 [expr {$row + 4.0}] 60.0 [expr {$row + 5.0}]
+stack 1 2 53.0 [expr {$row + 4.0}] 58.0 [expr {$row + 5.0}]
+rect metal2 2.84 7.865 3.84 23.5
+pin ip1 metal2 2.84 22.5 3.84 23.5
+
+# join ip2: Q2 collectors, RB2 and RS2
+rect metal2 66.0 [expr {$row + 4.0}] 116.5 [expr {$row + 5.0}]
+stack 1 2 67.0 [expr {$row + 4.0}] 73.5 [expr {$row + 5.0}]
+rect metal2 115.5 7.865 116.5 23.5
+pin ip2 metal2 115.5 22.5 116.5 23.5
+
+# take each filter resistor's lower end up to its capacitor's top plate
+foreach {x plate} {3.34 0 116.0 1} {
+    rect metal2 [expr {$x - 0.5}] 0.6 [expr {$x + 0.5}] 4.135
+    stack 2 6 [expr {$x - 1.0}] 0.6 [expr {$x + 1.0}] 2.6
+    rect metal6 [expr {$x - 1.0}] -3.0 [expr {$x + 1.0}] 2.6
+}
+
+# bring the filtered bases out at the side edges on TopMetal1
+pin vb1 metal6 0.0 -42.425 3.0 -40.425
+pin vb2 metal6 119.06 -42.425 122.06 -40.425
+
+# vcc has no device in this core, so it is only a labelled pad on the top edge
+pin vcc metal2 119.0 22.5 120.0 23.5
+
+# write the GDS by name from inside its folder, since a path would become the top cell's name
+cd build/gds
+gds write bias_mirror
+quit -noprompt
