@@ -43,7 +43,7 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set rb1 [magic::gencell_makecell sg13g2::rppd w 1.0 l 34.75 bar 0]
 set rb2 [magic::gencell_makecell sg13g2::rppd w 1.0 l 23.52 bar 0]
 set re1 [magic::gencell_makecell sg13g2::rppd w 20.0 l 2.43 bar 0]
-set re2 [magic::gencell_makecell sg13g2::rppd w 20.0 l 0.63 bar 0]
+set re2 [magic::gencell_makecell sg13g2::rppd w 40.0 l 0.81 bar 0]
 set rs [magic::gencell_makecell sg13g2::rppd w 1.0 l 3.62 bar 0]
 set cb [magic::gencell_makecell sg13g2::cap_cmim w 57.73 l 57.73]
 
@@ -78,9 +78,10 @@ place $rb1 20.955 $row 90
 place $rb2 104.0 $row 90
 
 # place the emitter and filter resistors between the row and the capacitors
-place $re1 55.8 6.0
-place $re2 78.28 6.0
-place $re2 100.76 6.0
+# RE1, RE2a and RE2b sit side by side in the emitters' order, so no emitter route crosses another.
+place $re1 16.7 6.0
+place $re2 49.6 6.0
+place $re2 92.5 6.0
 place $rs 3.34 6.0
 place $rs 116.0 6.0
 
@@ -111,33 +112,37 @@ foreach x [concat $q1 $q2a $q2b] {
     rect via2 [expr {$x - 0.75}] [expr {$row - 0.6}] [expr {$x + 0.75}] [expr {$row + 0.6}]
 }
 
-# join the Q1 emitters and drop them to RE1
+# cover each emitter resistor's top terminal with a Metal2 and Metal3 bar
+# Fed at one end, a bare 40 um terminal would add about 2 ohm to the 7 ohm of RE2a or RE2b.
+foreach {x half top} {16.7 9.93 7.27 49.6 19.93 6.46 92.5 19.93 6.46} {
+    stack 2 3 [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + 2.0}]
+}
+
+# join the Q1 emitters and run them over to RE1
 rect metal3 51.275 [expr {$row - 1.2}] 60.325 [expr {$row + 1.2}]
-rect metal3 55.3 8.6 56.3 [expr {$row - 1.2}]
-stack 2 3 54.8 8.6 56.8 10.0
-rect metal2 54.8 7.27 56.8 10.0
+rect metal3 52.0 13.27 56.0 [expr {$row - 1.2}]
+rect metal3 6.77 9.27 56.0 13.27
 tag e1 metal3 51.5 [expr {$row - 1.0}] 53.0 [expr {$row + 1.0}]
 
 # drop the QR2a emitter to RE2a
-rect metal3 65.675 [expr {$row - 1.2}] 69.5 [expr {$row + 1.2}]
-rect metal3 68.5 7.7 69.5 [expr {$row - 1.2}]
-stack 2 3 68.5 7.7 70.5 9.2
-rect metal2 68.5 6.37 70.5 9.2
-tag e2a metal3 68.5 10.0 69.5 12.0
+rect metal3 63.825 8.46 67.525 [expr {$row + 1.2}]
+tag e2a metal3 64.5 10.0 66.5 12.0
 
-# run the QR2b emitter over to RE2b
-rect metal3 72.875 [expr {$row - 1.2}] 74.725 [expr {$row + 1.2}]
-rect metal3 73.3 9.5 74.3 [expr {$row - 1.2}]
-rect metal3 73.3 9.5 93.0 10.5
-stack 2 3 91.0 9.0 93.0 10.5
-rect metal2 91.0 6.37 93.0 10.5
-tag e2b metal3 80.0 9.5 82.0 10.5
+# drop the QR2b emitter to RE2b
+rect metal3 72.875 8.46 76.575 [expr {$row + 1.2}]
+tag e2b metal3 73.5 10.0 75.5 12.0
 
-# take the emitter resistors' lower ends and guard rings to ground
-foreach {x ring bottom} {55.8 47.0 4.73 78.28 71.0 5.63 100.76 94.0 5.63} {
-    rect metal2 [expr {$x - 1.0}] 1.0 [expr {$x + 1.0}] $bottom
-    stack 1 2 [expr {$x - 1.0}] 1.0 [expr {$x + 1.0}] 2.0
+# take the emitter resistors' lower terminals and guard rings to ground
+# The Metal2 sheets span whole terminals, for the same reason as the bars above.
+foreach {x half bottom ring} {16.7 9.93 4.73 8.0 49.6 19.93 5.54 35.0 92.5 19.93 5.54 75.0} {
+    rect metal2 [expr {$x - $half}] 1.0 [expr {$x + $half}] $bottom
     rect metal1 $ring 1.5 [expr {$ring + 1.0}] [expr {$bottom - 0.8}]
+}
+
+# join the sheets to the bus
+# The rows stop short of the capacitor ties, whose own Via1 already joins the bus there.
+foreach {left right} {6.77 26.63 33.0 69.53 72.57 92.23 95.73 112.43} {
+    stack 1 2 $left 1.0 $right 2.0
 }
 
 # tie every dummy terminal to a ground spine beside it
@@ -153,9 +158,12 @@ foreach {x spine} {45.0 40.5 81.0 84.5} {
 }
 
 # run the left spine from the bus to the top edge
-# The right spine ends on RE2a's guard ring, which is tied to the bus below it.
-rect metal1 40.5 1.0 41.5 23.5
-rect metal1 84.5 7.25 85.5 [expr {$row + 4.5}]
+# RE2a lies under it, so it jogs down the gap between RE1 and RE2a.
+# The right spine ends on RE2b's guard ring, which is tied to the bus below it.
+rect metal1 40.5 10.5 41.5 23.5
+rect metal1 27.75 10.5 41.5 11.5
+rect metal1 27.75 1.0 28.55 11.5
+rect metal1 84.5 7.3 85.5 [expr {$row + 4.5}]
 pin gnd metal1 40.5 22.5 41.5 23.5
 
 # tie the base resistors' guard rings to the spines
