@@ -3,8 +3,8 @@
 
 Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 cascode_core
 
-* Ls, 1.0 nH: series coil between the stages, centred on the extracted cores so that slow_hot keeps its gain at 36 GHz
-XLs in ls2 coil_q10 l=1e-09
+* Ls, 1.15 nH: series coil between the stages, centred on the extracted cores so that slow_hot keeps its gain at 36 GHz
+XLs in ls2 coil_q10 l=1.15e-09
 * L_E2, 0.09 nH: gm2 x w x L_E2 = 2.2 at 31 GHz, so the coil still sets the stage
 XLe2 e2 emitter_return coil_q10 l=9e-11
 * Lp2, 0.35 nH: shunt peaking of the output, with Cout as the output match
