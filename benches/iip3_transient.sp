@@ -37,7 +37,7 @@ save v(rfout) v(source) v(xdut.xgain.xcore.base2)
 * drive -50 dBm available a tone (2.0 mV peak open-circuit)
 alter vtone1 sin = [ 0 2e-3 31.000e9 ]
 alter vtone2 sin = [ 0 2e-3 31.050e9 ]
-tran 0.25p 30n 0 0.25p
+tran 0.25p 60n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
 let vbase2 = v(xdut.xgain.xcore.base2)
@@ -46,7 +46,7 @@ wrdata iip3_low.txt vout vsource vbase2
 * drive -40 dBm available a tone (6.32 mV peak)
 alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
 alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
-tran 0.25p 30n 0 0.25p
+tran 0.25p 60n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
 let vbase2 = v(xdut.xgain.xcore.base2)

@@ -11,7 +11,8 @@ from runfiles import MeasureError, main, read_table, window  # noqa: E402
 
 TONE1_HZ = 31.000e9
 TONE2_HZ = 31.050e9
-WINDOW_S = (10e-9, 30e-9)  # one whole period of the 50 MHz spacing, after the coupling settles
+# one whole period of the 50 MHz spacing, after 40 ns in which the bias network settles to the rectified tones
+WINDOW_S = (40e-9, 60e-9)
 STEP_S = 0.25e-12
 LEVELS = ("low", "high")
 
