@@ -23,7 +23,7 @@ test: deps
 # draw each core in Magic, then add EXTBlock over its rppd bodies
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/add_extblock.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	$(PYTHON_EXE) layout/add_extblock.py $@

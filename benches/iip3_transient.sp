@@ -34,18 +34,19 @@ set wr_vecnames
 set wr_singlescale
 save v(rfout) v(source) v(xdut.xgain.xcore.base2)
 
-* drive -50 dBm available a tone (2.0 mV peak open-circuit)
-alter vtone1 sin = [ 0 2e-3 31.000e9 ]
-alter vtone2 sin = [ 0 2e-3 31.050e9 ]
+* drive -40 dBm available a tone (6.32 mV peak open-circuit)
+* At -50 dBm the products of the fast corners sink into the transient's floor of about -100 dBV.
+alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
+alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
 tran 0.25p 60n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
 let vbase2 = v(xdut.xgain.xcore.base2)
 wrdata iip3_low.txt vout vsource vbase2
 
-* drive -40 dBm available a tone (6.32 mV peak)
-alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
-alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
+* drive -30 dBm available a tone (20 mV peak), still 10 dB under compression
+alter vtone1 sin = [ 0 20e-3 31.000e9 ]
+alter vtone2 sin = [ 0 20e-3 31.050e9 ]
 tran 0.25p 60n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)

@@ -1,41 +1,6 @@
 # Bias mirror layout
 
-# paint one rectangle, in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# paint a metal rectangle and label it as a port
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# name an inner net where it is already painted
-proc tag {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
-
-# stack vias from metal $low up to metal $high over one rectangle
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        # Magic puts the cuts only 5 nm inside a painted Via1 to Via4 and 0.1 um inside TopVia1.
-        # Inset them so that the end caps (V*.c1) and TopMetal1's 0.42 um around TopVia1 (TV1.d) hold.
-        set inset [expr {$level == 5 ? 0.35 : ($level == 6 ? 0.0 : 0.1)}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-# place a cell with its origin at x y, optionally turned
-proc place {cell x y {turn 0}} {
-    getcell $cell $turn child 0 0 parent $x $y
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # read the kit HBT and make the generator devices
 gds readonly true
@@ -103,8 +68,8 @@ rect metal1 51.275 [expr {$row + 4.0}] 60.325 [expr {$row + 5.0}]
 rect metal1 51.275 [expr {$row - 5.0}] 60.325 [expr {$row - 4.0}]
 rect metal1 65.675 [expr {$row + 4.0}] 74.725 [expr {$row + 5.0}]
 rect metal1 65.675 [expr {$row - 5.0}] 74.725 [expr {$row - 4.0}]
-tag b1 metal1 56.5 [expr {$row - 5.0}] 58.5 [expr {$row - 4.0}]
-tag b2 metal1 66.0 [expr {$row - 5.0}] 68.0 [expr {$row - 4.0}]
+mark b1 metal1 56.5 [expr {$row - 5.0}] 58.5 [expr {$row - 4.0}]
+mark b2 metal1 66.0 [expr {$row - 5.0}] 68.0 [expr {$row - 4.0}]
 
 # land a Via2 on every emitter
 foreach x [concat $q1 $q2a $q2b] {
@@ -122,15 +87,15 @@ foreach {x half top} {16.7 9.93 7.27 49.6 19.93 6.46 92.5 19.93 6.46} {
 rect metal3 51.275 [expr {$row - 1.2}] 60.325 [expr {$row + 1.2}]
 rect metal3 52.0 13.27 56.0 [expr {$row - 1.2}]
 rect metal3 6.77 9.27 56.0 13.27
-tag e1 metal3 51.5 [expr {$row - 1.0}] 53.0 [expr {$row + 1.0}]
+mark e1 metal3 51.5 [expr {$row - 1.0}] 53.0 [expr {$row + 1.0}]
 
 # drop the QR2a emitter to RE2a
 rect metal3 63.825 8.46 67.525 [expr {$row + 1.2}]
-tag e2a metal3 64.5 10.0 66.5 12.0
+mark e2a metal3 64.5 10.0 66.5 12.0
 
 # drop the QR2b emitter to RE2b
 rect metal3 72.875 8.46 76.575 [expr {$row + 1.2}]
-tag e2b metal3 73.5 10.0 75.5 12.0
+mark e2b metal3 73.5 10.0 75.5 12.0
 
 # take the emitter resistors' lower terminals and guard rings to ground
 # The Metal2 sheets span whole terminals, for the same reason as the bars above.

@@ -1,41 +1,6 @@
 # Common-base core layout
 
-# paint one rectangle, in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# paint a metal rectangle and label it as a port
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# paint a metal rectangle and label its net without a port
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-# stack vias from metal $low up to metal $high over one rectangle
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        # Magic leaves almost no end cap around Via1 to Via4 and TopVia1.
-        # Inset the cuts so that V*.c1 and TV1.d hold.
-        set inset [expr {$level == 5 ? 0.35 : ($level == 6 ? 0.0 : 0.1)}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-# place a cell with its origin at x y
-proc place {cell x y} {
-    getcell $cell child 0 0 parent $x $y
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # read the kit HBT and make the generator devices
 gds readonly true
