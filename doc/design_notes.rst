@@ -126,9 +126,52 @@ Q2's base saw about 2.3 kohm at the 50 MHz two-tone difference with R_iso2 at 4 
 
 R_iso2 was lowered to 0.53 kohm, which with the 10 pF filter gives about 0.6 kohm at 50 MHz, and Ic2 rose by 8 % within the 8 mW target. The gain ahead of Q2 was kept, because slow_hot has no gain to spare. The two-tone bench also reads the products at Q2's base, which gives stage 1's own IIP3 referred to the input (``iip3_base2_*``).
 
-``make iip3-transient`` runs two tones at 31.000 and 31.050 GHz at -50 and -40 dBm of available power a tone. The script takes the tones and products over one 20 ns period of the spacing, from 40 to 60 ns. The window started at 10 ns at first. On the extracted cores the bias network was then still settling to the rectified tones, and that slow change modulated the gain, so the low level at fast_hot read -18.7 dBm against -12.0 dBm at the high level. A settling that does not scale with the drive shows up as exactly that 10 dB step per 10 dB of drive, so the window now starts at 40 ns.
+``make iip3-transient`` runs two tones at 31.000 and 31.050 GHz at two levels of available power a tone. The script takes the tones and products over one 20 ns period of the spacing, from 40 to 60 ns. The window started at 10 ns at first. On the extracted cores the bias network was then still settling to the rectified tones, and that slow change modulated the gain, so the low level at fast_hot read -18.7 dBm against -12.0 dBm at the high level. A settling that does not scale with the drive shows up as exactly that 10 dB step per 10 dB of drive, so the window now starts at 40 ns.
 
-IIP3_TABLE
+The levels are now -40 and -30 dBm a tone. At -50 dBm the products of the fast corners lay under the transient's floor of about -100 dBV, so that level read up to 10 dB low there, while -30 dBm is still 10 dB under compression. The figures below come from ``make iip3-transient`` of 2026-12-22 on the extracted cores. The stage 1 figure is the IIP3 read from the tones and products at Q2's base.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Gain at 31 GHz
+     - IIP3 at -40 dBm
+     - IIP3 at -30 dBm
+     - Stage 1 alone at -30 dBm
+     - Schematic before drawing
+   * - tt
+     - 15.8 dB
+     - -6.5 dBm
+     - -6.6 dBm
+     - -1.3 dBm
+     - -5.7 dBm
+   * - slow_cold
+     - 14.8 dB
+     - -9.1 dBm
+     - -9.2 dBm
+     - -3.0 dBm
+     - -8.2 dBm
+   * - slow_hot
+     - 13.6 dB
+     - -5.9 dBm
+     - -6.5 dBm
+     - -0.6 dBm
+     - -4.6 dBm
+   * - fast_cold
+     - 17.1 dB
+     - -11.8 dBm
+     - -11.2 dBm
+     - -8.7 dBm
+     - -7.7 dBm
+   * - fast_hot
+     - 16.5 dB
+     - -10.3 dBm
+     - -9.4 dBm
+     - -8.1 dBm
+     - -4.6 dBm
+
+The last column is the same target on the schematic of attempt 1 (L_E2 0.15 nH, -40 dBm, window from 10 ns). The first circuit gave -12.6 dBm at tt, -15.8 dBm at slow_cold and -15.1 dBm at fast_cold. Every corner now clears -12 dBm. The fast corners miss the -10 dBm aim by up to 1.8 dB, because L_E2 was lowered from 0.15 to 0.09 nH to hold the gain at slow_hot, which leaves Q2 less feedback and loads the inter-stage network with a lower, less linear input. The fast corners also have the most gain ahead of Q2. The IIP3 row of the specification is judged on the model, which is not built yet.
 
 Noise figure
 ------------

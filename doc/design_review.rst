@@ -36,7 +36,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - A cubic-only memoryless model misses the IIP3 row. The second-order products at 50 MHz and 62 GHz move both stages by several dB.
      - serious
      - The model fits a1, a2 and a3 of each stage and carries the second-order products through the network impedances at the difference and the second harmonic. It prints the cubic-only IIP3 beside the full one.
-     - Run: ``make iip3-transient`` at all five corners, recorded in the design notes. After the rework of case 14 the worst is -8.2 dBm (slow_cold). Later: the ``model`` bench at every corner, whose row stands in ``signoff/pending``.
+     - Run: ``make iip3-transient`` at all five corners, recorded in the design notes. After the rework of case 14 the worst is -11.8 dBm (fast_cold) on the extracted cores. Later: the ``model`` bench at every corner, whose row stands in ``signoff/pending``.
    * - 6
      - The noise budget left out re and the scaling of internal sources with temperature. At slow_hot the noise figure reaches 6.44 to 6.57 dB against the 6.5 dB row.
      - serious
@@ -81,7 +81,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - Q2's base sees about 2.3 kohm at the 50 MHz two-tone difference (R_iso2 = 4 kohm with Cc), so the second-order base current develops a voltage there that mixes back into IM3. The transistor two-tone gave -12.6 dBm at tt and -15.8 dBm at slow_cold.
      - serious
      - R_iso2 is 0.53 kohm and Q2's reference has two units, so the base sees about 0.6 kohm at 50 MHz. Ic2 rose by 8 % to 3.23 mA. L_E2 fell to 0.09 nH to win back the gain that R_iso2's load and the extracted wiring took. The products are also read at Q2's base, which splits the two stages' shares.
-     - Run: ``make iip3-transient`` at all five corners gives -5.7 dBm at tt and -8.2 dBm at slow_cold at worst. Later: the ``model`` bench at every corner.
+     - Run: ``make iip3-transient`` at all five corners on the extracted cores gives -6.6 dBm at tt and -11.8 dBm at fast_cold at worst. Later: the ``model`` bench at every corner.
    * - 15
      - S21 was 8.94 dB at 36 GHz at slow_hot, because the inter-stage resonance moves down as the HBTs slow and the MIM capacitors grow.
      - serious

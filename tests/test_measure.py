@@ -31,6 +31,14 @@ def run_script(script, tmp_path, files, log="clean_run.log", temperature="27"):
     return result.returncode, figures
 
 
+def run_deck(tmp_path, name, deck):
+    """Run one ngspice deck in the run folder, with its log where the scripts read it."""
+    (tmp_path / name).write_text(deck)
+    with open(tmp_path / "run.log", "w") as log:
+        ngspice = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
+    assert ngspice.returncode == 0
+
+
 # sparam
 def test_sparam_known_two_port(tmp_path):
     code, figures = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p"})
@@ -132,10 +140,7 @@ def test_noise_fails_without_good_data(tmp_path, files):
 def test_noise_of_a_pad_through_ngspice(tmp_path, temperature, expected_db):
     # A matched pad of loss L at T has F = 1 + (L - 1) T / 290 K, whatever the source's own temperature.
     deck = open(os.path.join(CASES, "pad_noise.sp")).read().replace(".temp 16.85", f".temp {temperature}")
-    (tmp_path / "pad_noise.sp").write_text(deck)
-    with open(tmp_path / "run.log", "w") as log:
-        ngspice = subprocess.run(["ngspice", "-b", "pad_noise.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
-    assert ngspice.returncode == 0
+    run_deck(tmp_path, "pad_noise.sp", deck)
     code, figures = run_script("noise.py", tmp_path, {}, log=None)
     assert code == 0
     assert figures["nf_avg_db"] == pytest.approx(expected_db, abs=1e-3)
@@ -247,10 +252,7 @@ def test_iip3_known_tones_either_order(tmp_path):
 
 
 def test_iip3_of_a_known_cubic_through_ngspice(tmp_path):
-    shutil.copy(os.path.join(CASES, "cubic_two_tone.sp"), tmp_path)
-    with open(tmp_path / "run.log", "w") as log:
-        ngspice = subprocess.run(["ngspice", "-b", "cubic_two_tone.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
-    assert ngspice.returncode == 0
+    run_deck(tmp_path, "cubic_two_tone.sp", open(os.path.join(CASES, "cubic_two_tone.sp")).read())
     code, figures = run_script("iip3.py", tmp_path, {}, log=None)
     assert code == 0
     for level in ("low", "high"):

@@ -41,7 +41,7 @@ The table gives the run `signoff run signoff/truka.toml` of 2026-12-22 (signoff 
 
 Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml` and `signoff/bias_mirror.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS.
 
-IIP3_SENTENCE `doc/design_notes.rst` gives it at each corner, the attempts at every row that missed, the crossings and mismatch runs, and every design failure so far. `doc/design_review.rst` gives the findings of the plan's reviews and the test that covers each. Everything not met yet stands in `signoff/pending`, with its reason: the model, its two rows and its fault, and the datasheet.
+The transistor two-tone run outside CI (`make iip3-transient`, extracted cores) gives IIP3 of -6.6 dBm at tt and -11.8 dBm at its worst (fast_cold), above the -12 dBm limit at all five corners. The IIP3 row itself is judged on the model, which is not built yet. `doc/design_notes.rst` gives it at each corner, the attempts at every row that missed, the crossings and mismatch runs, and every design failure so far. `doc/design_review.rst` gives the findings of the plan's reviews and the test that covers each. Everything not met yet stands in `signoff/pending`, with its reason: the model, its two rows and its fault, and the datasheet.
 
 ## Layout
 
@@ -68,7 +68,7 @@ Three targets are not part of CI, and their results are recorded in the design n
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make iip3-transient` | the two-tone transient at the five corners | about 8 minutes |
+| `make iip3-transient` | the two-tone transient at the five corners | about 20 minutes |
 | `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C | about 2 minutes |
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature | under a minute |
 
