@@ -254,7 +254,7 @@ Q2's collector-base junction is forward biased at every corner (-0.18 V at tt an
 Layout
 ------
 
-Each of ``cb_core``, ``cascode_core`` and ``bias_mirror`` is one Magic Tcl script under ``layout/``, and ``make layout`` writes the GDS under ``build/gds``. The HBTs are the kit's npn13G2 cell, and the rppd, rsil and cap_cmim come from Magic's generators. ``layout/add_extblock.py`` adds the EXTBlock layer over each rppd body, which Magic leaves out and without which LVS sees no resistor. Q1's six units and Q2's and Q3's eight units each sit side by side on one emitter strap. The mirror's four reference units sit in one row with a dummy at both ends (D QR1a QR1b QR2a QR2b D). The coil and RF pins are on TopMetal2 at the core edges.
+Each of ``cb_core``, ``cascode_core`` and ``bias_mirror`` is one Magic Tcl script under ``layout/``, and ``make layout`` writes the GDS under ``build/gds``. The HBTs are the kit's npn13G2 cell, and the rppd, rsil and cap_cmim come from Magic's generators. ``layout/add_extblock.py`` adds the EXTBlock layer over each rppd body, which Magic leaves out and without which LVS sees no resistor. Q1's six units and Q2's eight units each sit side by side on one emitter strap, and each Q3 unit sits straight above its Q2 unit. The mirror's four reference units sit in one row with a dummy at both ends (D QR1a QR1b QR2a QR2b D). The coil and RF pins are on TopMetal2 at the core edges.
 
 .. list-table::
    :header-rows: 1
