@@ -28,12 +28,17 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def figures(table):
-    """Tone powers in 50 ohm: available from the source's open-circuit voltage, delivered at the output."""
+def resample(table, name):
+    """One signal on an even grid over the window."""
     mask = window(table["time"], *WINDOW_S)
     grid = np.arange(WINDOW_S[0], WINDOW_S[1], STEP_S)
-    source = np.interp(grid, table["time"][mask], table["vsource"][mask])
-    output = np.interp(grid, table["time"][mask], table["vout"][mask])
+    return grid, np.interp(grid, table["time"][mask], table[name][mask])
+
+
+def figures(table):
+    """Tone powers in 50 ohm: available from the source's open-circuit voltage, delivered at the output."""
+    grid, source = resample(table, "vsource")
+    _, output = resample(table, "vout")
 
     def available(frequency):
         return dbm(tone_amplitude(grid, source, frequency) ** 2 / (8 * 50))
@@ -49,9 +54,7 @@ def figures(table):
 
 def base_figures(table, pin):
     """IIP3 of stage 1 alone, from the tone and product voltages at Q2's base."""
-    mask = window(table["time"], *WINDOW_S)
-    grid = np.arange(WINDOW_S[0], WINDOW_S[1], STEP_S)
-    base = np.interp(grid, table["time"][mask], table["vbase2"][mask])
+    grid, base = resample(table, "vbase2")
     tone = min(tone_amplitude(grid, base, frequency) for frequency in (TONE1_HZ, TONE2_HZ))
     product = max(tone_amplitude(grid, base, frequency)
                   for frequency in (2 * TONE1_HZ - TONE2_HZ, 2 * TONE2_HZ - TONE1_HZ))
