@@ -17,15 +17,7 @@ Rload rfout 0 50
 Xdut rfin rfout vcc 0 truka_lna
 
 * guide the operating point to the live core
-* Start the operating point in gmin stepping from a guess at every bias node, with 1 Tohm shunts on every node,
-* because a plain first Newton step drives the self-heated HBTs to NaN, and then the mirror's shorted dummies
-* to a singular matrix, in some mismatch samples at 125 C.
-.options rshunt=1e12 noopiter
-.nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
-+ v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84
-+ v(xdut.xmirror.b1)=0.75 v(xdut.xmirror.b2)=0.8 v(xdut.xinput.xcore.base)=0.75 v(xdut.xinput.xcore.drop)=0.92
-+ v(xdut.col)=0.9 v(xdut.xgain.xcore.base2)=0.8 v(xdut.xgain.xcore.mid)=0.62 v(xdut.xgain.xcore.base3)=1.42
-+ v(xdut.xgain.col3)=1.4
+.include $ROOT/benches/operating_point.inc
 
 .control
 set wr_vecnames

@@ -3,7 +3,7 @@
 
 Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 cascode_core
 
-* Ls, 1.15 nH: series coil between the stages, centred on the extracted cores so that slow_hot keeps its gain at 36 GHz
+* Ls, 1.15 nH: series coil between the stages, centred on the extracted cores so that slow_hot keeps its gain at both band edges
 XLs in ls2 coil_q10 l=1.15e-09
 * L_E2, 0.09 nH: gm2 x w x L_E2 = 2.2 at 31 GHz, so the coil still sets the stage
 XLe2 e2 emitter_return coil_q10 l=9e-11

@@ -1,0 +1,11 @@
+* Operating point guide for the whole-amplifier benches
+
+* start in gmin stepping from a guess at every bias node
+* A plain first Newton step drives the self-heated HBTs to NaN, and then the mirror's shorted dummies to a
+* singular matrix, in some mismatch samples at 125 C. The 1 Tohm shunts hold every node through gmin stepping.
+.options rshunt=1e12 noopiter
+.nodeset v(xdut.xptat.nb)=0.85 v(xdut.xptat.pg)=0.8 v(xdut.xptat.eb)=0.06
++ v(xdut.ip1)=0.78 v(xdut.ip2)=0.84 v(xdut.vb1)=0.78 v(xdut.vb2)=0.84
++ v(xdut.xmirror.b1)=0.75 v(xdut.xmirror.b2)=0.8 v(xdut.xinput.xcore.base)=0.75 v(xdut.xinput.xcore.drop)=0.92
++ v(xdut.col)=0.9 v(xdut.xgain.xcore.base2)=0.8 v(xdut.xgain.xcore.mid)=0.62 v(xdut.xgain.xcore.base3)=1.42
++ v(xdut.xgain.col3)=1.4
