@@ -43,8 +43,8 @@ signoff: deps layout
 sparam noise startup dc: deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# run the transistor two-tone outside CI, at every corner
-IIP3_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+# run the transistor two-tone outside CI, by default at the corners that the datasheet compares with the model
+IIP3_CORNERS ?= tt,slow_cold,fast_cold
 
 iip3-transient: deps layout
 	signoff sim benches/iip3_transient.toml iip3 --corner $(IIP3_CORNERS) -j 5 --out build/iip3

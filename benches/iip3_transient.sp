@@ -30,7 +30,7 @@ save v(rfout) v(source) v(xdut.xgain.xcore.base2)
 * At -50 dBm the products of the fast corners sink into the transient's floor of about -100 dBV.
 alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
 alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
-tran 0.25p 60n 0 0.25p
+tran 0.25p 140n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
 let vbase2 = v(xdut.xgain.xcore.base2)
@@ -39,7 +39,7 @@ wrdata iip3_low.txt vout vsource vbase2
 * drive -30 dBm available a tone (20 mV peak), still 10 dB under compression
 alter vtone1 sin = [ 0 20e-3 31.000e9 ]
 alter vtone2 sin = [ 0 20e-3 31.050e9 ]
-tran 0.25p 60n 0 0.25p
+tran 0.25p 140n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
 let vbase2 = v(xdut.xgain.xcore.base2)

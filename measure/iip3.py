@@ -11,8 +11,9 @@ from runfiles import MeasureError, main, read_table, window  # noqa: E402
 
 TONE1_HZ = 31.000e9
 TONE2_HZ = 31.050e9
-# one whole period of the 50 MHz spacing, after 40 ns in which the bias network settles to the rectified tones
-WINDOW_S = (40e-9, 60e-9)
+# one whole period of the 50 MHz spacing, after 120 ns in which the junctions and the bias network settle to the
+# rectified tones. The thermal pole is near 16 ns, so an earlier window holds a drifting gain that reads as IM3.
+WINDOW_S = (120e-9, 140e-9)
 STEP_S = 0.25e-12
 LEVELS = ("low", "high")
 
@@ -31,7 +32,9 @@ def dbm(watts):
 def resample(table, name):
     """One signal on an even grid over the window."""
     mask = window(table["time"], *WINDOW_S)
-    grid = np.arange(WINDOW_S[0], WINDOW_S[1], STEP_S)
+    # count the points, because arange's floating stop can add one and break the whole period
+    count = int(round((WINDOW_S[1] - WINDOW_S[0]) / STEP_S))
+    grid = WINDOW_S[0] + STEP_S * np.arange(count)
     return grid, np.interp(grid, table["time"][mask], table[name][mask])
 
 

@@ -235,8 +235,8 @@ def write_two_tone(path, stop, source, tones, products, base=((0.04, 0.05), (2e-
 
 def test_iip3_known_tones_either_order(tmp_path):
     # sources -50 and -40 dBm available, outputs -10 and -4 dBm, products -70 and -76 dBm, worst of each in both orders
-    write_two_tone(tmp_path / "iip3_low.txt", 60e-9, (2e-3, 2.2e-3), (0.1, 0.2), (1e-4, 0.5e-4))
-    write_two_tone(tmp_path / "iip3_high.txt", 60e-9, (6.9e-3, 6.32456e-3), (0.2, 0.1), (0.5e-4, 1e-4),
+    write_two_tone(tmp_path / "iip3_low.txt", 140e-9, (2e-3, 2.2e-3), (0.1, 0.2), (1e-4, 0.5e-4))
+    write_two_tone(tmp_path / "iip3_high.txt", 140e-9, (6.9e-3, 6.32456e-3), (0.2, 0.1), (0.5e-4, 1e-4),
                    base=((0.05, 0.04), (4e-6, 2e-5)))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code == 0
@@ -262,12 +262,12 @@ def test_iip3_of_a_known_cubic_through_ngspice(tmp_path):
 
 def test_iip3_fails_on_short_run(tmp_path):
     write_two_tone(tmp_path / "iip3_low.txt", 50e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
-    write_two_tone(tmp_path / "iip3_high.txt", 60e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
+    write_two_tone(tmp_path / "iip3_high.txt", 140e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code != 0
 
 
 def test_iip3_fails_without_data(tmp_path):
-    write_two_tone(tmp_path / "iip3_low.txt", 60e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
+    write_two_tone(tmp_path / "iip3_low.txt", 140e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code != 0

@@ -21,14 +21,14 @@ set wr_vecnames
 set wr_singlescale
 alter vtone1 sin = [ 0 2e-3 31.000e9 ]
 alter vtone2 sin = [ 0 2e-3 31.050e9 ]
-tran 0.25p 60n 0 0.25p
+tran 0.25p 140n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
 let vbase2 = v(base)
 wrdata iip3_low.txt vout vsource vbase2
 alter vtone1 sin = [ 0 6.3246e-3 31.000e9 ]
 alter vtone2 sin = [ 0 6.3246e-3 31.050e9 ]
-tran 0.25p 60n 0 0.25p
+tran 0.25p 140n 0 0.25p
 let vout = v(rfout)
 let vsource = v(source)
 let vbase2 = v(base)

@@ -1,0 +1,170 @@
+"""Tests of the real-number model and its fitting"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import characterise  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+NETWORK = os.path.join(ROOT, "model", "network.sv")
+
+
+def compile_sources(tmp_path, *sources):
+    program = str(tmp_path / "model.vvp")
+    print(f"compiling {', '.join(os.path.basename(source) for source in sources)}")
+    result = subprocess.run(["iverilog", "-g2012", "-o", program, *sources], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return program
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def network_figures(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("network")
+    program = compile_sources(tmp_path, NETWORK, os.path.join(CASES, "network_check.sv"))
+    result = subprocess.run(["vvp", "-n", program], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return printed(result.stdout)
+
+
+def test_series_resistor_s21(network_figures):
+    expected = 20 * math.log10(2 / 3)
+    assert network_figures["series_abcd_s21_db"] == pytest.approx(expected, abs=1e-6)
+    assert network_figures["series_nodal_s21_db"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_ladder_s21(network_figures):
+    omega = 2 * math.pi * 10e9
+    a, b, c, d = 1 - omega ** 2 * 1e-9 * 400e-15, 1j * omega * 1e-9, 1j * omega * 400e-15, 1
+    expected = 2 / (a + b / 50 + c * 50 + d)
+    assert network_figures["ladder_s21_re"] == pytest.approx(expected.real, abs=1e-8)
+    assert network_figures["ladder_s21_im"] == pytest.approx(expected.imag, abs=1e-8)
+
+
+def test_adjoint_transfer(network_figures):
+    # 25 ohm at the input, -0.2 S into 50 ohm, then -0.1 S into 50 ohm
+    assert network_figures["forward_transfer_ohm"] == pytest.approx(25 * 0.2 * 50 * 0.1 * 50, rel=1e-9)
+    assert network_figures["adjoint_transfer_ohm"] == pytest.approx(network_figures["forward_transfer_ohm"], rel=1e-9)
+
+
+def test_cascade_of_matched_gain_and_known_intercept(network_figures):
+    # 20 dB matched, then 14 dB with -10 dBm IIP3 at its input: -30 dBm at the cascade's input
+    assert network_figures["cascade_gain_db"] == pytest.approx(20 + 10 * math.log10(25), abs=1e-4)
+    assert network_figures["cascade_iip3_dbm"] == pytest.approx(-30.0, abs=1e-4)
+
+
+def test_degenerated_device_counts_second_order_once(network_figures):
+    # series inversion of i = a1 v + a2 v^2 + a3 v^3 with v = vin - R i
+    a1, a2, a3, ohm = 0.04, 0.6, 4.0, 10.0
+    loop = 1 + a1 * ohm
+    b1 = a1 / loop
+    full = (a3 * loop - 2 * a2 ** 2 * ohm) / loop ** 5
+    cubic = a3 / loop ** 4
+
+    def intercept_dbm(b3):
+        return 10 * math.log10(4 / 3 * abs(b1 / b3) / 8 / 1e-3)
+
+    assert network_figures["degenerated_iip3_dbm"] == pytest.approx(intercept_dbm(full), abs=1e-4)
+    assert network_figures["degenerated_cubic_iip3_dbm"] == pytest.approx(intercept_dbm(cubic), abs=1e-4)
+
+
+def test_larger_product_in_either_order(network_figures):
+    assert network_figures["larger_first"] == pytest.approx(9.0)
+    assert network_figures["larger_second"] == pytest.approx(9.0)
+
+
+def test_fit_returns_known_polynomial():
+    centre = 0.8
+    vbe = np.arange(centre - 0.02, centre + 0.02 + 1e-9, 0.5e-3)
+    offset = vbe - centre
+    current = 1e-4 + 3e-3 * offset + 0.05 * offset ** 2 + 0.4 * offset ** 3 - 2.0 * offset ** 4
+    coefficients = characterise.fit_polynomial(vbe, current, centre)
+    assert coefficients == pytest.approx((1e-4, 3e-3, 0.05, 0.4), rel=1e-6)
+
+
+def test_fit_fails_on_too_few_points():
+    vbe = np.array([0.79, 0.80, 0.81])
+    with pytest.raises(characterise.ModelError):
+        characterise.fit_polynomial(vbe, vbe ** 2, 0.8)
+
+
+@pytest.fixture(scope="module")
+def model_program(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("model")
+    return compile_sources(tmp_path, NETWORK, os.path.join(ROOT, "model", "truka_lna.sv"))
+
+
+def run_model(program, tmp_path, text):
+    path = tmp_path / "parameters.txt"
+    if text is not None:
+        path.write_text(text)
+    print(f"running the model on {path.name}")
+    return subprocess.run(["vvp", "-n", program, f"+parameters={path}", f"+sweep={tmp_path / 'sweep.txt'}"],
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "frequency 0 5e7\nfrequency 1 1e9\nscalar nonsense 1\n",
+    "frequency 0 5e7\nfrequency 1 1e9\nscalar temperature_k abc\n",
+    "frequency 0 5e7\nfrequency 2 1e9\n",
+    "frequency 0 5e7\nfrequency 1 1e9\nfrequency 2 31e9\nscalar temperature_k 300\n",
+    "frequency 0 5e7\nwire col nowhere 1e-15\n",
+    "frequency 0 5e7\ndevice_y q1 14 0 1 0\n",
+], ids=["missing", "unknown scalar", "garbled number", "frequency out of order", "scalars missing",
+        "unknown net", "unknown Y entry"])
+def test_model_fails_on_bad_parameters(model_program, tmp_path, text):
+    result = run_model(model_program, tmp_path, text)
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_core_contents_fails_on_unknown_element(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1\n"
+                       "X1 col base rfin gnd npn13g2 nx=1\nL1 col gnd 1n\n.ends\n"
+                       ".subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2\n.ends\n")
+    with pytest.raises(characterise.ModelError, match="does not know"):
+        characterise.core_contents(characterise.read_subcircuits(str(netlist)))
+
+
+def test_core_contents_fails_on_missing_passive(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1\n"
+                       "X1 col base rfin gnd npn13g2 nx=1\n.ends\n"
+                       ".subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2\n"
+                       "X2 mid base2 e2 gnd npn13g2 nx=1\nX3 col3 base3 mid gnd npn13g2 nx=1\n.ends\n")
+    with pytest.raises(characterise.ModelError, match="lacks the passives"):
+        characterise.core_contents(characterise.read_subcircuits(str(netlist)))
+
+
+def test_core_contents_counts_units_and_wiring():
+    netlist = os.path.join(ROOT, "circuit")
+    cells = {}
+    for core in ("cb_core", "cascode_core"):
+        cells.update(characterise.read_subcircuits(os.path.join(netlist, f"{core}.spice")))
+    units, passives, wires = characterise.core_contents(cells)
+    assert units == {"q1": 6, "q2": 8, "q3": 8}
+    assert len(passives) == len(characterise.PASSIVES)
+    assert wires == []
+
+
+def test_spice_numbers():
+    assert characterise.spice_number("4.17438e-15") == pytest.approx(4.17438e-15)
+    assert characterise.spice_number("20p") == pytest.approx(20e-12)
+    assert characterise.spice_number("1.2e-09") == pytest.approx(1.2e-9)
+    assert characterise.spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(characterise.ModelError):
+        characterise.spice_number("abc")
