@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORES := cb_core cascode_core bias_mirror
 GDS := $(patsubst %,build/gds/%.gds,$(CORES))
 
-.PHONY: deps main test layout snapshots signoff sparam noise startup dc iip3-transient breakdown-mismatch crossings clean
+.PHONY: deps main test layout snapshots signoff sparam noise startup dc model datasheet touchstone iip3-transient breakdown-mismatch crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,8 +40,26 @@ signoff: deps layout
 		signoff run $$config || exit 1; \
 	done
 
-sparam noise startup dc: deps layout
+sparam noise startup dc model: deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# simulate every corner on the extracted cores, then plot the datasheet's curves from that run
+ALL_CORNERS := tt,slow_cold,slow_hot,fast_hot,fast_cold
+
+datasheet: deps layout
+	rm -rf build/datasheet
+	signoff sim $(CONFIG) sparam noise model --corner $(ALL_CORNERS) --samples 0 -j 5 --out build/datasheet
+	$(PYTHON) doc/plots.py build/datasheet doc
+
+# write each corner's S-parameters as Touchstone for system simulation
+touchstone: deps layout
+	rm -rf build/touchstone-run build/touchstone
+	signoff sim $(CONFIG) sparam --corner $(ALL_CORNERS) --samples 0 -j 5 --out build/touchstone-run
+	mkdir -p build/touchstone
+	for corner in $$(echo $(ALL_CORNERS) | tr , ' '); do \
+		{ echo "! Truka S-parameters at $$corner, extracted cores, from make touchstone"; \
+		  cat build/touchstone-run/spec/sparam/$$corner/sparam.s2p; } > build/touchstone/truka_$$corner.s2p || exit 1; \
+	done
 
 # run the transistor two-tone outside CI, by default at the corners that the datasheet compares with the model
 IIP3_CORNERS ?= tt,slow_cold,fast_cold

@@ -24,6 +24,10 @@ Xdut rfin rfout vcc 0 truka_lna
 sp lin 159 1G 80G
 wrs2p sparam.s2p
 
+* sweep on to 300 GHz, where Q3's base return once made the output resistance negative
+sp lin 221 80G 300G
+wrs2p sparam_above.s2p
+
 * find the gain to Q2's base with port 2 silent
 alter vport2 ac = 0
 * Sweep in 1 GHz steps, because a two-point linear sweep gives a single row.

@@ -29,7 +29,10 @@ XQ3h col3 base3 mid gnd npn13G2 Nx=1
 XRb3 vcc base3 gnd rppd w=1u l=3.6u b=0
 * C_b3, 2.0 pF: grounds Q3's base at RF
 * C_b3 and the supply bypass return on pins of their own, so that the stage can put 20 pH in each path.
-XCb3 base3 gnd_b3 cap_cmim w=36.5u l=36.5u
+XCb3 base3 cb3 cap_cmim w=36.5u l=36.5u
+* R_stop, 22 ohm: damps Q3's base against C_b3's ground return, whose inductance makes the output
+* resistance negative from 110 to 150 GHz at the fast corners
+XRstop cb3 gnd_b3 gnd rppd w=20u l=1.42u b=0
 
 * R2, 5 ohm rsil: load loss with a 15 mV DC drop at 3 mA
 XR2 lp2 vcc gnd rsil w=4u l=1.58u b=0

@@ -23,8 +23,11 @@ Sizes
      - 1.15 nH, 0.34 pF
      - Series network between the stages, centred on the extracted cores so that slow_hot keeps 11 dB at both band edges
    * - L_E2
-     - 0.09 nH
-     - gm2·ω·L_E2 = 2.2 at 31 GHz. It was 0.18 nH in the first circuit and 0.15 nH on the schematic of this release, and was lowered to win back the gain that extraction took.
+     - 0.06 nH
+     - gm2·ω·L_E2 = 1.5 at 31 GHz. It was 0.18 nH in the first circuit, 0.15 nH on the first schematic and 0.09 nH on the first extracted cores. It was lowered each time to win back gain at slow_hot, last from R_stop.
+   * - R_stop
+     - 22 ohm, rppd w = 20 um
+     - In series with C_b3. It damps Q3's base against C_b3's 20 pH ground return, which made the output resistance negative from 110 to 150 GHz at the fast corners (see "Stability above 80 GHz").
    * - Lp2, Cout
      - 0.35 nH, 47 fF
      - Output network, set for the most S21 at slow_hot with the extracted collector capacitance
@@ -35,8 +38,8 @@ Sizes
      - 2 units, N = 4, RB2 = 6.12 kohm
      - Two units halve one unit's share of Ic2's spread (finding 18). RB2 is N (R_iso2 + R_S2) (finding 25).
    * - RE2a, RE2b
-     - 7.01 ohm each, rppd w = 40 um
-     - 8 times L_E2's DC resistance for each reference unit. The rppd body is flat over temperature, as the coil model is.
+     - 5.0 ohm each, rppd w = 40 um, l = 0.5 um
+     - 8 times L_E2's DC resistance (4.67 ohm) for each reference unit, rounded up to the kit's shortest rppd, which puts Ic2 about 0.5 % low. The rppd body is flat over temperature, as the coil model is.
    * - Q2 mirror input
      - 33 PMOS units, 0.81 mA
      - Ic2 = 3.23 mA at tt, 8 % above the plan, for IIP3 and gain within the 8 mW power target
@@ -47,7 +50,7 @@ Sizes
      - 2 x 5 pF each
      - 10 pF filters drawn as two cap_cmim, because the PDK allows at most 5625 um2 of MIM in one device (MIM.g)
 
-The supply power at tt is 7.88 mW, Ic1 is 0.521 mA and Ic2 is 3.23 mA (extracted, ``signoff sim signoff/truka.toml dc --corner tt``). The mirror ratio errors are within 2.5 % wherever ``dc`` runs in CI (extracted) and within 4.1 % at the crossings below.
+The supply power at tt is 7.89 mW, Ic1 is 0.521 mA and Ic2 is 3.24 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-22 with R_stop). The mirror ratio errors are within 2.5 % wherever ``dc`` runs in CI (extracted) and within 4.1 % at the crossings below.
 
 Q1's headroom
 -------------
@@ -74,8 +77,12 @@ The first drop was Ic1 times 0.96 kohm, which is PTAT. Vce1 reached 1.198 V at 1
      - 1.115 V
      - 0.023 V
      - ``make breakdown-mismatch``, extracted
+   * - The same, extracted, with R_stop and L_E2 at 0.06 nH
+     - 1.124 V (slow_hot, sample 8)
+     - 0.043 V (fast_hot, sample 5)
+     - ``make breakdown-mismatch`` of 2026-12-22, extracted
 
-The nominal figures are rows of the project's own configuration, ``breakdown_cold`` (at most 1.15 V) and ``q1_headroom`` (at least 0 V), at every process. The worst Vce at 1.6 V and 125 C over the same samples is 0.994 V (slow_hot, extracted), inside the plan's 1.05 V. The divider draws 0.44 mA.
+The nominal figures are rows of the project's own configuration, ``breakdown_cold`` (at most 1.15 V) and ``q1_headroom`` (at least 0 V), at every process. The worst Vce at 1.6 V and 125 C over the same samples is 1.009 V (slow_hot, sample 8, extracted), inside the plan's 1.05 V. The divider draws 0.44 mA. In the last run, 2 of the 180 ``dc`` runs stopped with 'singular matrix' (tt, sample 7, at 125 C and both supplies), so their rows read "not measured" there, and the worst figures above are of the other 58 samples at 125 C. This target is not part of CI, and the grid that chose the operating-point guide (see "Convergence") did not include its decks.
 
 Gain at slow_hot
 ----------------
@@ -106,14 +113,22 @@ S21 at slow_hot falls at the top of the band as the HBTs slow down and the MIM c
      - 10.45 dB
      - 9.46 dB
      - ``signoff sim``, extracted
-   * - 4. Ls 1.15 nH and Lp1 1.6 nH, centred on the extracted cores (kept)
+   * - 4. Ls 1.15 nH and Lp1 1.6 nH, centred on the extracted cores
      - 11.11 dB
      - 10.10 dB
      - ``signoff sim``, extracted
+   * - 5. R_stop 22 ohm in series with C_b3 (see "Stability above 80 GHz"), L_E2 0.09 nH
+     - 10.59 dB
+     -
+     - ``sparam`` deck on the extracted netlist of attempt 4 with R_stop added
+   * - 6. As 5 with L_E2 0.06 nH, R_stop drawn (kept)
+     - 11.24 dB
+     - 10.02 dB
+     - ``signoff run``, extracted
 
 Attempt 2 lost 6 dB and made the output resistance negative above 65 GHz. The first cascode layout ran the mid net (Q2's collectors and Q3's emitters) as a 54 by 10 um Metal3 plate over both rows, which added 20 fF to ground at Q3's emitter. With Q3's base returned through C_b3 and 20 pH, that capacitance made |S22| exceed 1 from 67 GHz up. Each Q2 collector now rises straight to the Q3 emitter above it on Metal2, with one narrow link, and K is above 54 at every corner. The Q3 collector strap was a full stack from Metal1 to TopMetal2 along the whole row, 37.5 fF on the output node. It is now Metal1 and Metal2 with the stack at its end only (21.0 fF), and Q1's collector pin stack was narrowed from 12 to 3 um (14.9 to 10.7 fF). The remaining loss was tuned out with the coils. Attempt 3 met the row but not the mismatch row, because the band moved up and slow_hot then missed at 26 GHz. Attempt 4 moved it back down.
 
-Attempt 4 leaves S21 flat within 2.6 to 4.2 dB over the corners, against the stretch row's 1.5 dB, because the fast corners keep their gain at the top of the band. The noise figure at slow_hot is 6.10 dB, inside the 6.5 dB row but above the plan's 6.0 dB target, because the lower L_E2 gives stage 2 less feedback.
+Attempt 6 leaves S21 flat within 3.1 to 4.6 dB over the corners, against the stretch row's 1.5 dB, because the fast corners keep their gain at the top of the band. The noise figure at slow_hot is 6.14 dB, inside the 6.5 dB row but above the plan's 6.0 dB target, because the lower L_E2 gives stage 2 less feedback. Lp1, Ls and Lp2 were stepped by 2 to 15 % around their values on the extracted cores of attempt 6, and none gave more than 0.02 dB at slow_hot, so they were kept.
 
 IIP3
 ----
@@ -126,52 +141,147 @@ Q2's base saw about 2.3 kohm at the 50 MHz two-tone difference with R_iso2 at 4 
 
 R_iso2 was lowered to 0.53 kohm, which with the 10 pF filter gives about 0.6 kohm at 50 MHz, and Ic2 rose by 8 % within the 8 mW target. The gain ahead of Q2 was kept, because slow_hot has no gain to spare. The two-tone bench also reads the products at Q2's base, which gives stage 1's own IIP3 referred to the input (``iip3_base2_*``).
 
-``make iip3-transient`` runs two tones at 31.000 and 31.050 GHz at two levels of available power a tone. The script takes the tones and products over one 20 ns period of the spacing, from 40 to 60 ns. The window started at 10 ns at first. On the extracted cores the bias network was then still settling to the rectified tones, and that slow change modulated the gain, so the low level at fast_hot read -18.7 dBm against -12.0 dBm at the high level. A settling that does not scale with the drive shows up as exactly that 10 dB step per 10 dB of drive, so the window now starts at 40 ns.
+``make iip3-transient`` runs two tones at 31.000 and 31.050 GHz at -40 and -30 dBm of available power a tone, on the extracted cores. The script takes the tones and products over one 20 ns period of the spacing. The window started at 10 ns at first, then at 40 ns, and now at 120 ns, each time because a settling that moves the gain during the window reads as IM3. The bias network settles in about 10 ns, but the junction temperature of a self-heated npn13G2 settles with a pole near 16 ns (see "Model"), so a window at 40 ns still held a drifting gain. The levels are -40 and -30 dBm because at -50 dBm the products of the fast corners lay under the transient's floor of about -100 dBV.
 
-The levels are now -40 and -30 dBm a tone. At -50 dBm the products of the fast corners lay under the transient's floor of about -100 dBV, so that level read up to 10 dB low there, while -30 dBm is still 10 dB under compression. The figures below come from ``make iip3-transient`` of 2026-12-22 on the extracted cores. The stage 1 figure is the IIP3 read from the tones and products at Q2's base.
+The figures below come from ``make iip3-transient IIP3_CORNERS=tt,slow_cold,slow_hot,fast_hot,fast_cold`` of 2026-12-22 on the cores with R_stop and L_E2 at 0.06 nH. The stage 1 figure is the IIP3 read from the tones and products at Q2's base.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 17 17 17 17
+   :widths: 20 20 20 20 20
 
    * - Corner
      - Gain at 31 GHz
      - IIP3 at -40 dBm
      - IIP3 at -30 dBm
      - Stage 1 alone at -30 dBm
-     - Schematic before drawing
    * - tt
-     - 15.8 dB
-     - -6.5 dBm
-     - -6.6 dBm
-     - -1.3 dBm
-     - -5.7 dBm
-   * - slow_cold
-     - 14.8 dB
-     - -9.1 dBm
-     - -9.2 dBm
-     - -3.0 dBm
-     - -8.2 dBm
-   * - slow_hot
-     - 13.6 dB
-     - -5.9 dBm
-     - -6.5 dBm
-     - -0.6 dBm
-     - -4.6 dBm
-   * - fast_cold
-     - 17.1 dB
-     - -11.8 dBm
-     - -11.2 dBm
-     - -8.7 dBm
-     - -7.7 dBm
-   * - fast_hot
      - 16.5 dB
+     - -7.7 dBm
+     - -7.9 dBm
+     - 0.2 dBm
+   * - slow_cold
+     - 15.4 dB
      - -10.3 dBm
+     - -10.5 dBm
+     - -0.5 dBm
+   * - slow_hot
+     - 14.1 dB
+     - -7.3 dBm
+     - -7.9 dBm
+     - -0.9 dBm
+   * - fast_hot
+     - 17.7 dB
+     - -8.3 dBm
      - -9.4 dBm
-     - -8.1 dBm
-     - -4.6 dBm
+     - -2.6 dBm
+   * - fast_cold
+     - 18.4 dB
+     - -9.4 dBm
+     - -9.5 dBm
+     - -4.3 dBm
 
-The last column is the same target on the schematic of attempt 1 (L_E2 0.15 nH, -40 dBm, window from 10 ns). The first circuit gave -12.6 dBm at tt, -15.8 dBm at slow_cold and -15.1 dBm at fast_cold. Every corner now clears -12 dBm. The fast corners miss the -10 dBm aim by up to 1.8 dB, because L_E2 was lowered from 0.15 to 0.09 nH to hold the gain at slow_hot, which leaves Q2 less feedback and loads the inter-stage network with a lower, less linear input. The fast corners also have the most gain ahead of Q2. The IIP3 row of the specification is judged on the model, which is not built yet.
+Every corner clears the -12 dBm row. slow_cold misses the -10 dBm aim by 0.3 to 0.5 dB. Its currents are lowest, and L_E2 at 0.06 nH leaves Q2 less feedback than the 0.09 nH before it, which gave -9.1 dBm there. The first circuit gave -12.6 dBm at tt and -15.8 dBm at slow_cold. Before R_stop, the fast corners read -11.8 dBm (fast_cold) and -10.3 dBm (fast_hot), because the amplifier oscillated near 148 GHz there and the oscillation mixed with the tones (see "Stability above 80 GHz").
+
+Model
+-----
+
+The ``model`` bench runs ``model/characterise.py`` at each corner on the same netlists as the other benches. It simulates the whole amplifier for its operating point and its S21 at 31 GHz, then one unit of each RF device held at that operating point by ideal sources:
+
+* with self-heating on, for the junction's rise and, from a 1 mV base swing at 50 MHz in a transient, its thermal impedance at the two-tone difference,
+* with ``selft=0`` and ``dtemp`` at that rise, swept 20 mV either side in base-emitter voltage. A quintic fit over 12 mV either side gives a1, a2 and a3 of the collector and the base currents, and a second unit 1 K hotter gives their temperature terms,
+* with ``selft=0`` in AC, driven at each terminal in turn, for its Y-matrix to ground at 50 MHz and from 1 to 80 GHz.
+
+It then simulates each passive of the two RF cores alone and the bias network at ``vb1`` and ``vb2`` loaded with the stages' base currents, reads the wiring capacitors of the extracted cores, and writes one parameter file. ``model/truka_lna.sv`` builds the nodal equations of the amplifier from those parameters, with each coil and its ground return as an ABCD matrix, and solves them for S21, S11 and the input-referred noise from 1 to 80 GHz. Its two-tone analysis is a Volterra series. The second-order currents of each device are carried through the whole network at 50 MHz and 62 GHz, with the junction temperature in the loop at 50 MHz, and mixed with the tones into the third-order currents, which are carried to the load at 31 GHz. ``iip3_cubic_dbm`` keeps the third-order terms alone, and ``iip3_stage1_dbm`` takes Q1 as the only nonlinear device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Model S21
+     - Transistor S21
+     - Error
+     - IIP3
+     - Cubic only
+     - Q1 alone
+   * - tt
+     - 16.51 dB
+     - 16.50 dB
+     - 0.02 dB
+     - -8.1 dBm
+     - -6.6 dBm
+     - 1.3 dBm
+   * - slow_cold
+     - 15.27 dB
+     - 15.44 dB
+     - 0.17 dB
+     - -10.9 dBm
+     - -8.6 dBm
+     - -1.4 dBm
+   * - slow_hot
+     - 14.01 dB
+     - 14.14 dB
+     - 0.13 dB
+     - -6.5 dBm
+     - -4.6 dBm
+     - 1.3 dBm
+   * - fast_hot
+     - 17.85 dB
+     - 17.66 dB
+     - 0.19 dB
+     - -4.6 dBm
+     - -3.5 dBm
+     - 3.9 dBm
+   * - fast_cold
+     - 18.56 dB
+     - 18.41 dB
+     - 0.15 dB
+     - -9.6 dBm
+     - -8.7 dBm
+     - 0.5 dBm
+
+The figures come from ``signoff run signoff/truka.toml`` of 2026-12-22. The model's S21 stays within 0.2 dB of the transistors from 20 to 45 GHz at every corner. Its noise figure reads 0.3 to 0.5 dB under ``.noise``, because it carries the shot noise of each device and the thermal noise of its base resistance, estimated from the input admittance at 80 GHz, but not the emitter and collector resistances. No row is judged on the model's noise.
+
+The transistor two-tone is the model's held-out check:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model
+     - Transistor, -40 dBm
+     - Difference
+   * - tt
+     - -8.1 dBm
+     - -7.7 dBm
+     - -0.3 dB
+   * - slow_cold
+     - -10.9 dBm
+     - -10.3 dBm
+     - -0.6 dB
+   * - fast_cold
+     - -9.6 dBm
+     - -9.4 dBm
+     - -0.3 dB
+   * - slow_hot
+     - -6.5 dBm
+     - -7.3 dBm
+     - +0.9 dB
+   * - fast_hot
+     - -4.6 dBm
+     - -8.3 dBm
+     - +3.7 dB
+
+At tt, slow_cold and fast_cold, the corners that the model is checked at, the model reads 0.3 to 0.6 dB under the transistors. At slow_hot it reads 0.9 dB over them, and at fast_hot 3.7 dB over them. The fast_hot spectrum holds no spurious tone, but its IM3 is lopsided (the upper product 1.5 to 2 dB over the lower one) and its two levels differ by 1.1 dB, so memory in the second-order path sets it there. The model's second-order currents are quasi-static, taken from DC sweeps at a fixed collector voltage. It leaves out the nonlinear charges of the junctions and the collector, which carry the 62 GHz products, and the collector voltage's own nonlinearity, which a sweep of Q3 at fast_hot showed to be negligible. Q2's collector-base voltage is -0.18 V at tt and +0.07 V at fast_hot, so its base-collector junction sits near forward bias, and its charge is a likely part. What sets the 3.7 dB was not found in this release. Every corner of the transistor two-tone also clears the -12 dBm row, fast_hot by 3.7 dB.
+
+Three findings came out of building the model:
+
+* The first model formed each device's emitter row from its common-emitter Y-parameters, so that the three terminal currents summed to zero. The substrate is a fourth terminal, and the collector-substrate current then returned through the emitter. The model's S21 ran 1.8 dB high at 36 GHz and S11 was -18.5 dB against -32.9 dB at 31 GHz. Each unit is now driven at all three terminals for its full Y-matrix to ground, and S21 agrees within 0.02 dB at tt.
+* ngspice's AC analysis turns the sign of the VBIC thermal node. With self-heating on, the thermal impedance read -11352 K/W at 1 kHz, and a unit's gm fell at low frequency, while a transient of the same unit heats in phase with its current. The thermal impedance is therefore taken from a transient. It is 1800 to 2570 K/W at -76 to -78 degrees a unit at 50 MHz, a pole near 16 ns, about three times the 4.9 ns of the kit's rth times cth.
+* The unit held at its junction temperature without self-heating must carry the current of the self-heated unit. Q3 at fast_cold differs by 0.55 %, for a reason not found here, and the bench allows 1 %.
+
+The bench compiles the model with ``iverilog -g2012`` and runs it with ``vvp`` in about 35 s a corner. Icarus Verilog 13 has no unpacked structs and no associative arrays, and its ``case`` on strings inside a function returns wrong matches, so complex numbers are the bits of two reals in one vector, and names are compared with ``if``.
 
 Noise figure
 ------------
@@ -183,10 +293,19 @@ Output match
 
 S22 is not a gate. It is -2.2 to -3.2 dB at its worst in the band over the corners (extracted, the ``signoff run`` below). A series coil at the output (0.1 to 0.4 nH) and other values of Lp2 and Cout were run on the extracted slow_hot netlist. Each one that improved S22 cost S21, so none was kept.
 
+Stability above 80 GHz
+----------------------
+
+The transistor two-tone at fast_cold read 3.5 dB under the model, and its spectrum held a tone at 148.15 GHz at -27 dBV, above the two tones. A sweep of the extracted amplifier from 1 to 300 GHz showed |S22| above 0 dB from 110 to 152 GHz at fast_cold, up to +8.8 dB at 149 GHz, and K far below 1 there. The stability rows stop at 80 GHz, so no row saw it. The cause is the cascode's base: C_b3 returns through 20 pH, so above its series resonance near 25 GHz Q3's base looks inductive, and a common-base device with an inductive base has a negative output resistance. The same mechanism made the first cascode layout unstable above 65 GHz (attempt 2 above).
+
+With the C_b3 return at 1 pH the amplifier was stable to 300 GHz, which confirms the cause. Resistance in series with C_b3 damps it. At fast_cold 10 ohm left |S22| at +0.5 dB, 15 ohm at +0.2 dB, and 22 ohm made K at least 11 from 1 to 300 GHz at every corner. An RC snubber from the output to VCC (25 to 100 ohm with 40 fF) cost 3 to 5 dB of S21 at slow_hot and did not cure it. R_stop is 22 ohm, a 20 um wide rppd drawn between C_b3's bottom plate and the ``gnd_b3`` pin. It took 0.5 dB of S21 at slow_hot, and L_E2 at 0.06 nH wins that back.
+
+``sparam`` now also sweeps from 80 to 300 GHz, and the project's row ``stability_above_80ghz`` holds K at 1 or more there at every corner. In the ``signoff run`` of 2026-12-22 the least K above 80 GHz is 1338 (fast_cold).
+
 Convergence
 -----------
 
-A failed operating point gave 'singular matrix' in some mismatch samples at slow_hot, first in the self-heated HBTs of Q2 and then, on the extracted cores, in the mirror's shorted dummy units. A ``.nodeset`` on the PTAT core alone did not prevent it, and neither did 1 Tohm shunts alone. Every bench that simulates the whole amplifier now sets a guess at every bias node and starts the operating point in gmin stepping (``noopiter``) with 1 Tohm shunts. No run of ``sparam``, ``noise``, ``startup`` or ``dc`` over the corners and the 40 samples shows the message, and the scripts still fail on it.
+A failed operating point gave 'singular matrix' in some mismatch samples at slow_hot, first in the self-heated HBTs of Q2 and then, on the extracted cores, in the mirror's shorted dummy units. A ``.nodeset`` on the PTAT core alone did not prevent it, and neither did 1 Tohm shunts alone. Every bench that simulates the whole amplifier sets a guess at every bias node in ``benches/operating_point.inc`` and starts the operating point in gmin stepping (``noopiter``) with 1 Tohm shunts. Once R_stop was in, one or two decks of a sign-off run still showed the message, and each change of the guide moved it to other decks. The guide now also sets the Q2 reference emitters and raises gmin from 1 pS to 10 pS. That pair was chosen from a grid of four shunt values and four gmin values, by rerunning every deck of one sign-off run (the corners, the 40 mismatch samples, the faults and the model's unit decks) with each pair. Two pairs left no deck with the message, and the one nearer the defaults was kept. The scripts still fail on the message, so a change of circuit can bring it back, and that grid is the way to choose again.
 
 Crossings
 ---------
@@ -205,49 +324,49 @@ Crossings
      - Vce max
      - Mirror 2 error
    * - ss, wcs, 1.6 V, -40 C
-     - 12.5 dB
-     - -18.7 dB
-     - 4.30 dB
+     - 13.0 dB
+     - -16.9 dB
+     - 4.33 dB
      - 0.08 %
      - 1.09 V
-     - -1.4 %
+     - -1.3 %
    * - ff, bcs, 1.4 V, 125 C
-     - 12.8 dB
-     - -22.4 dB
-     - 4.85 dB
+     - 13.7 dB
+     - -19.7 dB
+     - 4.88 dB
      - 0.03 %
-     - 0.78 V
-     - -2.4 %
+     - 0.77 V
+     - -1.9 %
    * - ss devices, bcs passives, 1.4 V, 125 C
-     - 11.1 dB
-     - -19.1 dB
-     - 5.80 dB
+     - 11.7 dB
+     - -17.3 dB
+     - 5.84 dB
      - 0.06 %
      - 0.81 V
-     - -3.4 %
+     - -3.1 %
    * - ss devices, bcs passives, 1.4 V, -40 C
-     - 12.1 dB
-     - -21.6 dB
-     - 4.12 dB
+     - 12.8 dB
+     - -19.0 dB
+     - 4.15 dB
      - 0.04 %
      - 0.93 V
-     - -4.0 %
+     - -3.7 %
    * - ff devices, wcs passives, 1.6 V, -40 C
-     - 13.9 dB
-     - -24.8 dB
-     - 3.54 dB
+     - 14.7 dB
+     - -23.8 dB
+     - 3.56 dB
      - 0.16 %
      - 1.09 V
-     - -1.1 %
+     - -1.0 %
    * - ff devices, wcs passives, 1.6 V, 125 C
-     - 13.3 dB
-     - -25.0 dB
-     - 5.03 dB
+     - 14.0 dB
+     - -21.3 dB
+     - 5.05 dB
      - 0.00 %
      - 0.92 V
-     - 0.7 %
+     - 0.8 %
 
-K stays above 71 and delta under 0.67 at every crossing. Every row holds at each crossing, so none became a row of its own. Q2's mirror ratio error reaches -4.0 % with slow devices and fast passives, beyond the plan's 3 %, because Q2's collector-base junction is forward biased by 0.40 V there while its references sit at one Vbe. The gain row still has 2 dB of room at that crossing, so this is recorded and not mended.
+The table comes from ``make crossings`` of 2026-12-22, on the cores with R_stop and L_E2 at 0.06 nH. K stays above 11 from 1 to 80 GHz and above 1600 from 80 to 300 GHz, and delta under 0.67, at every crossing. Every row holds at each crossing, so none became a row of its own. Q2's mirror ratio error reaches -3.7 % with slow devices and fast passives, beyond the plan's 3 %, because Q2's collector-base junction is forward biased by 0.39 V there while its references sit at one Vbe. The gain row still has 2.8 dB of room at that crossing, so this is recorded and not mended.
 
 Q2's collector-base junction is forward biased at every corner (-0.18 V at tt and -0.38 V at slow_cold on the schematic), because Q2's collector sits one Vbe below VCC. This is the plan's stack and is within the soft region of the HBT. ``dc`` prints ``vcb_q2_v`` at every corner.
 
@@ -267,8 +386,8 @@ Each of ``cb_core``, ``cascode_core`` and ``bias_mirror`` is one Magic Tcl scrip
      - 4408 um2
      - 105 fF in all. col 10.7 fF, rfin 9.8 fF and lp1 6.7 fF against 5 fF each. base 25.6 fF (5 fF) and drop 20.6 fF (2 fF) are grounded at RF by C_b1 and C_dec1.
    * - ``cascode_core``
-     - 15536 um2
-     - 236 fF in all. e2 26.7 fF, base2 21.4 fF, col3 21.0 fF and mid 20.4 fF against 5 fF each. ls2 4.8, lp2 5.3 and rfout 3.4 fF are under the estimate. base3 26.6 fF is grounded by C_b3.
+     - 18713 um2
+     - R_stop and its routes at the left edge added 3177 um2. Before that, 236 fF in all. e2 26.7 fF, base2 21.4 fF, col3 21.0 fF and mid 20.4 fF against 5 fF each. ls2 4.8, lp2 5.3 and rfout 3.4 fF are under the estimate. base3 26.6 fF is grounded by C_b3.
    * - ``bias_mirror``
      - 17694 um2
      - 163 fF in all, mostly on the emitter and ground sheets. Every net sits behind a 10 pF filter or a reference, so no RF figure moves.
@@ -277,6 +396,21 @@ The extractions come from ``signoff extract signoff/CORE.toml CORE``. The plan's
 
 Design failures
 ---------------
+
+Oscillation at 148 GHz at the fast corners
+   See "Stability above 80 GHz". R_stop damps Q3's base, and ``sparam`` sweeps to 300 GHz.
+
+Substrate current left out of the model
+   See "Model". Each unit's Y-matrix is now taken to ground at all three terminals.
+
+Thermal impedance from an AC analysis
+   See "Model". ngspice's AC analysis turns the sign of the VBIC thermal node, so the impedance comes from a transient.
+
+Two-tone window inside the thermal settling
+   See "IIP3". The window now starts at 120 ns.
+
+A window one point long
+   ``numpy.arange`` from 120 to 140 ns in 0.25 ps steps gave 80001 points, one more than a whole period of the 50 MHz spacing, and a known two-tone test read 0.3 dB off. ``measure/iip3.py`` counts the points.
 
 Start-up too weak
    The first start-up had two stacked 1 um NMOS devices, and its release tripped at 5 % of the core current. The core came on only after VCC had reached full supply, so the bias error at 1.2 us was 97 % at tt. The start-up is now one 2/0.5 um NMOS, and the release trips at about half the core current.

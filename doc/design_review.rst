@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, and cases 22 to 25 from a review of the changed plan. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
+The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, and case 26 from the model's check against the transistor two-tone. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - A cubic-only memoryless model misses the IIP3 row. The second-order products at 50 MHz and 62 GHz move both stages by several dB.
      - serious
      - The model fits a1, a2 and a3 of each stage and carries the second-order products through the network impedances at the difference and the second harmonic. It prints the cubic-only IIP3 beside the full one.
-     - Run: ``make iip3-transient`` at all five corners, recorded in the design notes. After the rework of case 14 the worst is -11.8 dBm (fast_cold) on the extracted cores. Later: the ``model`` bench at every corner, whose row stands in ``signoff/pending``.
+     - Now: the ``model`` bench at every corner prints ``iip3_dbm`` and ``iip3_cubic_dbm``, and the IIP3 row is judged on the first. ``tests/test_model.py`` holds a degenerated device whose full and cubic-only IIP3 follow in closed form. Run: ``make iip3-transient``, compared with the model in the datasheet.
    * - 6
      - The noise budget left out re and the scaling of internal sources with temperature. At slow_hot the noise figure reaches 6.44 to 6.57 dB against the 6.5 dB row.
      - serious
@@ -61,7 +61,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - Stage 2's load returns to VCC with no RF bypass, and every bench had an ideal supply. A 0.2 nH supply feed adds j39 ohm in series with Lp2, and the gain and stability would then hang on the user's supply wiring while every row still passes.
      - serious
      - C_dec2 bypasses VCC beside R2 with its own 20 pH return, and the ``sparam`` and ``noise`` benches feed VCC through 0.2 nH.
-     - Now: the gain, match, noise and stability rows are judged with the 0.2 nH feed. Later: the model bench gets the same feed.
+     - Now: the gain, match, noise and stability rows are judged with the 0.2 nH feed, and the ``model`` bench and the model use the same feed.
    * - 11
      - The 20 pH ground returns cannot be placed when each core has one ground pin. Q3's base current then returns through C_b3 without crossing any return inductance, so K and delta miss the parasitic that destabilises a cascode.
      - serious
@@ -71,7 +71,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - The IIP3 model would count Q1's second-order feedback twice. An a3 fitted from a sweep through 50 ohm already holds a2 acting back through the source, and carrying the second-order products through the real impedances again gives about -13 dBm for a stage that gives about -5 dBm.
      - serious
      - The model fits a1, a2 and a3 from a direct base-emitter sweep with no source resistance, and applies the source and coil impedances once, at each product's frequency.
-     - Later: the model, whose pending row carries this rule.
+     - Now: the ``model`` bench fits each device with its terminals held by ideal sources, and the model applies the source, coil and bias impedances in its nodal equations at 31 GHz, 50 MHz and 62 GHz. ``tests/test_model.py`` checks the second-order feedback through a 10 ohm emitter resistor against its series inversion.
    * - 13
      - A ``.ic`` for the live reference run precharges the ramp too, because ngspice applies a deck's ``.ic`` to every transient. A scratch deck showed a node held at 0.7 V at time zero of a ramp from 0 V, so a weak start-up could pass.
      - serious
@@ -81,7 +81,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - Q2's base sees about 2.3 kohm at the 50 MHz two-tone difference (R_iso2 = 4 kohm with Cc), so the second-order base current develops a voltage there that mixes back into IM3. The transistor two-tone gave -12.6 dBm at tt and -15.8 dBm at slow_cold.
      - serious
      - R_iso2 is 0.53 kohm and Q2's reference has two units, so the base sees about 0.6 kohm at 50 MHz. Ic2 rose by 8 % to 3.23 mA. L_E2 fell to 0.09 nH to win back the gain that R_iso2's load and the extracted wiring took. The products are also read at Q2's base, which splits the two stages' shares.
-     - Run: ``make iip3-transient`` at all five corners on the extracted cores gives -6.6 dBm at tt and -11.8 dBm at fast_cold at worst. Later: the ``model`` bench at every corner.
+     - Now: the ``model`` bench at every corner, with the bias network's impedance at Q2's base from its own block simulation at 50 MHz. Run: ``make iip3-transient`` at tt, slow_cold and fast_cold.
    * - 15
      - S21 was 8.94 dB at 36 GHz at slow_hot, because the inter-stage resonance moves down as the HBTs slow and the MIM capacitors grow.
      - serious
@@ -126,7 +126,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - A DC sweep with self-heating on runs the thermal loop at full gain, so a3 would come out about three times too large at tt and change sign at slow_cold.
      - serious
      - The model sweeps with ``selft=0`` at the operating temperature and adds the thermal loop as its own impedance at 50 MHz.
-     - Later: the model bench, beside the transistor two-tone at tt, slow_cold and fast_cold.
+     - Now: the ``model`` bench sweeps each device with ``selft=0`` at its junction temperature and fails when that unit's current differs from the self-heated one by over 1 %. The thermal impedance at 50 MHz comes from a transient of the self-heated unit. Run: the datasheet puts the model beside the transistor two-tone at tt, slow_cold and fast_cold.
    * - 24
      - The 6.5 mW power target blocked the fixes of cases 14, 18 and 22.
      - moderate
@@ -137,3 +137,8 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - moderate
      - Each reference's base resistor is N (R_iso + R_S): 9.0 kohm for Q1 and 6.12 kohm for Q2.
      - Now: ``dc`` prints each mirror's ratio error at every corner. It is within 2.5 % wherever ``dc`` runs in CI, and within 4.1 % at the crossings.
+   * - 26
+     - The amplifier oscillated near 148 GHz at the fast corners. C_b3's 20 pH ground return made Q3's base inductive there, and |S22| reached +8.8 dB at 149 GHz at fast_cold, above the 80 GHz end of the stability rows. The transistor two-tone at fast_cold carried the oscillation at -27 dBV, above the tones, and read 3.5 dB under the model.
+     - serious
+     - R_stop, 22 ohm in series with C_b3, damps the base. It took 0.5 dB of S21 at slow_hot, which L_E2 at 0.06 nH wins back.
+     - Now: ``sparam`` also sweeps from 80 to 300 GHz, and the project's row ``stability_above_80ghz`` holds K at 1 or more there at every corner.

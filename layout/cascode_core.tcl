@@ -8,6 +8,7 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set riso2 [magic::gencell_makecell sg13g2::rppd w 1.0 l 1.76 bar 0]
 set rb3 [magic::gencell_makecell sg13g2::rppd w 1.0 l 3.6 bar 0]
 set rdamp [magic::gencell_makecell sg13g2::rppd w 20.0 l 0.5 bar 0]
+set rstop [magic::gencell_makecell sg13g2::rppd w 20.0 l 1.42 bar 0]
 # The rsil generator puts its guard ring's pSD 0.2 um from the EXTBlock that it writes, where EXTB.c needs 0.31 um.
 # Widen the ring's clearance from 0.48 to 0.6 um on every side.
 set r2 [magic::gencell_makecell sg13g2::rsil w 4.0 l 1.58 bar 0 res_diff_spacing 0.6 end_spacing 0.6]
@@ -36,6 +37,7 @@ foreach x $units {
 place $cc 30.0 12.0
 place $riso2 47.0 4.5
 place $cb3 23.85 42.0
+place $rstop -14.0 42.0
 place $rb3 46.0 48.0
 place $cout 112.0 30.0
 place $r2 112.0 47.0
@@ -89,10 +91,14 @@ stack 1 6 44.0 21.0 47.0 24.0
 rect metal6 40.0 21.0 47.0 26.0
 rect metal2 45.5 21.0 46.5 46.1
 
-# take C_b3's bottom plate to the left edge
-rect metal5 0.0 40.0 5.5 44.0
-stack 5 7 0.0 40.0 3.5 44.0
-pin gnd_b3 metal7 0.0 40.0 3.5 44.0
+# run C_b3's bottom plate through R_stop to the left edge
+rect metal5 -20.0 43.5 5.5 46.0
+mark cb3 metal5 0.0 43.5 5.0 46.0
+rect metal2 -20.0 42.765 -8.0 46.0
+stack 2 5 -20.0 44.0 -8.0 46.0
+rect metal2 -24.5 36.0 -8.0 41.235
+stack 2 7 -24.5 36.0 -21.0 39.5
+pin gnd_b3 metal7 -24.5 36.0 -21.0 39.5
 
 # join the Q3 collectors, take them to Cout and the right edge
 foreach x $units {
@@ -143,6 +149,8 @@ tag damp metal6 64.0 110.3 74.0 114.3
 
 # tie every guard ring to ground, which also taps the substrate
 pin gnd metal1 45.0 0.0 121.0 1.0
+rect metal1 -3.52 0.0 -2.52 42.0
+rect metal1 -3.52 0.0 45.0 1.0
 rect metal1 46.5 0.0 47.5 2.7
 rect metal1 119.5 0.0 120.5 111.0
 rect metal1 44.0 55.0 120.5 56.0

@@ -11,6 +11,7 @@ from runfiles import MeasureError, main, window  # noqa: E402
 
 BAND_HZ = (26e9, 36e9)
 STABILITY_HZ = (1e9, 80e9)
+ABOVE_HZ = (80e9, 300e9)
 
 
 def load(path):
@@ -57,8 +58,19 @@ def figures(network):
     }
 
 
+def figures_above(network):
+    """Stability above the sweep of the specification, where the cascode's base return can turn the output."""
+    above = window(network.f, *ABOVE_HZ)
+    k, _ = stability(network.s)
+    return {
+        "k_min_above_80ghz": float(k[above].min()),
+        "s22_max_above_80ghz_db": float(20 * np.log10(np.abs(network.s[above, 1, 1])).max()),
+    }
+
+
 def measure(folder):
-    return figures(load(os.path.join(folder, "sparam.s2p")))
+    return {**figures(load(os.path.join(folder, "sparam.s2p"))),
+            **figures_above(load(os.path.join(folder, "sparam_above.s2p")))}
 
 
 if __name__ == "__main__":

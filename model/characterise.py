@@ -54,7 +54,8 @@ PASSIVES = {
     "c_c": ("cascode_core", {"ls2", "base2"}),
     "r_iso2": ("cascode_core", {"vb2", "base2"}),
     "r_b3": ("cascode_core", {"vcc", "base3"}),
-    "c_b3": ("cascode_core", {"base3", "gnd_b3"}),
+    "c_b3": ("cascode_core", {"base3", "cb3"}),
+    "r_stop": ("cascode_core", {"cb3", "gnd_b3"}),
     "r2": ("cascode_core", {"lp2", "vcc"}),
     "c_out": ("cascode_core", {"col3", "rfout"}),
     "c_dec2": ("cascode_core", {"vcc", "gnd_dec2"}),
@@ -265,8 +266,9 @@ def simulate_amplifier(folder, vdd):
     return voltages, values["s21_fundamental"]
 
 
-# start in gmin stepping, because a plain first Newton step on a self-heated unit at 125 C finds a singular matrix
-UNIT_OPTIONS = ".options rshunt=1e12 noopiter"
+# start in gmin stepping as the amplifier benches do, because a plain first Newton step on a self-heated unit at
+# 125 C finds a singular matrix
+UNIT_OPTIONS = ".options rshunt=1e12 noopiter gmin=1e-11"
 
 
 def unit_lines(name, voltages, selft, dtemp, tag=None, base_node=None):

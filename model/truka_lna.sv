@@ -9,8 +9,8 @@ module truka_lna;
   // nodes of the amplifier, 0 is ground
   localparam int PORT1 = 1, RFIN = 2, BASE = 3, COL = 4, LP1 = 5, DROP = 6, VB1 = 7, GND_B1 = 8, GND_DEC1 = 9;
   localparam int LS2 = 10, BASE2 = 11, E2 = 12, MID = 13, BASE3 = 14, COL3 = 15, LP2 = 16, RFOUT = 17, VB2 = 18;
-  localparam int VCC = 19, DAMP = 20, GND_B3 = 21, GND_DEC2 = 22;
-  localparam int NODES = 22;
+  localparam int VCC = 19, DAMP = 20, GND_B3 = 21, GND_DEC2 = 22, CB3 = 23;
+  localparam int NODES = 23;
 
   // coil_q10: series and shunt loss, each a Q of 20 at 31 GHz
   localparam real COIL_Q_RADIANS = 1.9478e11;
@@ -32,7 +32,7 @@ module truka_lna;
   localparam int SCALARS = TEMPERATURE_K + 10;
 
   // tables: each device's unit Y-matrix to ground (base, collector, emitter), the passives of the cores, the bias network
-  localparam int PASSIVES = 15;
+  localparam int PASSIVES = 16;
   localparam int Y_DEVICE = 0, PASSIVE = 9 * DEVICES, Z_VB1 = PASSIVE + PASSIVES, Z_VB2 = Z_VB1 + 1;
   localparam int TABLES = Z_VB2 + 1;
 
@@ -48,9 +48,9 @@ module truka_lna;
   int wire_count;
 
   // nets of each passive and of each device (collector, base, emitter)
-  int passive_a [0:PASSIVES-1] = '{VB1, BASE, LP1, DROP, DROP, DROP, LS2, VB2, VCC, BASE3, LP2, COL3, VCC, VCC, DAMP};
-  int passive_b [0:PASSIVES-1] = '{BASE, GND_B1, DROP, VCC, 0, GND_DEC1, BASE2, BASE2, BASE3, GND_B3, VCC, RFOUT,
-                                   GND_DEC2, DAMP, GND_DEC2};
+  int passive_a [0:PASSIVES-1] = '{VB1, BASE, LP1, DROP, DROP, DROP, LS2, VB2, VCC, BASE3, LP2, COL3, VCC, VCC, DAMP, CB3};
+  int passive_b [0:PASSIVES-1] = '{BASE, GND_B1, DROP, VCC, 0, GND_DEC1, BASE2, BASE2, BASE3, CB3, VCC, RFOUT,
+                                   GND_DEC2, DAMP, GND_DEC2, GND_B3};
   int device_collector [0:DEVICES-1] = '{COL, MID, COL3};
   int device_base [0:DEVICES-1] = '{BASE, BASE2, BASE3};
   int device_emitter [0:DEVICES-1] = '{RFIN, E2, MID};
@@ -71,6 +71,7 @@ module truka_lna;
     if (name == "c_dec2") return 12;
     if (name == "r_damp") return 13;
     if (name == "c_damp") return 14;
+    if (name == "r_stop") return 15;
     return -1;
   endfunction
 
@@ -158,6 +159,7 @@ module truka_lna;
     if (name == "damp") return DAMP;
     if (name == "gnd_b3") return GND_B3;
     if (name == "gnd_dec2") return GND_DEC2;
+    if (name == "cb3") return CB3;
     if (name == "gnd") return 0;
     return is_unnamed(name) ? 0 : -1;
   endfunction
@@ -415,7 +417,7 @@ module truka_lna;
     int sweep, fundamental, difference, second;
     real s21_fundamental_db, amplitude, input_dbm, output_dbm, product_dbm, iip3, iip3_cubic, iip3_stage1;
     complex_t s21, s11, gain;
-    real noise_factor;
+    real noise_factor, noise_density;
 
     if (!$value$plusargs("parameters=%s", parameter_file)) $fatal(1, "model: give +parameters=FILE");
     if (!$value$plusargs("sweep=%s", sweep_file)) $fatal(1, "model: give +sweep=FILE");
@@ -439,9 +441,10 @@ module truka_lna;
       clear_drive();
       inject(RFOUT, 0, cplx(1, 0));
       solve_network(1);
-      noise_factor = 1.0 + output_noise(row) / (4.0 * BOLTZMANN * 290.0 * scalar(SOURCE_OHM) * cabs2(gain));
+      noise_density = output_noise(row);
+      noise_factor = 1.0 + noise_density / (4.0 * BOLTZMANN * 290.0 * scalar(SOURCE_OHM) * cabs2(gain));
       $fdisplay(sweep, "%.6e %.6f %.6f %.6f %.6e", frequency_hz[row], db20(s21), db20(s11), 10.0 * $log10(noise_factor),
-                $sqrt(output_noise(row) / cabs2(gain)));
+                $sqrt(noise_density / cabs2(gain)));
       if (row == fundamental) s21_fundamental_db = db20(s21);
     end
     $fclose(sweep);

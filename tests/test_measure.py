@@ -41,7 +41,7 @@ def run_deck(tmp_path, name, deck):
 
 # sparam
 def test_sparam_known_two_port(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(9.5424, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-13.979, abs=1e-3)
@@ -49,10 +49,21 @@ def test_sparam_known_two_port(tmp_path):
     assert figures["flatness_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["k_min"] == pytest.approx(2.927, abs=1e-3)
     assert figures["delta_max"] == pytest.approx(0.09, abs=1e-6)
+    assert figures["k_min_above_80ghz"] == pytest.approx(2.927, abs=1e-3)
+    assert figures["s22_max_above_80ghz_db"] == pytest.approx(-10.458, abs=1e-3)
+
+
+def test_sparam_k_above_80ghz_at_the_last_point(tmp_path):
+    code, figures = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p",
+                                                       "unstable_at_300ghz.s2p": "sparam_above.s2p"})
+    assert code == 0
+    assert figures["k_min"] == pytest.approx(2.927, abs=1e-3)
+    assert figures["s22_max_above_80ghz_db"] == pytest.approx(1.5836, abs=1e-3)
+    assert figures["k_min_above_80ghz"] == pytest.approx(-0.024667, abs=1e-5)
 
 
 def test_sparam_swapped_ports_are_seen(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, {"swapped_ports.s2p": "sparam.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, {"swapped_ports.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(-26.021, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-10.458, abs=1e-3)
@@ -60,7 +71,7 @@ def test_sparam_swapped_ports_are_seen(tmp_path):
 
 @pytest.mark.parametrize("case", ["gain_low_at_band_start.s2p", "gain_low_at_band_end.s2p"])
 def test_sparam_worst_in_band_either_order(tmp_path, case):
-    code, figures = run_script("sparam.py", tmp_path, {case: "sparam.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, {case: "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(6.0206, abs=1e-3)
     assert figures["s21_max_db"] == pytest.approx(12.0412, abs=1e-3)
@@ -69,13 +80,15 @@ def test_sparam_worst_in_band_either_order(tmp_path, case):
 
 
 def test_sparam_k_at_the_last_point(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, {"unstable_at_80ghz.s2p": "sparam.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, {"unstable_at_80ghz.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
     assert code == 0
     assert figures["k_min"] == pytest.approx(0.87533, abs=1e-4)
     assert figures["delta_max"] == pytest.approx(0.84, abs=1e-6)
 
 
-@pytest.mark.parametrize("files", [{}, {"garbled.s2p": "sparam.s2p"}, {"short_sweep.s2p": "sparam.s2p"}])
+@pytest.mark.parametrize("files", [{}, {"garbled.s2p": "sparam.s2p"}, {"short_sweep.s2p": "sparam.s2p"},
+                                   {"stable_two_port.s2p": "sparam.s2p"},
+                                   {"stable_two_port.s2p": "sparam.s2p", "garbled.s2p": "sparam_above.s2p"}])
 def test_sparam_fails_without_good_data(tmp_path, files):
     code, figures = run_script("sparam.py", tmp_path, files)
     assert code != 0
@@ -83,12 +96,12 @@ def test_sparam_fails_without_good_data(tmp_path, files):
 
 
 def test_sparam_fails_on_stalled_log(tmp_path):
-    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p"}, log="stalled_run.log")
+    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"}, log="stalled_run.log")
     assert code != 0
 
 
 def test_sparam_fails_without_log(tmp_path):
-    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p"}, log=None)
+    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"}, log=None)
     assert code != 0
 
 

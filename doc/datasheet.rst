@@ -1,0 +1,314 @@
+Truka datasheet
+===============
+
+Truka is a low-noise amplifier IP for the receive channel of a 26 to 36 GHz transceiver on IHP SG13G2. A common-base npn13G2 stage presents about 1/gm = 50 ohm at the input, so the match holds over the whole band and does not depend on the load. A cascode with an emitter coil gives the rest of the gain. Both stages have shunt peaking, one series coil joins them, and a PTAT core sets every collector current through a base-bias mirror, so gm and the match hold from -40 to 125 C. The amplifier runs from one supply of 1.4 to 1.6 V and draws 5.26 mA at 1.5 V and 27 C.
+
+The coils are lumped models with a Q of 10 and sit outside the drawn cores. You must place them, and the 20 pH ground returns that the stages assume, in your own floor plan.
+
+There is no logic in this release, so there is no logic testbench and no OpenROAD flow. The gain-step control and the transmit-receive switch that will follow bring their own register, testbench and flow.
+
+Sources of the figures
+----------------------
+
+Each figure gives its source:
+
+* **extracted**: the transistors of ``cb_core``, ``cascode_core`` and ``bias_mirror`` from their drawn layouts after capacitance-only extraction, with the PTAT core, the coils, the ground returns and the wire loads between the blocks as schematics. ``signoff`` labels these rows "on the schematic", because one cell (the PTAT core) is not drawn.
+* **model**: the real-number SystemVerilog model, ``model/truka_lna.sv``, run by the ``model`` bench on parameters that the same bench takes from the extracted blocks at the same corner.
+* **transient**: ``make iip3-transient``, the transistor-level two-tone run on the extracted cores, outside CI.
+
+Unless a row says otherwise, the figures come from ``signoff run signoff/truka.toml`` of 2026-12-22 (signoff 1.6c), which ended SIGNOFF PASS, with every corner on the extracted cores.
+
+Specification
+-------------
+
+The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, capacitors and HBTs at wcs, 1.4 V, at -40 and 125 C), and fast_cold and fast_hot (ff, bcs, 1.6 V, at -40 and 125 C). "Worst" is the worst of the five corners, or of the condition that the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 13 22 23
+
+   * - Figure
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Source
+   * - S21, least from 26 to 36 GHz
+     - ≥ 10 dB
+     - 13.4 dB
+     - 11.2 dB (slow_hot)
+     - extracted
+   * - S11, greatest from 26 to 36 GHz
+     - ≤ -7 dB
+     - -19.8 dB
+     - -14.8 dB (slow_hot)
+     - extracted
+   * - Noise figure, band average, source at 290 K
+     - ≤ 6.5 dB
+     - 4.54 dB
+     - 6.14 dB (slow_hot)
+     - extracted
+   * - Rollett K, least from 1 to 80 GHz
+     - > 1
+     - 14
+     - 11 (fast_cold)
+     - extracted
+   * - abs(delta), greatest from 1 to 80 GHz
+     - < 1
+     - 0.66
+     - 0.66 (fast_hot)
+     - extracted
+   * - Bias error 200 ns after a 1 µs supply ramp
+     - ≤ 2 %
+     - 0.08 %
+     - 0.19 % (slow_cold)
+     - extracted
+   * - Vce of any HBT at 1.6 V and 125 C
+     - ≤ 1.2 V
+     - 0.94 V
+     - 0.95 V (slow corners)
+     - extracted
+   * - Supply power at 1.5 V and 27 C
+     - ≤ 9 mW
+     - 7.89 mW
+     -
+     - extracted
+   * - IIP3 at 31 GHz, tones 50 MHz apart
+     - ≥ -12 dBm
+     - -8.1 dBm
+     - -10.9 dBm (slow_cold)
+     - model
+   * - Model S21 less transistor S21 at 31 GHz
+     - ≤ 1 dB
+     - 0.02 dB
+     - 0.19 dB (fast_hot)
+     - model and extracted
+   * - S21 over 20 mismatch samples at tt and slow_hot
+     - ≥ 10 dB
+     -
+     - 10.02 dB (slow_hot, sample 14)
+     - extracted
+   * - S11 over 20 mismatch samples at tt and slow_hot
+     - ≤ -7 dB
+     -
+     - -12.4 dB (slow_hot, sample 8)
+     - extracted
+   * - Vce of any HBT at 1.6 V and -40 C (project row)
+     - ≤ 1.15 V
+     - 1.09 V
+     - 1.09 V (slow corners)
+     - extracted
+   * - Q1's collector-base voltage at 1.4 V and 125 C (project row)
+     - ≥ 0 V
+     - 0.09 V
+     - 0.08 V (fast corners)
+     - extracted
+   * - Rollett K, least from 80 to 300 GHz (project row)
+     - ≥ 1
+     - 2128
+     - 1338 (fast_cold)
+     - extracted
+   * - Noise figure, stretch
+     - ≤ 5 dB
+     - 4.54 dB
+     - 6.14 dB (slow_hot), missed
+     - extracted
+   * - Gain flatness from 26 to 36 GHz, stretch
+     - ≤ 1.5 dB
+     - 3.75 dB
+     - 4.55 dB (fast_cold), missed
+     - extracted
+
+The amplifier is unconditionally stable from 1 to 300 GHz at every corner. The project's row above 80 GHz guards a cascode instability that this release mends with R_stop, 22 ohm in series with Q3's base capacitor. The two stretch rows are not met. The noise figure exceeds 5 dB only at slow_hot, where every internal source scales with temperature and the base resistances are at their wcs values. The gain peaks near 31 GHz and falls towards both band edges, so the flatness is set by the slope of the inter-stage resonance.
+
+Ports
+-----
+
+The amplifier is the subcircuit ``truka_lna`` in ``circuit/truka_lna.spice``. The DC levels are at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - DC level
+     - Use
+   * - ``rfin``
+     - 6 mV
+     - 50 ohm input at Q1's emitter. Le returns it to ground, so you must couple the source through a capacitor (the testbenches use 100 pF).
+   * - ``rfout``
+     - none
+     - Output through Cout (47 fF). It is AC coupled inside the amplifier and is characterised into 50 ohm.
+   * - ``vcc``
+     - 1.4 to 1.6 V
+     - Supply. The testbenches feed it through 0.2 nH, and the amplifier bypasses it on its own ``C_dec2``.
+   * - ``gnd``
+     - 0 V
+     - Ground and substrate.
+
+Operating conditions and supply current
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.4 to 1.6 V
+   * - Temperature
+     - -40 to 125 C
+   * - Supply current
+     - 5.26 mA at 1.5 V and 27 C (7.89 mW). From 3.9 mA (slow, 1.6 V, -40 C) to 8.2 mA (fast, 1.6 V, 125 C), because the PTAT currents track the absolute temperature.
+   * - Collector currents at tt
+     - Q1 0.52 mA, Q2 and Q3 3.24 mA
+
+The supply currents at the other conditions come from ``dc`` in the same run, at 1.6 V and -40 C and at 1.6 V and 125 C.
+
+S-parameters and noise
+----------------------
+
+.. image:: datasheet_s21.png
+
+.. image:: datasheet_s11.png
+
+.. image:: datasheet_nf.png
+
+.. image:: datasheet_k.png
+
+The curves come from ``make datasheet`` of 2026-12-22, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's. Its S21 lies within 0.2 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.5 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
+
+To simulate Truka in a system, run ``make touchstone``. It writes each corner's S-parameters from 1 to 80 GHz, on the extracted cores, to ``build/touchstone/truka_CORNER.s2p``. These files are not kept in the repository.
+
+Two-tone intercept
+------------------
+
+The IIP3 row is judged on the model. It drives two tones of -40 dBm each at 31.000 and 31.050 GHz and carries the second-order products at 50 MHz and 62 GHz through the network, with the junction temperature in the loop at 50 MHz, before it forms the third-order products. ``iip3_cubic_dbm`` keeps only the third-order terms of each device.
+
+The transistor two-tone of ``make iip3-transient`` is the model's held-out check. It reads the products over 120 to 140 ns at -40 and -30 dBm a tone. The model's figure is the small-signal limit, so the difference is taken against the -40 dBm level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Model
+     - Cubic terms only
+     - Transient, -40 dBm
+     - Transient, -30 dBm
+     - Model less transient (-40 dBm)
+     - Stage 1 alone, transient
+   * - tt
+     - -8.1 dBm
+     - -6.6 dBm
+     - -7.7 dBm
+     - -7.9 dBm
+     - -0.3 dB
+     - 0.2 dBm
+   * - slow_cold
+     - -10.9 dBm
+     - -8.6 dBm
+     - -10.3 dBm
+     - -10.5 dBm
+     - -0.6 dB
+     - -0.5 dBm
+   * - fast_cold
+     - -9.6 dBm
+     - -8.7 dBm
+     - -9.4 dBm
+     - -9.5 dBm
+     - -0.3 dB
+     - -4.3 dBm
+   * - slow_hot
+     - -6.5 dBm
+     - -4.6 dBm
+     - -7.3 dBm
+     - -7.9 dBm
+     - +0.9 dB
+     - -0.9 dBm
+   * - fast_hot
+     - -4.6 dBm
+     - -3.5 dBm
+     - -8.3 dBm
+     - -9.4 dBm
+     - +3.7 dB
+     - -2.6 dBm
+
+The model figures come from the ``signoff run`` above. The transient figures come from ``make iip3-transient IIP3_CORNERS=tt,slow_cold,slow_hot,fast_hot,fast_cold`` of 2026-12-22 on the same circuit. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
+
+At tt, slow_cold and fast_cold, where the model is checked, it reads 0.3 to 0.6 dB under the transistors. At fast_hot it reads 3.7 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone also clears the -12 dBm limit, by 1.5 dB at its worst (slow_cold at -30 dBm).
+
+Mismatch
+--------
+
+The mismatch rows draw 20 seeded samples at tt and at slow_hot. Each sample draws every HBT's area factor and every resistor and capacitor of the kit's statistical models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - Corner
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+     - Limit
+   * - S21, least from 26 to 36 GHz
+     - tt
+     - 12.46 dB
+     - 13.91 dB
+     - 13.31 dB
+     - 0.41 dB
+     - ≥ 10 dB
+   * - S21, least from 26 to 36 GHz
+     - slow_hot
+     - 10.02 dB
+     - 11.46 dB
+     - 10.87 dB
+     - 0.42 dB
+     - ≥ 10 dB
+   * - S11, greatest from 26 to 36 GHz
+     - tt
+     - -20.6 dB
+     - -16.9 dB
+     - -19.6 dB
+     - 1.0 dB
+     - ≤ -7 dB
+   * - S11, greatest from 26 to 36 GHz
+     - slow_hot
+     - -16.5 dB
+     - -12.4 dB
+     - -14.8 dB
+     - 1.1 dB
+     - ≤ -7 dB
+
+The gain has 0.02 dB of margin in the worst sample at slow_hot.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Core
+     - Area
+     - Picture
+   * - ``cb_core``
+     - 4408 µm²
+     - ``doc/layout_cb_core.png``
+   * - ``cascode_core``
+     - 18713 µm²
+     - ``doc/layout_cascode_core.png``
+   * - ``bias_mirror``
+     - 17694 µm²
+     - ``doc/layout_bias_mirror.png``
+
+Each core is clean in DRC and matches its schematic in LVS in the same run. The PTAT core is not drawn in this release, and the coils are not part of any core.
+
+.. image:: layout_cb_core.png
+
+.. image:: layout_cascode_core.png
+
+.. image:: layout_bias_mirror.png

@@ -18,30 +18,35 @@ RFIN ──┬─ Q1 (CB) ─┴─ col ── Ls ── Cc ── Q2 (CE)    Co
 
 ## Results
 
-The table gives the run `signoff run signoff/truka.toml` of 2026-12-22 (signoff 1.6c) on the sources of this release. In that run `cb_core`, `cascode_core` and `bias_mirror` are simulated from their drawn layouts after capacitance-only extraction, and the PTAT core, the coils, the 20 pH ground returns and the wire loads between the blocks are schematics. signoff labels such a row "on the schematic", because one cell in it (the PTAT core) is not drawn. The column "Schematic" gives the same rows from `signoff sim signoff/truka.toml sparam noise startup dc` of the same day, before the cores were drawn, with 5 fF and 2 fF wire loads on every net and the coils of that time. The worst corner is the one of the five (tt, slow_cold, slow_hot, fast_hot, fast_cold) that gives the worst figure.
+The table gives the run `signoff run signoff/truka.toml` of 2026-12-22 (signoff 1.6c) on the sources of this release, which ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure with its source, the ports, the two-tone figures, the mismatch spreads and the curves at every corner. In that run `cb_core`, `cascode_core` and `bias_mirror` are simulated from their drawn layouts after capacitance-only extraction, and the PTAT core, the coils, the 20 pH ground returns and the wire loads between the blocks are schematics. signoff labels such a row "on the schematic", because one cell in it (the PTAT core) is not drawn. The column "Schematic" gives the same rows from `signoff sim signoff/truka.toml sparam noise startup dc` of the same day, before the cores were drawn, with 5 fF and 2 fF wire loads on every net and the coils of that time. The worst corner is the one of the five (tt, slow_cold, slow_hot, fast_hot, fast_cold) that gives the worst figure.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Met |
 |---|---|---|---|---|---|
-| S21, least from 26 to 36 GHz | ≥ 10 dB | 11.4 dB (slow_hot) | 12.7 dB | 11.1 dB (slow_hot) | yes |
-| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -19.9 dB (slow_hot) | -22.8 dB | -15.9 dB (slow_hot) | yes |
-| Noise figure, band average | ≤ 6.5 dB | 5.92 dB (slow_hot) | 4.51 dB | 6.10 dB (slow_hot) | yes |
-| K, least from 1 to 80 GHz | > 1 | 130 (fast_hot) | 76 | 68 (fast_cold) | yes |
+| S21, least from 26 to 36 GHz | ≥ 10 dB | 11.4 dB (slow_hot) | 13.4 dB | 11.2 dB (slow_hot) | yes |
+| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -19.9 dB (slow_hot) | -19.8 dB | -14.8 dB (slow_hot) | yes |
+| Noise figure, band average | ≤ 6.5 dB | 5.92 dB (slow_hot) | 4.54 dB | 6.14 dB (slow_hot) | yes |
+| K, least from 1 to 80 GHz | > 1 | 130 (fast_hot) | 14 | 11 (fast_cold) | yes |
 | Delta, greatest from 1 to 80 GHz | < 1 | 0.66 | 0.66 | 0.66 (fast_hot) | yes |
 | Bias error 200 ns after a 1 µs ramp | ≤ 2 % | 0.19 % (slow_cold) | 0.08 % | 0.19 % (slow_cold) | yes |
 | Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.95 V | 0.94 V | 0.95 V (slow) | yes |
-| Supply power at 1.5 V and 27 C | ≤ 9 mW | 7.88 mW | 7.88 mW | | yes |
-| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 10.8 dB | | 10.1 dB (slow_hot, sample 2) | yes |
-| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -15.8 dB | | -13.4 dB (slow_hot, sample 2) | yes |
+| Supply power at 1.5 V and 27 C | ≤ 9 mW | 7.88 mW | 7.89 mW | | yes |
+| IIP3 at 31 GHz (model) | ≥ -12 dBm | | -8.1 dBm | -10.9 dBm (slow_cold) | yes |
+| Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | | 0.02 dB | 0.19 dB (fast_hot) | yes |
+| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 10.8 dB | | 10.02 dB (slow_hot, sample 14) | yes |
+| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -15.8 dB | | -12.4 dB (slow_hot, sample 8) | yes |
+| K, least from 80 to 300 GHz (project row) | ≥ 1 | | 2128 | 1338 (fast_cold) | yes |
 | Vce of any HBT at 1.6 V and -40 C (project row) | ≤ 1.15 V | 1.09 V | 1.09 V | 1.09 V (slow) | yes |
 | Vcb of Q1 at 1.4 V and 125 C (project row) | ≥ 0 V | 0.08 V | 0.09 V | 0.08 V (fast) | yes |
-| IIP3 at 31 GHz (model) | ≥ -12 dBm | | not built | | no |
-| Model S21 error at 31 GHz | ≤ 1 dB | | not built | | no |
-| Noise figure, stretch | ≤ 5 dB | 5.92 dB (slow_hot) | 4.51 dB | 6.10 dB (slow_hot) | at tt only |
-| Gain flatness, stretch | ≤ 1.5 dB | 1.04 dB (slow_hot) | 3.30 dB | 4.22 dB (fast_cold) | no |
+| Noise figure, stretch | ≤ 5 dB | 5.92 dB (slow_hot) | 4.54 dB | 6.14 dB (slow_hot) | at tt only |
+| Gain flatness, stretch | ≤ 1.5 dB | 1.04 dB (slow_hot) | 3.75 dB | 4.55 dB (fast_cold) | no |
 
-Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml` and `signoff/bias_mirror.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS.
+Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml` and `signoff/bias_mirror.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the two planted circuit faults, a start-up device off its gates fails the start-up row, and Q2's emitter wired past its coil (which the model still places) fails the model's agreement row by 3.4 dB or more.
 
-The transistor two-tone run outside CI (`make iip3-transient`, extracted cores) gives IIP3 of -6.6 dBm at tt and -11.8 dBm at its worst (fast_cold), above the -12 dBm limit at all five corners. The IIP3 row itself is judged on the model, which is not built yet. `doc/design_notes.rst` gives it at each corner, the attempts at every row that missed, the crossings and mismatch runs, and every design failure so far. `doc/design_review.rst` gives the findings of the plan's reviews and the test that covers each. Everything not met yet stands in `signoff/pending`, with its reason: the model, its two rows and its fault, and the datasheet.
+The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) gives -7.7 dBm at tt and -10.3 dBm at its worst (slow_cold), within 0.6 dB of the model at tt, slow_cold and fast_cold. At fast_hot the model reads 3.7 dB over the transistors, for a reason not found yet, and the datasheet and the design notes say so.
+
+The model's check against the transistor two-tone found that the amplifier oscillated near 148 GHz at the fast corners, above the 80 GHz end of the stability rows. R_stop, 22 ohm in series with Q3's base capacitor, mends it, L_E2 fell from 0.09 to 0.06 nH to win back the gain, and the project's row above 80 GHz now guards it. `doc/design_notes.rst` gives every attempt at a row, the model's findings, the crossings and mismatch runs, and every design failure. `doc/design_review.rst` gives the findings of the reviews and the test that covers each. `signoff/pending` is empty: every row of the specification is built and met, except the two stretch rows, which gate nothing.
+
+Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. The gain-step control and the transmit-receive switch that will follow bring their own register, testbench and flow.
 
 ## Layout
 
@@ -50,29 +55,31 @@ The three cores are drawn by `layout/cb_core.tcl`, `layout/cascode_core.tcl` and
 | Core | Area | Picture |
 |---|---|---|
 | `cb_core` | 4408 µm² | `doc/layout_cb_core.png` |
-| `cascode_core` | 15536 µm² | `doc/layout_cascode_core.png` |
+| `cascode_core` | 18713 µm² | `doc/layout_cascode_core.png` |
 | `bias_mirror` | 17694 µm² | `doc/layout_bias_mirror.png` |
 
 ## Setting up and running
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 and `signoff`, the project's sign-off command. Two commands do the rest on a fresh machine:
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog (13 was used), Python 3 and `signoff`, the project's sign-off command. Two commands do the rest on a fresh machine:
 
 ```
 make main     # draw the cores, then S-parameters and noise figure at tt
 make test     # tests of the measurement scripts
 ```
 
-Both install the Python packages of `requirements.txt` first (numpy, scikit-rf, pytest and klayout). Magic, Netgen and KLayout must be on the path. `make layout` draws the three cores with Magic into `build/gds`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup` and `make dc` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the tests, the layout and the sign-off as CI does.
+Both install the Python packages of `requirements.txt` first (numpy, scikit-rf, pytest, klayout and matplotlib). Magic, Netgen and KLayout must be on the path. `make layout` draws the three cores with Magic into `build/gds`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup`, `make dc` and `make model` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make datasheet` runs `sparam`, `noise` and `model` at the five corners and redraws the datasheet's plots with `doc/plots.py`, and `make touchstone` writes each corner's S-parameters to `build/touchstone/truka_CORNER.s2p`. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the tests, the layout and the sign-off as CI does.
 
 Three targets are not part of CI, and their results are recorded in the design notes:
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make iip3-transient` | the two-tone transient at the five corners | about 20 minutes |
+| `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others) | about 30 minutes |
 | `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C | about 2 minutes |
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature | under a minute |
 
 Only the last line SIGNOFF PASS of `signoff run` is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN.
+
+The `model` bench compiles `model/network.sv` and `model/truka_lna.sv` with `iverilog -g2012` in its run folder and takes about 40 s a corner. Its parameter file (`parameters.txt`) and its sweep from 1 to 80 GHz (`model_sweep.txt`) stay in that folder.
 
 ## Benches
 
