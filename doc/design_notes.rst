@@ -50,7 +50,7 @@ Sizes
      - 2 x 5 pF each
      - 10 pF filters drawn as two cap_cmim, because the PDK allows at most 5625 um2 of MIM in one device (MIM.g)
 
-The supply power at tt is 7.89 mW, Ic1 is 0.521 mA and Ic2 is 3.24 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-22 with R_stop). The mirror ratio errors are within 2.5 % wherever ``dc`` runs in CI (extracted) and within 4.1 % at the crossings below.
+The supply power at tt is 7.89 mW, Ic1 is 0.521 mA and Ic2 is 3.24 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-22 with R_stop). The mirror ratio errors are within 2.5 % wherever ``dc`` runs in CI (extracted) and within 3.7 % at the crossings below.
 
 Q1's headroom
 -------------

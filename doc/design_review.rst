@@ -80,12 +80,12 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
    * - 14
      - Q2's base sees about 2.3 kohm at the 50 MHz two-tone difference (R_iso2 = 4 kohm with Cc), so the second-order base current develops a voltage there that mixes back into IM3. The transistor two-tone gave -12.6 dBm at tt and -15.8 dBm at slow_cold.
      - serious
-     - R_iso2 is 0.53 kohm and Q2's reference has two units, so the base sees about 0.6 kohm at 50 MHz. Ic2 rose by 8 % to 3.23 mA. L_E2 fell to 0.09 nH to win back the gain that R_iso2's load and the extracted wiring took. The products are also read at Q2's base, which splits the two stages' shares.
+     - R_iso2 is 0.53 kohm and Q2's reference has two units, so the base sees about 0.6 kohm at 50 MHz. Ic2 rose by 8 % to 3.23 mA. L_E2 fell to 0.09 nH (0.06 nH after case 26) to win back the gain that R_iso2's load and the extracted wiring took. The products are also read at Q2's base, which splits the two stages' shares.
      - Now: the ``model`` bench at every corner, with the bias network's impedance at Q2's base from its own block simulation at 50 MHz. Run: ``make iip3-transient`` at tt, slow_cold and fast_cold.
    * - 15
      - S21 was 8.94 dB at 36 GHz at slow_hot, because the inter-stage resonance moves down as the HBTs slow and the MIM capacitors grow.
      - serious
-     - Cc from 0.60 to 0.34 pF, with Ls and Lp1 centred on the extracted cores (1.15 and 1.6 nH), gives room at both band edges. S21 is at least 11.1 dB at every corner on the extracted cores, after four recorded attempts.
+     - Cc from 0.60 to 0.34 pF, with Ls and Lp1 centred on the extracted cores (1.15 and 1.6 nH), gives room at both band edges. S21 is at least 11.2 dB at every corner on the extracted cores (with R_stop), after four recorded attempts.
      - Now: ``sparam`` at every corner, with Q2's base gain at 31 and 36 GHz printed.
    * - 16
      - Q1's drop was PTAT, so Vce1 was 1.198 V at 1.6 V and -40 C while Q1's collector-base voltage was near 0 V at 1.4 V and 125 C.
@@ -100,8 +100,8 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
    * - 18
      - One reference unit set most of Ic2's spread, so S21 spread by 1.7 dB over 20 samples at slow_cold.
      - moderate
-     - Q2's reference has two units (N = 4), each with its own emitter resistor. The reference current is 0.81 mA at tt, and the supply power is 7.88 mW.
-     - Now: the mismatch rows at tt and slow_hot. The worst S21 of 40 samples is 10.1 dB (slow_hot) on the extracted cores.
+     - Q2's reference has two units (N = 4), each with its own emitter resistor. The reference current is 0.81 mA at tt, and the supply power is 7.89 mW.
+     - Now: the mismatch rows at tt and slow_hot. The worst S21 of 40 samples is 10.02 dB (slow_hot) on the extracted cores with R_stop.
    * - 19
      - The pending row ``bias-corners`` held Ic1 and Ic2 to 3 % of their planned values, which the plan never meant, because the absolute currents follow R_P.
      - minor
@@ -131,12 +131,12 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - The 6.5 mW power target blocked the fixes of cases 14, 18 and 22.
      - moderate
      - The target is 8 mW at tt, inside the 9 mW row.
-     - Now: the supply power row at tt gives 7.88 mW.
+     - Now: the supply power row at tt gives 7.89 mW.
    * - 25
      - The plan's mirror rule said N times R_iso, while the base resistor also carries R_S's drop, so following it with a small R_iso2 would put Ic2 10 to 19 % low.
      - moderate
      - Each reference's base resistor is N (R_iso + R_S): 9.0 kohm for Q1 and 6.12 kohm for Q2.
-     - Now: ``dc`` prints each mirror's ratio error at every corner. It is within 2.5 % wherever ``dc`` runs in CI, and within 4.1 % at the crossings.
+     - Now: ``dc`` prints each mirror's ratio error at every corner. It is within 2.5 % wherever ``dc`` runs in CI, and within 3.7 % at the crossings.
    * - 26
      - The amplifier oscillated near 148 GHz at the fast corners. C_b3's 20 pH ground return made Q3's base inductive there, and |S22| reached +8.8 dB at 149 GHz at fast_cold, above the 80 GHz end of the stability rows. The transistor two-tone at fast_cold carried the oscillation at -27 dBV, above the tones, and read 3.5 dB under the model.
      - serious
