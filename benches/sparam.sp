@@ -4,17 +4,8 @@ Truka S-parameters
 .include $ROOT/circuit/cascode_stage.spice
 .include $ROOT/circuit/truka_lna.spice
 
-* feed the supply through 0.2 nH
-Vsupply supply 0 {vdd}
-Lfeed supply vcc 200p
-
-* drive the ports, input AC-coupled
-Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
-Cblock port1 rfin 100p
-Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+.include $ROOT/benches/amplifier_ports.inc
 .csparam Rbase=50
-
-Xdut rfin rfout vcc 0 truka_lna
 
 * guide the operating point to the live core
 .include $ROOT/benches/operating_point.inc

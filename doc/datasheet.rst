@@ -176,7 +176,7 @@ S-parameters and noise
 
 .. image:: datasheet_k.png
 
-The curves come from ``make datasheet`` of 2026-12-22, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's. Its S21 lies within 0.2 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.5 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
+The curves come from ``make datasheet`` of 2026-12-22, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's, and K runs from 1 to 300 GHz. Its S21 lies within 0.2 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.5 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
 
 To simulate Truka in a system, run ``make touchstone``. It writes each corner's S-parameters from 1 to 80 GHz, on the extracted cores, to ``build/touchstone/truka_CORNER.s2p``. These files are not kept in the repository.
 

@@ -185,7 +185,7 @@ Every corner clears the -12 dBm row. slow_cold misses the -10 dBm aim by 0.3 to 
 Model
 -----
 
-The ``model`` bench runs ``model/characterise.py`` at each corner on the same netlists as the other benches. It simulates the whole amplifier for its operating point and its S21 at 31 GHz, then one unit of each RF device held at that operating point by ideal sources:
+The ``model`` bench runs ``model/characterise.py`` at each corner on the same netlists as the other benches. It simulates the whole amplifier in the ports and supply feed of ``sparam`` (``benches/amplifier_ports.inc``, from which the model also takes its source, input coupling and feed) for its operating point and its S21 at 31 GHz, then one unit of each RF device held at that operating point by ideal sources:
 
 * with self-heating on, for the junction's rise and, from a 1 mV base swing at 50 MHz in a transient, its thermal impedance at the two-tone difference,
 * with ``selft=0`` and ``dtemp`` at that rise, swept 20 mV either side in base-emitter voltage. A quintic fit over 12 mV either side gives a1, a2 and a3 of the collector and the base currents, and a second unit 1 K hotter gives their temperature terms,
@@ -281,7 +281,7 @@ Three findings came out of building the model:
 * ngspice's AC analysis turns the sign of the VBIC thermal node. With self-heating on, the thermal impedance read -11352 K/W at 1 kHz, and a unit's gm fell at low frequency, while a transient of the same unit heats in phase with its current. The thermal impedance is therefore taken from a transient. It is 1800 to 2570 K/W at -76 to -78 degrees a unit at 50 MHz, a pole near 16 ns, about three times the 4.9 ns of the kit's rth times cth.
 * The unit held at its junction temperature without self-heating must carry the current of the self-heated unit. Q3 at fast_cold differs by 0.55 %, for a reason not found here, and the bench allows 1 %.
 
-The bench compiles the model with ``iverilog -g2012`` and runs it with ``vvp`` in about 35 s a corner. Icarus Verilog 13 has no unpacked structs and no associative arrays, and its ``case`` on strings inside a function returns wrong matches, so complex numbers are the bits of two reals in one vector, and names are compared with ``if``.
+The bench compiles the model with ``iverilog -g2012`` and runs it with ``vvp`` in about 35 s a corner. Icarus Verilog 13 has no unpacked structs and no associative arrays, and its ``case`` on strings inside a function returns wrong matches, so complex numbers are the bits of two reals in one vector, and names are looked up by a loop over arrays of strings.
 
 Noise figure
 ------------
@@ -305,7 +305,7 @@ With the C_b3 return at 1 pH the amplifier was stable to 300 GHz, which confirms
 Convergence
 -----------
 
-A failed operating point gave 'singular matrix' in some mismatch samples at slow_hot, first in the self-heated HBTs of Q2 and then, on the extracted cores, in the mirror's shorted dummy units. A ``.nodeset`` on the PTAT core alone did not prevent it, and neither did 1 Tohm shunts alone. Every bench that simulates the whole amplifier sets a guess at every bias node in ``benches/operating_point.inc`` and starts the operating point in gmin stepping (``noopiter``) with 1 Tohm shunts. Once R_stop was in, one or two decks of a sign-off run still showed the message, and each change of the guide moved it to other decks. The guide now also sets the Q2 reference emitters and raises gmin from 1 pS to 10 pS. That pair was chosen from a grid of four shunt values and four gmin values, by rerunning every deck of one sign-off run (the corners, the 40 mismatch samples, the faults and the model's unit decks) with each pair. Two pairs left no deck with the message, and the one nearer the defaults was kept. The scripts still fail on the message, so a change of circuit can bring it back, and that grid is the way to choose again.
+A failed operating point gave 'singular matrix' in some mismatch samples at slow_hot, first in the self-heated HBTs of Q2 and then, on the extracted cores, in the mirror's shorted dummy units. A ``.nodeset`` on the PTAT core alone did not prevent it, and neither did 1 Tohm shunts alone. Every bench that simulates the whole amplifier sets a guess at every bias node in ``benches/operating_point.inc`` and starts the operating point in gmin stepping (``noopiter``) with 1 Tohm shunts. Once R_stop was in, one or two decks of a sign-off run still showed the message, and each change of the guide moved it to other decks. The guide now also sets the Q2 reference emitters and raises gmin from 1 pS to 10 pS. That pair was chosen from a grid of four shunt values and four gmin values, by rerunning every deck of one sign-off run (the corners, the 40 mismatch samples, the faults and the model's unit decks) with each pair. Two pairs left no deck with the message, and the one nearer the defaults was kept. The scripts still fail on the message, so a change of circuit can bring it back, and that grid is the way to choose again. The message always names a node inside one of the mirror's two dummy units, whose four terminals are all on ground. With ``selft=0`` on those two units alone, a deck that failed ran clean, so their self-heating network at zero power is where gmin stepping breaks down. The extracted netlist carries the dummies as plain npn13G2 units, so the guide cannot switch their self-heating off, and the fix stays in the solver's options.
 
 Crossings
 ---------

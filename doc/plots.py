@@ -99,6 +99,7 @@ def read_run(run):
         spec = os.path.join(run, "spec")
         corners[corner] = {
             "network": read_sparam(os.path.join(spec, "sparam", corner, "sparam.s2p")),
+            "above": read_sparam(os.path.join(spec, "sparam", corner, "sparam_above.s2p")),
             "noise": read_noise(os.path.join(spec, "noise", corner, "noise.txt")),
             "model": read_model(os.path.join(spec, "model", corner, "model_sweep.txt")),
         }
@@ -182,14 +183,15 @@ def plot_nf(corners, out, note, limit):
 def plot_k(corners, out, note, limit):
     fig, axes = figure()
     for corner, data in corners.items():
-        network = data["network"]
-        axes.plot(network.f / 1e9, rollett_k(network.s), color=COLOURS[corner], linewidth=1.2, label=corner)
+        frequency = np.concatenate([data["network"].f, data["above"].f])
+        k = np.concatenate([rollett_k(data["network"].s), rollett_k(data["above"].s)])
+        axes.plot(frequency / 1e9, k, color=COLOURS[corner], linewidth=1.2, label=corner)
     limit_line(axes, limit, f"K = {limit:g}")
     axes.set_yscale("log")
-    axes.set_xlim(1, 80)
+    axes.set_xlim(1, 300)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("Rollett K")
-    axes.set_title("Rollett K at the five corners", fontsize=10)
+    axes.set_title("Rollett K at the five corners, 1 to 300 GHz", fontsize=10)
     save(fig, axes, out, "datasheet_k.png", note)
 
 

@@ -12,10 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 from runfiles import MeasureError, check_log, emit, run_folder  # noqa: E402
 
-# bench around the amplifier, shared by the transistor deck and the model
-SOURCE_OHM = 50.0
-BLOCK_FARAD = 100e-12
-FEED_HENRY = 200e-12
+# ports, supply feed and operating-point guide of the amplifier benches
+PORTS = os.path.join(ROOT, "benches", "amplifier_ports.inc")
+GUIDE = os.path.join(ROOT, "benches", "operating_point.inc")
 
 # frequencies of the model: the two-tone difference, then 1 to 80 GHz
 DIFFERENCE_HZ = 50e6
@@ -249,12 +248,37 @@ def read_columns(path, count):
     return data
 
 
-def simulate_amplifier(folder, vdd):
-    """Operating point of the whole amplifier and its S21 at the fundamental."""
-    lines = [f"Vsupply supply 0 {vdd}", f"Lfeed supply vcc {FEED_HENRY}",
-             f"Vport1 port1 0 dc 0 ac 1 portnum 1 z0 {SOURCE_OHM}", f"Cblock port1 rfin {BLOCK_FARAD}",
-             f"Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 {SOURCE_OHM}", "Xdut rfin rfout vcc 0 truka_lna",
-             f".include {os.path.join(ROOT, 'benches', 'operating_point.inc')}", ".control", "op"]
+def bench_values():
+    """Source resistance, input coupling and supply feed of the S-parameter benches, as the model needs them."""
+    values = {}
+    with open(PORTS) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0] == "Vport1" and fields[-2] == "z0":
+                values["source_ohm"] = spice_number(fields[-1])
+            elif fields[0] == "Cblock":
+                values["block_farad"] = spice_number(fields[3])
+            elif fields[0] == "Lfeed":
+                values["feed_henry"] = spice_number(fields[3])
+    if sorted(values) != ["block_farad", "feed_henry", "source_ohm"]:
+        raise ModelError(f"{PORTS} gives only {sorted(values)} of the port, coupling and feed")
+    return values
+
+
+def guide_options():
+    """The .options line of the amplifier benches' operating-point guide."""
+    with open(GUIDE) as handle:
+        found = [line.strip() for line in handle if line.lower().startswith(".options")]
+    if len(found) != 1:
+        raise ModelError(f"{GUIDE} holds {len(found)} .options lines, not one")
+    return found[0]
+
+
+def simulate_amplifier(folder):
+    """Operating point of the whole amplifier in the S-parameter bench, and its S21 at the fundamental."""
+    lines = [f".include {PORTS}", f".include {GUIDE}", ".control", "op"]
     for name, net in AMPLIFIER_NETS.items():
         lines += [f"let v_{name} = v({net})", f'echo "v_{name} = $&v_{name}"']
     lines += [f"sp lin 3 {FUNDAMENTAL_HZ - 0.5e9:g} {FUNDAMENTAL_HZ + 0.5e9:g}",
@@ -268,7 +292,7 @@ def simulate_amplifier(folder, vdd):
 
 # start in gmin stepping as the amplifier benches do, because a plain first Newton step on a self-heated unit at
 # 125 C finds a singular matrix
-UNIT_OPTIONS = ".options rshunt=1e12 noopiter gmin=1e-11"
+UNIT_OPTIONS = guide_options()
 
 
 def unit_lines(name, voltages, selft, dtemp, tag=None, base_node=None):
@@ -405,14 +429,14 @@ def passive_admittances(folder, passives):
     return {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(passives)}
 
 
-def bias_impedances(folder, vdd, base_currents, loads):
+def bias_impedances(folder, feed_henry, base_currents, loads):
     """Impedance of the bias network at each stage's base-bias node, loaded by the stage's base current."""
-    lines = [f"Vsupply supply 0 {vdd}", f"Lfeed supply vcc {FEED_HENRY}",
+    lines = ["Vsupply supply 0 {vdd}", f"Lfeed supply vcc {feed_henry:g}",
              "Xptat ip1 ip2 vcc 0 ptat_core", "Xmirror ip1 ip2 vb1 vb2 vcc 0 bias_mirror",
              f"Ibase1 vb1 0 dc {base_currents['vb1']:.6g}", f"Ibase2 vb2 0 dc {base_currents['vb2']:.6g}",
              "Iprobe1 0 vb1 dc 0 ac 0", "Iprobe2 0 vb2 dc 0 ac 0",
              *[f"Xwire_{net} {net} 0 cparasitic c={farad:g}" for net, farad in loads if net in ("ip1", "ip2")],
-             ".options rshunt=1e12 noopiter",
+             UNIT_OPTIONS,
              ".nodeset v(xptat.nb)=0.85 v(xptat.pg)=0.8 v(xptat.eb)=0.06 v(ip1)=0.78 v(ip2)=0.84",
              "+ v(vb1)=0.78 v(vb2)=0.84 v(xmirror.b1)=0.75 v(xmirror.b2)=0.8",
              ".control", "set wr_singlescale", "set wr_vecnames"]
@@ -492,16 +516,14 @@ def run_model(folder, parameters):
 
 
 def characterise(folder):
-    vdd = float(os.environ["SIGNOFF_VDD"])
     ambient = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     units, passives, wires = core_contents(read_subcircuits(os.environ["SIGNOFF_NETLIST"]))
     coils, return_henry, loads = stage_values()
 
     # simulate the whole amplifier, then each block at its operating point
-    voltages, s21_transistor = simulate_amplifier(folder, vdd)
+    voltages, s21_transistor = simulate_amplifier(folder)
     heat = thermal(folder, voltages)
-    scalars = {"temperature_k": ambient, "source_ohm": SOURCE_OHM, "block_farad": BLOCK_FARAD,
-               "feed_henry": FEED_HENRY, "return_henry": return_henry}
+    scalars = {"temperature_k": ambient, "return_henry": return_henry, **bench_values()}
     scalars.update({f"coil_{name}": henry for name, henry in coils.items()})
     devices, device_tables, tables = {}, {}, {}
     for name, (_, (collector, base, emitter)) in DEVICES.items():
@@ -533,7 +555,7 @@ def characterise(folder):
 
     # load the bias network with the base currents of its stages
     base_currents = {"vb1": units["q1"] * devices["q1"]["ib"], "vb2": units["q2"] * devices["q2"]["ib"]}
-    tables.update(bias_impedances(folder, vdd, base_currents, loads))
+    tables.update(bias_impedances(folder, scalars["feed_henry"], base_currents, loads))
     tables.update(passive_admittances(folder, passives))
     wiring = [(net_a, net_b, farad) for _, net_a, net_b, farad in wires]
     wiring += [(net, "gnd", farad) for net, farad in loads if net not in ("ip1", "ip2")]
@@ -549,7 +571,7 @@ def characterise(folder):
 def main():
     try:
         folder = run_folder()
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
             if not os.environ.get(name):
                 raise ModelError(f"{name} is not set")
         for name, value in characterise(folder).items():

@@ -111,22 +111,11 @@ package network;
     return abcd(cplx(1, 0), z, cplx(0, 0), cplx(1, 0));
   endfunction
 
-  function automatic abcd_t shunt(complex_t y);
-    return abcd(cplx(1, 0), cplx(0, 0), y, cplx(1, 0));
-  endfunction
-
   function automatic abcd_t cascade(abcd_t first, abcd_t second);
     return abcd(cadd(cmul(abcd_a(first), abcd_a(second)), cmul(abcd_b(first), abcd_c(second))),
                 cadd(cmul(abcd_a(first), abcd_b(second)), cmul(abcd_b(first), abcd_d(second))),
                 cadd(cmul(abcd_c(first), abcd_a(second)), cmul(abcd_d(first), abcd_c(second))),
                 cadd(cmul(abcd_c(first), abcd_b(second)), cmul(abcd_d(first), abcd_d(second))));
-  endfunction
-
-  // S21 of a two-port between equal real terminations
-  function automatic complex_t abcd_s21(abcd_t m, real ohm);
-    complex_t sum;
-    sum = cadd(cadd(abcd_a(m), cscale(1.0 / ohm, abcd_b(m))), cadd(cscale(ohm, abcd_c(m)), abcd_d(m)));
-    return cdiv(cplx(2.0, 0.0), sum);
   endfunction
 
   // nodal equations, node 0 is ground

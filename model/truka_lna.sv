@@ -17,7 +17,6 @@ module truka_lna;
   localparam real COIL_LOSS_Q = 20.0;
 
   // devices, in the order of the two-tone analysis
-  localparam int Q1 = 0, Q2 = 1, Q3 = 2;
   localparam int DEVICES = 3;
   localparam int DEVICE_FIELDS = 19;
   localparam int UNITS = 0, A1 = 1, A2 = 2, A3 = 3, B1 = 4, B2 = 5, B3 = 6, IC = 7, IB = 8, VCE = 9, VBE = 10;
@@ -55,67 +54,37 @@ module truka_lna;
   int device_base [0:DEVICES-1] = '{BASE, BASE2, BASE3};
   int device_emitter [0:DEVICES-1] = '{RFIN, E2, MID};
 
+  // names in the parameter file, each at its index
+  string node_names [0:NODES] = '{"gnd", "port1", "rfin", "base", "col", "lp1", "drop", "vb1", "gnd_b1", "gnd_dec1",
+                                  "ls2", "base2", "e2", "mid", "base3", "col3", "lp2", "rfout", "vb2", "vcc", "damp",
+                                  "gnd_b3", "gnd_dec2", "cb3"};
+  string passive_names [0:PASSIVES-1] = '{"r_iso1", "c_b1", "r1", "r_drop", "r_tap", "c_dec1", "c_c", "r_iso2", "r_b3",
+                                          "c_b3", "r2", "c_out", "c_dec2", "r_damp", "c_damp", "r_stop"};
+  string device_names [0:DEVICES-1] = '{"q1", "q2", "q3"};
+  string field_names [0:DEVICE_FIELDS-1] = '{"units", "a1", "a2", "a3", "b1", "b2", "b3", "ic", "ib", "vce", "vbe",
+                                             "ic_per_kelvin", "ib_per_kelvin", "a1_per_kelvin", "b1_per_kelvin",
+                                             "zth_re", "zth_im", "rb", "rise"};
+  string scalar_names [TEMPERATURE_K:SCALARS-1] = '{"temperature_k", "source_ohm", "block_farad", "feed_henry",
+                                                    "return_henry", "coil_le", "coil_lp1", "coil_ls", "coil_le2",
+                                                    "coil_lp2"};
+
   function automatic int passive_index(string name);
-    if (name == "r_iso1") return 0;
-    if (name == "c_b1") return 1;
-    if (name == "r1") return 2;
-    if (name == "r_drop") return 3;
-    if (name == "r_tap") return 4;
-    if (name == "c_dec1") return 5;
-    if (name == "c_c") return 6;
-    if (name == "r_iso2") return 7;
-    if (name == "r_b3") return 8;
-    if (name == "c_b3") return 9;
-    if (name == "r2") return 10;
-    if (name == "c_out") return 11;
-    if (name == "c_dec2") return 12;
-    if (name == "r_damp") return 13;
-    if (name == "c_damp") return 14;
-    if (name == "r_stop") return 15;
+    for (int i = 0; i < PASSIVES; i++) if (passive_names[i] == name) return i;
     return -1;
   endfunction
 
   function automatic int device_index(string name);
-    if (name == "q1") return Q1;
-    if (name == "q2") return Q2;
-    if (name == "q3") return Q3;
+    for (int i = 0; i < DEVICES; i++) if (device_names[i] == name) return i;
     return -1;
   endfunction
 
   function automatic int field_index(string name);
-    if (name == "units") return UNITS;
-    if (name == "a1") return A1;
-    if (name == "a2") return A2;
-    if (name == "a3") return A3;
-    if (name == "b1") return B1;
-    if (name == "b2") return B2;
-    if (name == "b3") return B3;
-    if (name == "ic") return IC;
-    if (name == "ib") return IB;
-    if (name == "vce") return VCE;
-    if (name == "vbe") return VBE;
-    if (name == "ic_per_kelvin") return IC_PER_KELVIN;
-    if (name == "ib_per_kelvin") return IB_PER_KELVIN;
-    if (name == "a1_per_kelvin") return A1_PER_KELVIN;
-    if (name == "b1_per_kelvin") return B1_PER_KELVIN;
-    if (name == "zth_re") return ZTH_RE;
-    if (name == "zth_im") return ZTH_IM;
-    if (name == "rb") return RB;
-    if (name == "rise") return RISE;
+    for (int i = 0; i < DEVICE_FIELDS; i++) if (field_names[i] == name) return i;
     return -1;
   endfunction
 
   function automatic int scalar_index(string name);
-    if (name == "temperature_k") return TEMPERATURE_K;
-    if (name == "source_ohm") return SOURCE_OHM;
-    if (name == "block_farad") return BLOCK_FARAD;
-    if (name == "feed_henry") return FEED_HENRY;
-    if (name == "return_henry") return RETURN_HENRY;
-    if (name == "coil_le") return COIL_LE;
-    if (name == "coil_lp1") return COIL_LP1;
-    if (name == "coil_ls") return COIL_LS;
-    if (name == "coil_le2") return COIL_LE2;
-    if (name == "coil_lp2") return COIL_LP2;
+    for (int i = TEMPERATURE_K; i < SCALARS; i++) if (scalar_names[i] == name) return i;
     return -1;
   endfunction
 
@@ -136,31 +105,9 @@ module truka_lna;
     return name.len() > 4 && name[0] == "n" && name[1] == "e" && name[2] == "t" && name[3] == "_";
   endfunction
 
-  // wiring nets: Magic's unnamed nets and the grounds are taken as ground
+  // wiring nets: Magic's unnamed nets are taken as ground
   function automatic int node_index(string name);
-    if (name == "rfin") return RFIN;
-    if (name == "base") return BASE;
-    if (name == "col") return COL;
-    if (name == "lp1") return LP1;
-    if (name == "drop") return DROP;
-    if (name == "vb1") return VB1;
-    if (name == "gnd_b1") return GND_B1;
-    if (name == "gnd_dec1") return GND_DEC1;
-    if (name == "ls2") return LS2;
-    if (name == "base2") return BASE2;
-    if (name == "e2") return E2;
-    if (name == "mid") return MID;
-    if (name == "base3") return BASE3;
-    if (name == "col3") return COL3;
-    if (name == "lp2") return LP2;
-    if (name == "rfout") return RFOUT;
-    if (name == "vb2") return VB2;
-    if (name == "vcc") return VCC;
-    if (name == "damp") return DAMP;
-    if (name == "gnd_b3") return GND_B3;
-    if (name == "gnd_dec2") return GND_DEC2;
-    if (name == "cb3") return CB3;
-    if (name == "gnd") return 0;
+    for (int i = 0; i <= NODES; i++) if (node_names[i] == name) return i;
     return is_unnamed(name) ? 0 : -1;
   endfunction
 

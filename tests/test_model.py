@@ -39,9 +39,7 @@ def network_figures(tmp_path_factory):
 
 
 def test_series_resistor_s21(network_figures):
-    expected = 20 * math.log10(2 / 3)
-    assert network_figures["series_abcd_s21_db"] == pytest.approx(expected, abs=1e-6)
-    assert network_figures["series_nodal_s21_db"] == pytest.approx(expected, abs=1e-6)
+    assert network_figures["series_s21_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-6)
 
 
 def test_ladder_s21(network_figures):
@@ -50,6 +48,10 @@ def test_ladder_s21(network_figures):
     expected = 2 / (a + b / 50 + c * 50 + d)
     assert network_figures["ladder_s21_re"] == pytest.approx(expected.real, abs=1e-8)
     assert network_figures["ladder_s21_im"] == pytest.approx(expected.imag, abs=1e-8)
+
+
+def test_cascade_of_series_elements(network_figures):
+    assert network_figures["cascade_b_im"] == pytest.approx(2 * math.pi * 10e9 * 1.02e-9, rel=1e-9)
 
 
 def test_adjoint_transfer(network_figures):

@@ -29,6 +29,8 @@ def make_run(tmp_path):
         sparam.mkdir(parents=True)
         noise.mkdir(parents=True)
         skrf.Network(frequency=frequency, s=s).write_touchstone(str(sparam / "sparam.s2p"))
+        above = skrf.Frequency.from_f([80, 190, 300], unit="GHz")
+        skrf.Network(frequency=above, s=s[:3]).write_touchstone(str(sparam / "sparam_above.s2p"))
         (noise / "noise.txt").write_text("frequency inoise\n" + "".join(
             f"{f:.6e} {inoise:.6e}\n" for f in (26e9, 31e9, 36e9)))
     return tmp_path / "run"
@@ -70,11 +72,15 @@ def garbled_touchstone(run):
     shutil.copy(os.path.join(CASES, "garbled.s2p"), run / "spec" / "sparam" / "fast_cold" / "sparam.s2p")
 
 
+def missing_sweep_above_80ghz(run):
+    os.remove(run / "spec" / "sparam" / "fast_hot" / "sparam_above.s2p")
+
+
 def falling_noise(run):
     (run / "spec" / "noise" / "tt" / "noise.txt").write_text("frequency inoise\n36e9 1e-9\n26e9 1e-9\n")
 
 
-@pytest.mark.parametrize("spoil", [missing_noise, garbled_touchstone, falling_noise])
+@pytest.mark.parametrize("spoil", [missing_noise, garbled_touchstone, missing_sweep_above_80ghz, falling_noise])
 def test_plots_fail_on_a_bad_corner(tmp_path, spoil):
     spoil(make_run(tmp_path))
     result = run_plots(tmp_path)

@@ -10,22 +10,29 @@ module network_check;
 
   initial begin
     real input_dbm, output_dbm, product_dbm, intercept_dbm, amplitude;
-    abcd_t chain;
 
-    // series 50 ohm between 50 ohm ports: S21 = 2/3, from ABCD and from the nodal equations
-    $display("series_abcd_s21_db = %.6f", db20(abcd_s21(series(cplx(50, 0)), 50.0)));
+    // series 50 ohm between 50 ohm ports: S21 = 2/3
     clear_network(2);
     stamp_admittance(1, 0, cplx(1.0 / 50, 0));
     stamp_abcd(1, 2, series(cplx(50, 0)));
     stamp_admittance(2, 0, cplx(1.0 / 50, 0));
     inject(1, 0, cplx(1.0 / 50, 0));
     solve_network(0);
-    $display("series_nodal_s21_db = %.6f", db20(cscale(2.0, voltage[2])));
+    $display("series_s21_db = %.6f", db20(cscale(2.0, voltage[2])));
 
-    // 1 nH then 400 fF in cascade, against the closed form at 10 GHz
-    chain = cascade(series(inductor(1e-9, 10e9)), shunt(cinv(capacitor(400e-15, 10e9))));
-    $display("ladder_s21_re = %.9f", re_of(abcd_s21(chain, 50.0)));
-    $display("ladder_s21_im = %.9f", im_of(abcd_s21(chain, 50.0)));
+    // 1 nH in series, then 400 fF to ground, against the closed form at 10 GHz
+    clear_network(2);
+    stamp_admittance(1, 0, cplx(1.0 / 50, 0));
+    stamp_abcd(1, 2, series(inductor(1e-9, 10e9)));
+    stamp_admittance(2, 0, cinv(capacitor(400e-15, 10e9)));
+    stamp_admittance(2, 0, cplx(1.0 / 50, 0));
+    inject(1, 0, cplx(1.0 / 50, 0));
+    solve_network(0);
+    $display("ladder_s21_re = %.9f", re_of(cscale(2.0, voltage[2])));
+    $display("ladder_s21_im = %.9f", im_of(cscale(2.0, voltage[2])));
+
+    // an emitter coil in series with its return is one series element
+    $display("cascade_b_im = %.9f", im_of(abcd_b(cascade(series(inductor(1e-9, 10e9)), series(inductor(2e-11, 10e9))))));
 
     // matched 20 dB transconductor into a cubic stage with -10 dBm IIP3 at its 50 ohm input
     clear_network(3);

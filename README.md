@@ -85,10 +85,11 @@ The `model` bench compiles `model/network.sv` and `model/truka_lna.sv` with `ive
 
 | Bench | Figures | Method |
 |---|---|---|
-| `sparam` | s21_min_db, s11_max_db, s22_max_db, flatness_db, k_min, delta_max, q2_base_gain_31_db, q2_base_gain_36_db | `.sp` from 1 to 80 GHz, written as Touchstone and read with scikit-rf |
+| `sparam` | s21_min_db, s11_max_db, s22_max_db, flatness_db, k_min, delta_max, k_min_above_80ghz, s22_max_above_80ghz_db, q2_base_gain_31_db, q2_base_gain_36_db | `.sp` from 1 to 80 GHz and from 80 to 300 GHz, written as Touchstone and read with scikit-rf |
 | `noise` | nf_avg_db, and the largest device shares at 31 GHz | `.noise` from 26 to 36 GHz with a silent source and load, and the source's 290 K noise added in the script |
 | `startup` | settle_error_pct, ip1_settle_us, ip2_settle_us, core_start_max_v | supply ramp from 0 V over 1 µs, held at 1.2 µs against a second transient started live at full supply |
 | `dc` | vce_max_v, power_mw, ic1_ma, ic2_ma, mirror1_error_pct, mirror2_error_pct, vcb_q1_v, vcb_q2_v, vcb_q3_v, vref_ip1, vref_ip2, vsd_min_v | end of a 3 µs transient that starts with the supply ramp |
+| `model` | s21_model_db, s21_transistor_db, s21_error_db, iip3_dbm, iip3_cubic_dbm, iip3_stage1_dbm | command bench `model/characterise.py`: the amplifier's operating point and S21 at 31 GHz in the ports of `sparam`, each RF device, passive and the bias network simulated alone at that point, then the model in Icarus Verilog |
 | `cb_core_dc`, `cascode_core_dc`, `bias_mirror_dc` | one figure each on its core alone | operating point of the core with its coils' DC resistance, in the core's own configuration |
 
 Every bench of the whole amplifier feeds the supply through 0.2 nH and takes currents from elements outside the drawn cores, because the extraction renumbers the HBT units. The measurement scripts in `measure/` fail when ngspice failed, when the log says 'timestep too small', when the data ends before the window that they measure, or when a figure is not finite.
