@@ -4,21 +4,31 @@ CONFIG := signoff/truka.toml
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+VENV := build/venv
+
+# run the benches' scripts in the project's own environment
+# The operating system's Python refuses packages outside a virtual environment, so they go into build/venv.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORES := cb_core cascode_core bias_mirror
 GDS := $(patsubst %,build/gds/%.gds,$(CORES))
 
 .PHONY: deps main test layout snapshots signoff sparam noise startup dc model datasheet touchstone iip3-transient breakdown-mismatch crossings clean
 
-deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+deps: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # run S-parameters and noise figure at one corner
 main: deps layout
 	signoff sim $(CONFIG) sparam noise --corner $(CORNER)
 
 test: deps
-	$(PYTHON) -m pytest -v tests
+	$(VENV)/bin/python -m pytest -v tests
 
 # draw each core in Magic, then add EXTBlock over its rppd bodies
 layout: $(GDS)
@@ -49,7 +59,7 @@ ALL_CORNERS := tt,slow_cold,slow_hot,fast_hot,fast_cold
 datasheet: deps layout
 	rm -rf build/datasheet
 	signoff sim $(CONFIG) sparam noise model --corner $(ALL_CORNERS) --samples 0 -j 5 --out build/datasheet
-	$(PYTHON) doc/plots.py build/datasheet doc
+	$(VENV)/bin/python doc/plots.py build/datasheet doc
 
 # write each corner's S-parameters as Touchstone for system simulation
 touchstone: deps layout

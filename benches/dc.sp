@@ -54,6 +54,8 @@ let vce_ptat_wide = v(xdut.xptat.pg) - v(xdut.xptat.eb)
 let vce_reference1 = v(xdut.ip1) - v(xdut.xmirror.e1)
 let vce_reference2a = v(xdut.ip2) - v(xdut.xmirror.e2a)
 let vce_reference2b = v(xdut.ip2) - v(xdut.xmirror.e2b)
+let vce_mirror_dummy1 = v(xdut.ip1)
+let vce_mirror_dummy2 = v(xdut.ip2)
 
 * take the RF devices' collector-base voltages
 let vcb_q1 = v(xdut.col) - v(xdut.xinput.xcore.base)
@@ -65,6 +67,6 @@ let vref_ip1 = v(xdut.ip1)
 let vref_ip2 = v(xdut.ip2)
 let vsd_ip1 = v(vcc) - v(xdut.ip1)
 let vsd_ip2 = v(vcc) - v(xdut.ip2)
-wrdata dc.txt vcc isupply ic1 ie2 ic3 ip1 ip2 vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_reference1 vce_reference2a vce_reference2b vcb_q1 vcb_q2 vcb_q3 vref_ip1 vref_ip2 vsd_ip1 vsd_ip2
+wrdata dc.txt vcc isupply ic1 ie2 ic3 ip1 ip2 vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_reference1 vce_reference2a vce_reference2b vce_mirror_dummy1 vce_mirror_dummy2 vcb_q1 vcb_q2 vcb_q3 vref_ip1 vref_ip2 vsd_ip1 vsd_ip2
 .endc
 .end

@@ -33,4 +33,10 @@ XRS2 ip2 vb2 gnd rppd w=1u l=3.62u b=0
 XCB2a vb2 gnd cap_cmim w=57.73u l=57.73u
 XCB2b vb2 gnd cap_cmim w=57.73u l=57.73u
 
+* End dummies of the reference row, off with base and emitter on ground
+* Each collector sits on its neighbour's reference collector, because a unit with all four terminals on
+* ground has no bias for its self-heating network and stopped gmin stepping with a singular matrix.
+XQD1 ip1 gnd gnd gnd npn13G2 Nx=1
+XQD2 ip2 gnd gnd gnd npn13G2 Nx=1
+
 .ends bias_mirror

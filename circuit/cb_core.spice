@@ -1,7 +1,7 @@
 * Common-base input core
 .subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1
 
-* Input device, 6 units at 0.52 mA: gm1 = 20 mS gives 1/gm1 = 50 ohm
+* Input device, 6 units at 0.62 mA: 1/gm1 = 42 ohm, still a -19 dB match with Le, and more gain and less noise at slow_hot
 XQ1a col base rfin gnd npn13G2 Nx=1
 XQ1b col base rfin gnd npn13G2 Nx=1
 XQ1c col base rfin gnd npn13G2 Nx=1
@@ -17,11 +17,12 @@ XCb1 base gnd_b1 cap_cmim w=36.5u l=36.5u
 
 * R1, 2.5 ohm rsil: light damping of the Lp1 peak, whose own loss sets most of it
 XR1 lp1 drop gnd rsil w=8u l=1.58u b=0
-* R_drop 0.5625 kohm and R_tap 2.25 kohm: Q1's collector sits at 0.80 VCC less Ic1 x 0.45 kohm
+* R_drop 0.469 kohm and R_tap 1.875 kohm: Q1's collector sits at 0.80 VCC less Ic1 x 0.375 kohm
 * The drop grows with the supply as well as with Ic1, so Vce1 stays under 1.15 V at 1.6 V and -40 C while Q1's
 * collector stays above its base at 1.4 V and 125 C, which a drop in Ic1 alone cannot do.
-XRdrop drop vcc gnd rppd w=1u l=1.886u b=0
-XRtap drop gnd gnd rppd w=1u l=8.455u b=0
+* The Thevenin resistance fell with Ic1's rise, so Ic1 x 0.375 kohm is the drop of 0.52 mA x 0.45 kohm before it.
+XRdrop drop vcc gnd rppd w=1u l=1.52u b=0
+XRtap drop gnd gnd rppd w=1u l=7.0u b=0
 * C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 

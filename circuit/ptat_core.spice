@@ -1,9 +1,17 @@
 * PTAT bias core
 .subckt ptat_core ip1 ip2 vcc gnd
 
-* Delta-Vbe pair, 2 and 16 units: area ratio 8 gives VT ln 8 = 54 mV at 27 C
+* Delta-Vbe pair, 8 and 64 units: area ratio 8 gives VT ln 8 = 54 mV at 27 C
+* The kit draws each unit's area with a 10 % sigma, so 2 and 16 units moved every current by 3.6 %
+* together. 8 and 64 units bring that to 1.8 %.
 XQA1 nb nb gnd gnd npn13G2 Nx=1
 XQA2 nb nb gnd gnd npn13G2 Nx=1
+XQA3 nb nb gnd gnd npn13G2 Nx=1
+XQA4 nb nb gnd gnd npn13G2 Nx=1
+XQA5 nb nb gnd gnd npn13G2 Nx=1
+XQA6 nb nb gnd gnd npn13G2 Nx=1
+XQA7 nb nb gnd gnd npn13G2 Nx=1
+XQA8 nb nb gnd gnd npn13G2 Nx=1
 XQB1 pg nb eb gnd npn13G2 Nx=1
 XQB2 pg nb eb gnd npn13G2 Nx=1
 XQB3 pg nb eb gnd npn13G2 Nx=1
@@ -20,6 +28,54 @@ XQB13 pg nb eb gnd npn13G2 Nx=1
 XQB14 pg nb eb gnd npn13G2 Nx=1
 XQB15 pg nb eb gnd npn13G2 Nx=1
 XQB16 pg nb eb gnd npn13G2 Nx=1
+XQB17 pg nb eb gnd npn13G2 Nx=1
+XQB18 pg nb eb gnd npn13G2 Nx=1
+XQB19 pg nb eb gnd npn13G2 Nx=1
+XQB20 pg nb eb gnd npn13G2 Nx=1
+XQB21 pg nb eb gnd npn13G2 Nx=1
+XQB22 pg nb eb gnd npn13G2 Nx=1
+XQB23 pg nb eb gnd npn13G2 Nx=1
+XQB24 pg nb eb gnd npn13G2 Nx=1
+XQB25 pg nb eb gnd npn13G2 Nx=1
+XQB26 pg nb eb gnd npn13G2 Nx=1
+XQB27 pg nb eb gnd npn13G2 Nx=1
+XQB28 pg nb eb gnd npn13G2 Nx=1
+XQB29 pg nb eb gnd npn13G2 Nx=1
+XQB30 pg nb eb gnd npn13G2 Nx=1
+XQB31 pg nb eb gnd npn13G2 Nx=1
+XQB32 pg nb eb gnd npn13G2 Nx=1
+XQB33 pg nb eb gnd npn13G2 Nx=1
+XQB34 pg nb eb gnd npn13G2 Nx=1
+XQB35 pg nb eb gnd npn13G2 Nx=1
+XQB36 pg nb eb gnd npn13G2 Nx=1
+XQB37 pg nb eb gnd npn13G2 Nx=1
+XQB38 pg nb eb gnd npn13G2 Nx=1
+XQB39 pg nb eb gnd npn13G2 Nx=1
+XQB40 pg nb eb gnd npn13G2 Nx=1
+XQB41 pg nb eb gnd npn13G2 Nx=1
+XQB42 pg nb eb gnd npn13G2 Nx=1
+XQB43 pg nb eb gnd npn13G2 Nx=1
+XQB44 pg nb eb gnd npn13G2 Nx=1
+XQB45 pg nb eb gnd npn13G2 Nx=1
+XQB46 pg nb eb gnd npn13G2 Nx=1
+XQB47 pg nb eb gnd npn13G2 Nx=1
+XQB48 pg nb eb gnd npn13G2 Nx=1
+XQB49 pg nb eb gnd npn13G2 Nx=1
+XQB50 pg nb eb gnd npn13G2 Nx=1
+XQB51 pg nb eb gnd npn13G2 Nx=1
+XQB52 pg nb eb gnd npn13G2 Nx=1
+XQB53 pg nb eb gnd npn13G2 Nx=1
+XQB54 pg nb eb gnd npn13G2 Nx=1
+XQB55 pg nb eb gnd npn13G2 Nx=1
+XQB56 pg nb eb gnd npn13G2 Nx=1
+XQB57 pg nb eb gnd npn13G2 Nx=1
+XQB58 pg nb eb gnd npn13G2 Nx=1
+XQB59 pg nb eb gnd npn13G2 Nx=1
+XQB60 pg nb eb gnd npn13G2 Nx=1
+XQB61 pg nb eb gnd npn13G2 Nx=1
+XQB62 pg nb eb gnd npn13G2 Nx=1
+XQB63 pg nb eb gnd npn13G2 Nx=1
+XQB64 pg nb eb gnd npn13G2 Nx=1
 
 * R_P, 2.2 kohm rppd: 54 mV / 25 uA; the stage drop resistors are rppd too, so they track it
 XRP eb gnd gnd rppd w=1u l=8.35u b=0
@@ -33,8 +89,9 @@ XCN nb gnd cap_cmim w=25.8u l=25.8u
 XMA nb pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 XMB pg pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 
-* Outputs: 6.93 units = 0.17 mA for the Q1 reference, 33 units = 0.825 mA for Q2's
-XMO1 ip1 pg vcc vcc sg13_lv_pmos w=62.4u l=1.5u ng=14 as=13.19p ad=11.86p ps=77.23u pd=67.72u
+* Outputs: 8.32 units = 0.208 mA for the Q1 reference, 33 units = 0.825 mA for Q2's
+* Ic1 sits 20 % above the 0.52 mA of 1/gm1 = 50 ohm, which buys 0.7 dB of S21 and 0.35 dB of noise figure at slow_hot.
+XMO1 ip1 pg vcc vcc sg13_lv_pmos w=74.88u l=1.5u ng=16 as=15.63p ad=14.23p ps=90.92u pd=80.96u
 XMO2 ip2 pg vcc vcc sg13_lv_pmos w=297u l=1.5u ng=66 as=57.78p ad=56.43p ps=331.68u pd=322.08u
 
 * Start-up: R_SU, 0.2 Mohm, lifts su with the supply, and M_S1 pulls the PMOS

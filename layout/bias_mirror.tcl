@@ -110,12 +110,12 @@ foreach {left right} {6.77 26.63 33.0 69.53 72.57 92.23 95.73 112.43} {
     stack 1 2 $left 1.0 $right 2.0
 }
 
-# tie every dummy terminal to a ground spine beside it
+# tie each dummy's base and emitter to a ground spine beside it, and its collector up to the ip bus above
 foreach {x spine} {45.0 40.5 81.0 84.5} {
     set left [expr {min($x - 0.5, $spine)}]
     set right [expr {max($x + 0.5, $spine + 1.0)}]
-    rect metal1 [expr {$x - 0.5}] [expr {$row + 1.01}] [expr {$x + 0.5}] [expr {$row + 4.5}]
-    rect metal1 $left [expr {$row + 3.9}] $right [expr {$row + 4.5}]
+    rect metal1 [expr {$x - 0.5}] [expr {$row + 1.01}] [expr {$x + 0.5}] [expr {$row + 5.0}]
+    stack 1 2 [expr {$x - 0.5}] [expr {$row + 4.0}] [expr {$x + 0.5}] [expr {$row + 5.0}]
     rect metal1 [expr {$x - 0.5}] [expr {$row - 4.5}] [expr {$x + 0.5}] [expr {$row - 1.26}]
     rect metal1 $left [expr {$row - 4.5}] $right [expr {$row - 3.9}]
     rect metal2 [expr {min($x, $spine)}] [expr {$row - 0.5}] [expr {max($x, $spine + 1.0)}] [expr {$row + 0.5}]

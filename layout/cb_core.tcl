@@ -6,8 +6,8 @@ source [file join [file dirname [info script]] draw.tcl]
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set riso [magic::gencell_makecell sg13g2::rppd w 1.0 l 7.48 bar 0]
-set rdrop [magic::gencell_makecell sg13g2::rppd w 1.0 l 1.886 bar 0]
-set rtap [magic::gencell_makecell sg13g2::rppd w 1.0 l 8.455 bar 0]
+set rdrop [magic::gencell_makecell sg13g2::rppd w 1.0 l 1.52 bar 0]
+set rtap [magic::gencell_makecell sg13g2::rppd w 1.0 l 7.0 bar 0]
 # Draw R1 without its own guard ring, whose pSD sits 0.1 um from the EXTBlock that Magic writes (EXTB.c wants 0.31).
 # The rppd rings tie the substrate instead.
 set rone [magic::gencell_makecell sg13g2::rsil w 8.0 l 1.58 bar 0 guard 0]
@@ -40,8 +40,8 @@ set last [lindex $units end]
 set isox 42.55
 set isoy [expr {$rowy + 1.41}]
 place $riso $isox $isoy
-place $rdrop 46.5 44.63
-place $rtap 75.16 47.6925
+place $rdrop 46.5 44.447
+place $rtap 75.16 46.965
 place $rone 55.0 52.5
 
 # join the six emitters on a Metal3 strap and take rfin out on the left
@@ -88,15 +88,15 @@ stack 2 7 51.07 54.7 58.93 57.7
 pin lp1 metal7 51.07 54.7 58.93 57.7
 
 # take vcc from R_drop up to the top edge
-pin vcc metal2 46.07 45.825 46.93 57.7
+pin vcc metal2 46.07 45.46 46.93 57.7
 
 # tie R_tap and every guard ring to the ground rail
 pin gnd metal1 41.4 56.7 76.4 57.7
-rect metal2 74.66 51.98 75.66 57.7
-rect metal1 76.14 52.5 76.3 56.7
+rect metal2 74.66 50.525 75.66 57.7
+rect metal1 76.14 51.045 76.3 56.7
 rect via1 74.76 56.8 75.56 57.6
 rect metal1 41.4 55.8 43.7 56.7
-rect metal1 45.36 46.3 45.86 56.7
+rect metal1 45.36 45.935 45.86 56.7
 
 # bring each bottom plate down to a TopMetal2 pin on the bottom edge
 foreach {name x} [list gnd_b1 $cbx gnd_dec1 $cdecx] {

@@ -46,6 +46,7 @@ def figures(network):
     s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
     s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
     s22_db = 20 * np.log10(np.abs(network.s[:, 1, 1]))
+    s12_db = 20 * np.log10(np.abs(network.s[:, 0, 1]))
     k, delta = stability(network.s)
     return {
         "s21_min_db": float(s21_db[band].min()),
@@ -53,6 +54,7 @@ def figures(network):
         "flatness_db": float(s21_db[band].max() - s21_db[band].min()),
         "s11_max_db": float(s11_db[band].max()),
         "s22_max_db": float(s22_db[band].max()),
+        "s12_max_db": float(s12_db[band].max()),
         "k_min": float(k[wide].min()),
         "delta_max": float(delta[wide].max()),
     }

@@ -46,6 +46,7 @@ def test_sparam_known_two_port(tmp_path):
     assert figures["s21_min_db"] == pytest.approx(9.5424, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-13.979, abs=1e-3)
     assert figures["s22_max_db"] == pytest.approx(-10.458, abs=1e-3)
+    assert figures["s12_max_db"] == pytest.approx(-26.021, abs=1e-3)
     assert figures["flatness_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["k_min"] == pytest.approx(2.927, abs=1e-3)
     assert figures["delta_max"] == pytest.approx(0.09, abs=1e-6)
@@ -67,6 +68,7 @@ def test_sparam_swapped_ports_are_seen(tmp_path):
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(-26.021, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-10.458, abs=1e-3)
+    assert figures["s12_max_db"] == pytest.approx(9.5424, abs=1e-3)
 
 
 @pytest.mark.parametrize("case", ["gain_low_at_band_start.s2p", "gain_low_at_band_end.s2p"])
@@ -77,6 +79,8 @@ def test_sparam_worst_in_band_either_order(tmp_path, case):
     assert figures["s21_max_db"] == pytest.approx(12.0412, abs=1e-3)
     assert figures["flatness_db"] == pytest.approx(6.0206, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["s12_max_db"] == pytest.approx(-13.979, abs=1e-3)
+    assert figures["s22_max_db"] == pytest.approx(-4.437, abs=1e-3)
 
 
 def test_sparam_k_at_the_last_point(tmp_path):
