@@ -2,7 +2,7 @@
 
 * start the operating point in gmin stepping
 * A plain first Newton step from the guess can drive the self-heated HBTs to NaN and stop on a singular matrix
-* (noise at fast_cold and fast_hot, a wake-up sample at slow_hot), while gmin stepping converges from it.
+* (noise at fast_cold and fast_hot, a start-up sample at slow_hot), while gmin stepping converges from it.
 .options noopiter
 
 * guess the PTAT core's live state, because the core also has a zero-current state

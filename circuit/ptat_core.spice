@@ -90,7 +90,7 @@ XMA nb pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9
 XMB pg pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 
 * Outputs: 8.32 units = 0.208 mA for the Q1 reference, 33 units = 0.825 mA for Q2's
-* Ic1 sits 20 % above the 0.52 mA of 1/gm1 = 50 ohm, which buys 0.7 dB of S21 and 0.35 dB of noise figure at slow_hot.
+* Ic1 sits 20 % above the 0.52 mA of 1/gm1 = 50 ohm, which buys 0.7 dB of S21 and 0.36 dB of noise figure at slow_hot.
 XMO1 ip1 pg vcc vcc sg13_lv_pmos w=74.88u l=1.5u ng=16 as=15.63p ad=14.23p ps=90.92u pd=80.96u
 XMO2 ip2 pg vcc vcc sg13_lv_pmos w=297u l=1.5u ng=66 as=57.78p ad=56.43p ps=331.68u pd=322.08u
 

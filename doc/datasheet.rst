@@ -1,7 +1,7 @@
 Truka datasheet
 ===============
 
-Truka is a low-noise amplifier IP for the receive channel of a 26 to 36 GHz transceiver on IHP SG13G2. A common-base npn13G2 stage presents about 1/gm = 50 ohm at the input, so the match holds over the whole band and does not depend on the load. A cascode with an emitter coil gives the rest of the gain. Both stages have shunt peaking, one series coil joins them, and a PTAT core sets every collector current through a base-bias mirror, so gm and the match hold from -40 to 125 C. The amplifier runs from one supply of 1.4 to 1.6 V and draws 5.26 mA at 1.5 V and 27 C.
+Truka is a low-noise amplifier IP for the receive channel of a 26 to 36 GHz transceiver on IHP SG13G2. A common-base npn13G2 stage presents an input resistance of about 1/gm, so the match holds over the whole band and does not depend on the load. A cascode with an emitter coil gives the rest of the gain. Both stages have shunt peaking, one series coil joins them, and a PTAT core sets every collector current through a base-bias mirror, so gm and the match hold from -40 to 125 C. The amplifier runs from one supply of 1.4 to 1.6 V and draws 5.47 mA at 1.5 V and 27 C.
 
 The coils are lumped models with a Q of 10 and sit outside the drawn cores. You must place them, and the 20 pH ground returns that the stages assume, in your own floor plan.
 
@@ -16,7 +16,7 @@ Each figure gives its source:
 * **model**: the real-number SystemVerilog model, ``model/truka_lna.sv``, run by the ``model`` bench on parameters that the same bench takes from the extracted blocks at the same corner.
 * **transient**: ``make iip3-transient``, the transistor-level two-tone run on the extracted cores, outside CI.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/truka.toml`` of 2026-12-22 (signoff 1.6c), which ended SIGNOFF PASS, with every corner on the extracted cores.
+Unless a row says otherwise, the figures come from ``signoff run signoff/truka.toml`` of 2026-12-23 (signoff 1.6c), which ended SIGNOFF PASS, with every corner on the extracted cores.
 
 Specification
 -------------
@@ -34,63 +34,68 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - Source
    * - S21, least from 26 to 36 GHz
      - ≥ 10 dB
-     - 13.4 dB
-     - 11.2 dB (slow_hot)
+     - 14.0 dB
+     - 12.0 dB (slow_hot)
      - extracted
    * - S11, greatest from 26 to 36 GHz
      - ≤ -7 dB
-     - -19.8 dB
-     - -14.8 dB (slow_hot)
+     - -19.0 dB
+     - -14.8 dB (fast_hot)
      - extracted
    * - Noise figure, band average, source at 290 K
      - ≤ 6.5 dB
-     - 4.54 dB
-     - 6.14 dB (slow_hot)
+     - 4.24 dB
+     - 5.78 dB (slow_hot)
      - extracted
    * - Rollett K, least from 1 to 80 GHz
      - > 1
-     - 14
-     - 11 (fast_cold)
+     - 13
+     - 10 (fast_cold)
      - extracted
    * - abs(delta), greatest from 1 to 80 GHz
      - < 1
      - 0.66
-     - 0.66 (fast_hot)
+     - 0.67 (fast_hot)
      - extracted
    * - Bias error 200 ns after a 1 µs supply ramp
      - ≤ 2 %
-     - 0.08 %
-     - 0.19 % (slow_cold)
+     - 0.18 %
+     - 0.24 % (slow_cold)
      - extracted
    * - Vce of any HBT at 1.6 V and 125 C
      - ≤ 1.2 V
      - 0.94 V
-     - 0.95 V (slow corners)
+     - 0.96 V (slow corners)
      - extracted
    * - Supply power at 1.5 V and 27 C
      - ≤ 9 mW
-     - 7.89 mW
+     - 8.20 mW
      -
      - extracted
    * - IIP3 at 31 GHz, tones 50 MHz apart
      - ≥ -12 dBm
-     - -8.1 dBm
-     - -10.9 dBm (slow_cold)
+     - -8.5 dBm
+     - -11.4 dBm (slow_cold)
      - model
    * - Model S21 less transistor S21 at 31 GHz
      - ≤ 1 dB
-     - 0.02 dB
-     - 0.19 dB (fast_hot)
+     - 0.03 dB
+     - 0.20 dB (fast_hot)
      - model and extracted
    * - S21 over 20 mismatch samples at tt and slow_hot
      - ≥ 10 dB
-     -
-     - 10.02 dB (slow_hot, sample 14)
+     - 12.91 dB
+     - 10.90 dB (slow_hot, sample 18)
      - extracted
    * - S11 over 20 mismatch samples at tt and slow_hot
      - ≤ -7 dB
-     -
-     - -12.4 dB (slow_hot, sample 8)
+     - -16.8 dB
+     - -15.0 dB (slow_hot, sample 18)
+     - extracted
+   * - S21 over 20 mismatch samples, mean less three sigma (project row)
+     - ≥ 10 dB
+     - 12.74 dB
+     - 10.46 dB (slow_hot)
      - extracted
    * - Vce of any HBT at 1.6 V and -40 C (project row)
      - ≤ 1.15 V
@@ -104,17 +109,17 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - extracted
    * - Rollett K, least from 80 to 300 GHz (project row)
      - ≥ 1
-     - 2128
-     - 1338 (fast_cold)
+     - 1869
+     - 1321 (fast_cold)
      - extracted
    * - Noise figure, stretch
      - ≤ 5 dB
-     - 4.54 dB
-     - 6.14 dB (slow_hot), missed
+     - 4.24 dB
+     - 5.78 dB (slow_hot), missed
      - extracted
    * - Gain flatness from 26 to 36 GHz, stretch
      - ≤ 1.5 dB
-     - 3.75 dB
+     - 3.76 dB
      - 4.55 dB (fast_cold), missed
      - extracted
 
@@ -133,7 +138,7 @@ The amplifier is the subcircuit ``truka_lna`` in ``circuit/truka_lna.spice``. Th
      - DC level
      - Use
    * - ``rfin``
-     - 6 mV
+     - 7 mV
      - 50 ohm input at Q1's emitter. Le returns it to ground, so you must couple the source through a capacitor (the testbenches use 100 pF).
    * - ``rfout``
      - none
@@ -159,14 +164,57 @@ Operating conditions and supply current
    * - Temperature
      - -40 to 125 C
    * - Supply current
-     - 5.26 mA at 1.5 V and 27 C (7.89 mW). From 3.9 mA (slow, 1.6 V, -40 C) to 8.2 mA (fast, 1.6 V, 125 C), because the PTAT currents track the absolute temperature.
+     - 5.47 mA at 1.5 V and 27 C (8.20 mW). From 4.1 mA (slow, 1.6 V, -40 C) to 8.5 mA (fast, 1.6 V, 125 C), because the PTAT currents track the absolute temperature.
    * - Collector currents at tt
-     - Q1 0.52 mA, Q2 and Q3 3.24 mA
+     - Q1 0.62 mA, Q2 and Q3 3.23 mA
 
 The supply currents at the other conditions come from ``dc`` in the same run, at 1.6 V and -40 C and at 1.6 V and 125 C.
 
 S-parameters and noise
 ----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - S21, least
+     - S11, greatest
+     - S12, greatest
+     - S22, greatest
+     - Noise figure
+   * - tt
+     - 14.05 dB
+     - -18.95 dB
+     - -54.6 dB
+     - -2.03 dB
+     - 4.24 dB
+   * - slow_cold
+     - 13.48 dB
+     - -19.18 dB
+     - -53.5 dB
+     - -1.80 dB
+     - 4.09 dB
+   * - slow_hot
+     - 11.96 dB
+     - -17.65 dB
+     - -52.7 dB
+     - -2.11 dB
+     - 5.78 dB
+   * - fast_hot
+     - 14.67 dB
+     - -14.84 dB
+     - -56.2 dB
+     - -2.57 dB
+     - 4.52 dB
+   * - fast_cold
+     - 15.17 dB
+     - -16.12 dB
+     - -57.3 dB
+     - -2.56 dB
+     - 3.13 dB
+
+Each figure is the worst from 26 to 36 GHz (extracted), and the noise figure is the band average. The output is poorly matched, so the gain you see depends on the input of the next stage. Use the Touchstone files below in your system simulation.
 
 .. image:: datasheet_s21.png
 
@@ -176,7 +224,7 @@ S-parameters and noise
 
 .. image:: datasheet_k.png
 
-The curves come from ``make datasheet`` of 2026-12-22, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's, and K runs from 1 to 300 GHz. Its S21 lies within 0.2 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.5 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
+The curves come from ``make datasheet`` of 2026-12-23, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's, and K runs from 1 to 300 GHz. Its S21 lies within 0.2 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.55 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
 
 To simulate Truka in a system, run ``make touchstone``. It writes each corner's S-parameters from 1 to 80 GHz, on the extracted cores, to ``build/touchstone/truka_CORNER.s2p``. These files are not kept in the repository.
 
@@ -245,7 +293,7 @@ The mismatch rows draw 20 seeded samples at tt and at slow_hot. Each sample draw
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
+   :widths: 24 10 11 11 11 10 12 11
 
    * - Figure
      - Corner
@@ -253,37 +301,42 @@ The mismatch rows draw 20 seeded samples at tt and at slow_hot. Each sample draw
      - Greatest
      - Mean
      - Sigma
+     - Mean less three sigma
      - Limit
    * - S21, least from 26 to 36 GHz
      - tt
-     - 12.46 dB
-     - 13.91 dB
-     - 13.31 dB
+     - 12.91 dB
+     - 14.68 dB
+     - 13.97 dB
      - 0.41 dB
+     - 12.74 dB
      - ≥ 10 dB
    * - S21, least from 26 to 36 GHz
      - slow_hot
-     - 10.02 dB
-     - 11.46 dB
-     - 10.87 dB
-     - 0.42 dB
+     - 10.90 dB
+     - 12.11 dB
+     - 11.58 dB
+     - 0.37 dB
+     - 10.46 dB
      - ≥ 10 dB
    * - S11, greatest from 26 to 36 GHz
      - tt
-     - -20.6 dB
-     - -16.9 dB
-     - -19.6 dB
-     - 1.0 dB
+     - -20.9 dB
+     - -16.8 dB
+     - -18.8 dB
+     - 1.2 dB
+     -
      - ≤ -7 dB
    * - S11, greatest from 26 to 36 GHz
      - slow_hot
-     - -16.5 dB
-     - -12.4 dB
-     - -14.8 dB
-     - 1.1 dB
+     - -20.1 dB
+     - -15.0 dB
+     - -17.5 dB
+     - 1.2 dB
+     -
      - ≤ -7 dB
 
-The gain has 0.02 dB of margin in the worst sample at slow_hot.
+Every sample holds both limits, and the gain's mean less three sigma is held at 10 dB or more by a row of the project's own (``gain_three_sigma``). At slow_hot it has 0.46 dB of margin, which the plan keeps partly for the power-down and gain-step hardware. The kit's 10 % area sigma on each HBT sets almost all of the spread. The design notes break it down by source.
 
 Layout
 ------

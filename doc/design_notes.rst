@@ -43,14 +43,23 @@ Sizes
    * - Q2 mirror input
      - 33 PMOS units, 0.81 mA
      - Ic2 = 3.23 mA at tt, 8 % above the plan, for IIP3 and gain within the 8 mW power target
+   * - Q1 mirror input
+     - 8.32 PMOS units, 0.208 mA
+     - Ic1 = 0.62 mA at tt, a fifth above the plan's 0.52 mA, which buys 0.7 dB of S21 and 0.36 dB of noise figure at slow_hot (see "Gain yield")
    * - R_drop, R_tap
-     - 0.5625 kohm, 2.25 kohm
-     - Q1's collector sits at 0.80 VCC less Ic1 times 0.45 kohm (findings 16 and 22)
+     - 0.469 kohm, 1.875 kohm
+     - Q1's collector sits at 0.80 VCC less Ic1 times 0.375 kohm (findings 16 and 22). The Thevenin resistance was 0.45 kohm until Ic1 rose, so the drop is unchanged.
+   * - ΔVbe pair
+     - 8 and 64 units
+     - The kit draws every unit's area with a 10 % sigma, so 2 and 16 units moved every current together by 3.6 %. 8 and 64 units give 1.8 %.
+   * - Mirror dummies
+     - 2 units, base and emitter on ground
+     - Each collector sits on the neighbouring reference's collector, ``ip1`` or ``ip2`` (see "Convergence")
    * - C_B1, C_B2
      - 2 x 5 pF each
      - 10 pF filters drawn as two cap_cmim, because the PDK allows at most 5625 um2 of MIM in one device (MIM.g)
 
-The supply power at tt is 7.89 mW, Ic1 is 0.521 mA and Ic2 is 3.24 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-22 with R_stop). The mirror ratio errors are within 2.5 % wherever ``dc`` runs in CI (extracted) and within 3.7 % at the crossings below.
+The supply power at tt is 8.20 mW, Ic1 is 0.622 mA and Ic2 is 3.23 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-23). The mirror ratio errors are within 2.1 % wherever ``dc`` runs in CI (extracted) and within 3.7 % at the crossings below.
 
 Q1's headroom
 -------------
@@ -81,8 +90,12 @@ The first drop was Ic1 times 0.96 kohm, which is PTAT. Vce1 reached 1.198 V at 1
      - 1.124 V (slow_hot, sample 8)
      - 0.043 V (fast_hot, sample 5)
      - ``make breakdown-mismatch`` of 2026-12-22, extracted
+   * - Ic1 a fifth higher, divider at 0.80 VCC with 0.375 kohm (kept)
+     - 1.113 V (slow_hot, sample 18)
+     - 0.039 V (fast_hot, sample 20)
+     - ``make breakdown-mismatch`` of 2026-12-23, extracted
 
-The nominal figures are rows of the project's own configuration, ``breakdown_cold`` (at most 1.15 V) and ``q1_headroom`` (at least 0 V), at every process. The worst Vce at 1.6 V and 125 C over the same samples is 1.009 V (slow_hot, sample 8, extracted), inside the plan's 1.05 V. The divider draws 0.44 mA. In the last run, 2 of the 180 ``dc`` runs stopped with 'singular matrix' (tt, sample 7, at 125 C and both supplies), so their rows read "not measured" there, and the worst figures above are of the other 58 samples at 125 C. This target is not part of CI, and the grid that chose the operating-point guide (see "Convergence") did not include its decks.
+The nominal figures are rows of the project's own configuration, ``breakdown_cold`` (at most 1.15 V) and ``q1_headroom`` (at least 0 V), at every process. The worst Vce at 1.6 V and 125 C over the same samples is 0.992 V (slow_hot, sample 18, extracted), inside the plan's 1.05 V. The divider draws 0.64 mA at 1.5 V. None of the 180 ``dc`` runs of the last target stopped. In the run of 2026-12-22, 2 of them stopped with 'singular matrix', which "Convergence" traces to the mirror's dummies. This target is not part of CI.
 
 Gain at slow_hot
 ----------------
@@ -121,14 +134,114 @@ S21 at slow_hot falls at the top of the band as the HBTs slow down and the MIM c
      - 10.59 dB
      -
      - ``sparam`` deck on the extracted netlist of attempt 4 with R_stop added
-   * - 6. As 5 with L_E2 0.06 nH, R_stop drawn (kept)
+   * - 6. As 5 with L_E2 0.06 nH, R_stop drawn
      - 11.24 dB
      - 10.02 dB
-     - ``signoff run``, extracted
+     - ``signoff run`` of 2026-12-22, extracted
+   * - 7. Ic1 a fifth higher, the divider at 0.375 kohm, the ΔVbe pair at 8 and 64 units (kept, see "Gain yield")
+     - 11.96 dB
+     - 10.90 dB
+     - ``signoff run`` of 2026-12-23, extracted
 
 Attempt 2 lost 6 dB and made the output resistance negative above 65 GHz. The first cascode layout ran the mid net (Q2's collectors and Q3's emitters) as a 54 by 10 um Metal3 plate over both rows, which added 20 fF to ground at Q3's emitter. With Q3's base returned through C_b3 and 20 pH, that capacitance made |S22| exceed 1 from 67 GHz up. Each Q2 collector now rises straight to the Q3 emitter above it on Metal2, with one narrow link, and K is above 54 at every corner. The Q3 collector strap was a full stack from Metal1 to TopMetal2 along the whole row, 37.5 fF on the output node. It is now Metal1 and Metal2 with the stack at its end only (21.0 fF), and Q1's collector pin stack was narrowed from 12 to 3 um (14.9 to 10.7 fF). The remaining loss was tuned out with the coils. Attempt 3 met the row but not the mismatch row, because the band moved up and slow_hot then missed at 26 GHz. Attempt 4 moved it back down.
 
-Attempt 6 leaves S21 flat within 3.1 to 4.6 dB over the corners, against the stretch row's 1.5 dB, because the fast corners keep their gain at the top of the band. The noise figure at slow_hot is 6.14 dB, inside the 6.5 dB row but above the plan's 6.0 dB target, because the lower L_E2 gives stage 2 less feedback. Lp1, Ls and Lp2 were stepped by 2 to 15 % around their values on the extracted cores of attempt 6, and none gave more than 0.02 dB at slow_hot, so they were kept.
+Attempt 6 leaves S21 flat within 3.1 to 4.6 dB over the corners, against the stretch row's 1.5 dB, because the fast corners keep their gain at the top of the band. The noise figure at slow_hot was then 6.14 dB, inside the 6.5 dB row but above the plan's 6.0 dB target, because the lower L_E2 gives stage 2 less feedback (see "Noise figure" for the fix). Lp1, Ls and Lp2 were stepped by 2 to 15 % around their values on the extracted cores of attempt 6, and none gave more than 0.02 dB at slow_hot, so they were kept.
+
+Gain yield
+----------
+
+Every mismatch sample held 10 dB, but the gain at slow_hot had a mean of 10.87 dB and a sigma of 0.42 dB over the 20 samples of CI, so the mean less three sigma was 9.62 dB (finding 26). The project's row ``gain_three_sigma`` now holds the mean less three sigma at 10 dB or more at tt and slow_hot. The aim is 10.2 dB, because the power-down and gain-step hardware may spend 0.2 dB.
+
+The spread was broken down before a fix was chosen. The sign-off's own slow_hot ``sparam`` deck on the extracted cores was rerun over 40 seeds with the kit's mismatch switched off (``mm_ok=0``) on every device but one group at a time. The sigma of S21's least value in the band, in dB, was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Group whose mismatch is drawn
+     - Before
+     - After
+     - Mean shift before
+   * - Every device
+     - 0.46
+     - 0.37
+     - -0.26
+   * - Q1's six units
+     - 0.23
+     - 0.24
+     - -0.14
+   * - PTAT core's ΔVbe pair
+     - 0.23
+     - 0.10
+     - +0.05
+   * - Mirror reference units
+     - 0.21
+     - 0.18
+     - +0.04
+   * - Q2's and Q3's units
+     - 0.13
+     - 0.13
+     - 0.00
+   * - PTAT core's resistors, and its PMOS mirror
+     - 0.03 each
+     - 0.03 each
+     - 0.00
+   * - Every resistor and capacitor of the three drawn cores
+     - 0.01 or less
+     - 0.02 or less
+     - 0.00
+
+"Before" is the circuit of 2026-12-22 and "after" the one kept here. The resistors and capacitors hardly count, so the spread comes from the kit's 10 % area sigma on each HBT. Three mechanisms set it:
+
+* The PTAT pair moved every current together. With 2 and 16 units its ln-ratio sigma was 0.075, 3.6 % on every current.
+* Each mirror's ratio follows the areas of its reference units against those of its RF units, sqrt(1/2 + 1/6) x 10 % for Q1 and sqrt(1/2 + 1/8) x 10 % for Q2, less what each emitter's DC resistance degenerates. The reference's own emitter resistor does not help, because the PMOS output forces its current.
+* Q1's units move stage 1's band, not only its current. A larger Q1 area raises Ic1 through the mirror and also Q1's capacitance, which pulls the 36 GHz end down and lifts the 26 GHz end. In the worst such sample Ic1 was 8 % high and S21 was 10.23 dB at 36 GHz against 12.21 dB at 26 GHz. This is why S21's least value follows the stage-1 gain at 36 GHz more than Ic1, and why Q1's mismatch also lowers the mean.
+
+The nominal gain at slow_hot was the other lever. Scaling one mirror input at a time on the same deck gave 3.5 dB of S21 per unit of ln Ic1 and 2.1 dB per unit of ln Ic2, both falling as the current rises. Raising Ic1 also lowered the noise figure, because stage 1 then holds down the later stages' share, while raising Ic2 cost about 0.4 mA at tt for every 0.2 dB. Ic1's only cost is Q1's headroom at 1.4 V and 125 C, because the divider drops Ic1 times its Thevenin resistance. That resistance now falls as Ic1 rises, so the drop and both headroom rows stay where they were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - S21 at slow_hot
+     - Mean less three sigma at slow_hot
+     - Noise figure at slow_hot
+     - Run
+   * - Circuit of 2026-12-22
+     - 11.24 dB
+     - 9.62 dB
+     - 6.14 dB
+     - ``signoff run``, 20 samples
+   * - 1. ΔVbe pair at 8 and 64 units
+     - 11.18 dB
+     - 9.88 dB
+     - 6.16 dB
+     - trial, 40 seeds
+   * - 2. Ic1 10 % higher alone, the divider unchanged
+     - 11.55 dB
+     -
+     - 5.96 dB
+     - trial, Vcb1 0.062 V at slow_hot
+   * - 3. As 1, with Ic1 20 % higher and the divider at 0.375 kohm (kept)
+     - 11.94 dB
+     - 10.68 dB
+     - 5.80 dB
+     - trial, 40 seeds
+   * - 4. As 1, with Ic1 30 % higher and the divider at 0.346 kohm
+     - 12.26 dB
+     - 11.01 dB
+     - 5.65 dB
+     - trial, 40 seeds
+   * - Attempt 3 in the sign-off
+     - 11.96 dB
+     - 10.46 dB
+     - 5.78 dB
+     - ``signoff run`` of 2026-12-23, 20 samples
+
+The trials reran the sign-off's extracted decks in a scratch folder with the sizes changed in the netlist, and count only as trials. Attempt 3 was kept and drawn. Attempt 4 gains 0.3 dB more, but S11 rises to -13.5 dB at fast_hot, the supply power to about 8.45 mW at tt, and the gain ahead of Q2 lowers the IIP3 at slow_cold further. At tt the mean less three sigma is 12.74 dB. Attempt 3 gave 10.68 dB over 40 trial seeds, and 10.75 dB over 60 seeds once the dummies were retied, against 10.46 dB over CI's 20 samples. That is how far a sigma from 20 samples moves.
+
+The cost of attempt 3 is 0.31 mW at tt (8.20 mW, inside the plan's 8.5 mW) and 0.5 dB of IIP3 at slow_cold, where the model now reads -11.4 dBm. Q1's unit mismatch is now the largest part of the spread. More Q1 units would cut it, at a cost in capacitance that the trials of the last review put at no gain in noise.
 
 IIP3
 ----
@@ -205,42 +318,42 @@ It then simulates each passive of the two RF cores alone and the bias network at
      - Cubic only
      - Q1 alone
    * - tt
-     - 16.51 dB
-     - 16.50 dB
-     - 0.02 dB
-     - -8.1 dBm
-     - -6.6 dBm
-     - 1.3 dBm
+     - 17.21 dB
+     - 17.18 dB
+     - 0.03 dB
+     - -8.5 dBm
+     - -4.9 dBm
+     - 0.7 dBm
    * - slow_cold
-     - 15.27 dB
-     - 15.44 dB
-     - 0.17 dB
-     - -10.9 dBm
-     - -8.6 dBm
-     - -1.4 dBm
+     - 16.00 dB
+     - 16.15 dB
+     - 0.16 dB
+     - -11.4 dBm
+     - -6.4 dBm
+     - -1.8 dBm
    * - slow_hot
-     - 14.01 dB
-     - 14.14 dB
-     - 0.13 dB
-     - -6.5 dBm
-     - -4.6 dBm
-     - 1.3 dBm
+     - 14.76 dB
+     - 14.88 dB
+     - 0.12 dB
+     - -7.1 dBm
+     - -2.9 dBm
+     - 1.4 dBm
    * - fast_hot
-     - 17.85 dB
-     - 17.66 dB
-     - 0.19 dB
-     - -4.6 dBm
-     - -3.5 dBm
-     - 3.9 dBm
+     - 18.49 dB
+     - 18.29 dB
+     - 0.20 dB
+     - -4.9 dBm
+     - -2.0 dBm
+     - 3.2 dBm
    * - fast_cold
-     - 18.56 dB
-     - 18.41 dB
-     - 0.15 dB
-     - -9.6 dBm
-     - -8.7 dBm
-     - 0.5 dBm
+     - 19.21 dB
+     - 19.05 dB
+     - 0.16 dB
+     - -10.0 dBm
+     - -7.2 dBm
+     - -0.9 dBm
 
-The figures come from ``signoff run signoff/truka.toml`` of 2026-12-22. The model's S21 stays within 0.2 dB of the transistors from 20 to 45 GHz at every corner. Its noise figure reads 0.3 to 0.5 dB under ``.noise``, because it carries the shot noise of each device and the thermal noise of its base resistance, estimated from the input admittance at 80 GHz, but not the emitter and collector resistances. No row is judged on the model's noise.
+The figures come from ``signoff run signoff/truka.toml`` of 2026-12-23. The model's S21 stays within 0.4 dB of the transistors from 20 to 45 GHz at every corner, and within 0.09 dB at tt (``make datasheet`` of 2026-12-23). Its noise figure reads 0.3 to 0.55 dB under ``.noise``, because it carries the shot noise of each device and the thermal noise of its base resistance, estimated from the input admittance at 80 GHz, but not the emitter and collector resistances. No row is judged on the model's noise.
 
 The transistor two-tone is the model's held-out check:
 
@@ -288,6 +401,8 @@ Noise figure
 
 The source resistor of the noise bench is silent, and ``measure/noise.py`` adds its 290 K noise as F = 1 + inoise^2/(4kT0 50 ohm). ngspice 45 reads a resistor's ``temp`` in ``.noise`` as an offset from TNOM, so the earlier source at ``temp=16.85`` sat at 317 K at every corner, and every noise figure read about 0.15 dB high. A matched 6 dB pad runs through ngspice and the script in the tests, at 290 K (6.02 dB) and at 125 C (7.09 dB).
 
+The plan's target at slow_hot is 6.0 dB, inside the 6.5 dB row, and 4.6 dB at tt. It is not a gate. The release of 2026-12-22 read 6.14 dB at slow_hot, with Q1's six units giving 70 % of the output noise at 31 GHz. Trials in the last review with fewer or more Q1 or Q2 units reached no less than 6.07 dB. The first attempt here, Ic1 a fifth higher (attempt 3 of "Gain yield"), reads 5.78 dB at slow_hot and 4.24 dB at tt in the ``signoff run`` of 2026-12-23, so the target is met. Q1's six units still give 71 % of the output noise at 31 GHz, against 70 % before, but Q1's collector shot noise referred to the input as a voltage, 2kT/gm1, falls as Ic1 rises.
+
 Output match
 ------------
 
@@ -300,12 +415,47 @@ The transistor two-tone at fast_cold read 3.5 dB under the model, and its spectr
 
 With the C_b3 return at 1 pH the amplifier was stable to 300 GHz, which confirms the cause. Resistance in series with C_b3 damps it. At fast_cold 10 ohm left |S22| at +0.5 dB, 15 ohm at +0.2 dB, and 22 ohm made K at least 11 from 1 to 300 GHz at every corner. An RC snubber from the output to VCC (25 to 100 ohm with 40 fF) cost 3 to 5 dB of S21 at slow_hot and did not cure it. R_stop is 22 ohm, a 20 um wide rppd drawn between C_b3's bottom plate and the ``gnd_b3`` pin. It took 0.5 dB of S21 at slow_hot, and L_E2 at 0.06 nH wins that back.
 
-``sparam`` now also sweeps from 80 to 300 GHz, and the project's row ``stability_above_80ghz`` holds K at 1 or more there at every corner. In the ``signoff run`` of 2026-12-22 the least K above 80 GHz is 1338 (fast_cold).
+``sparam`` now also sweeps from 80 to 300 GHz, and the project's row ``stability_above_80ghz`` holds K at 1 or more there at every corner. In the ``signoff run`` of 2026-12-22 the least K above 80 GHz was 1338 (fast_cold), and in that of 2026-12-23 it is 1321 (fast_cold).
 
 Convergence
 -----------
 
-A failed operating point gave 'singular matrix' in some mismatch samples at slow_hot, first in the self-heated HBTs of Q2 and then, on the extracted cores, in the mirror's shorted dummy units. A ``.nodeset`` on the PTAT core alone did not prevent it, and neither did 1 Tohm shunts alone. Every bench that simulates the whole amplifier sets a guess at every bias node in ``benches/operating_point.inc`` and starts the operating point in gmin stepping (``noopiter``) with 1 Tohm shunts. Once R_stop was in, one or two decks of a sign-off run still showed the message, and each change of the guide moved it to other decks. The guide now also sets the Q2 reference emitters and raises gmin from 1 pS to 10 pS. That pair was chosen from a grid of four shunt values and four gmin values, by rerunning every deck of one sign-off run (the corners, the 40 mismatch samples, the faults and the model's unit decks) with each pair. Two pairs left no deck with the message, and the one nearer the defaults was kept. The scripts still fail on the message, so a change of circuit can bring it back, and that grid is the way to choose again. The message always names a node inside one of the mirror's two dummy units, whose four terminals are all on ground. With ``selft=0`` on those two units alone, a deck that failed ran clean, so their self-heating network at zero power is where gmin stepping breaks down. The extracted netlist carries the dummies as plain npn13G2 units, so the guide cannot switch their self-heating off, and the fix stays in the solver's options.
+A failed operating point gave 'singular matrix' in some mismatch samples at slow_hot, and the scripts rightly fail on it. Until 2026-12-22 the benches avoided it with 1 Tohm shunts, a gmin of 10 pS, gmin stepping from the start and guesses at every bias node, chosen from a grid by rerunning CI's own decks. With 20 samples at slow_hot, ``dc`` still stopped at sample 17, and ``make breakdown-mismatch`` lost 2 of its 180 runs. The message always named an internal node of one of the mirror's two dummy units.
+
+The cause was the dummies' wiring. Each had all four terminals on ground, so nothing biased it, and a lone npn13G2 with every terminal on ground gives a singular matrix by itself at 125 C, with the kit's message that its temperature limiting received NaN. With the same unit's collector on a node of its own, held at 0 V by a source, the matrix is sound. Each dummy's collector now sits on the collector of the reference beside it (``ip1`` for the left one, ``ip2`` for the right one), with its base and emitter on ground. It stays off, and its Vce is the reference's Vbe, which ``dc`` prints. The schematic carries both dummies, so LVS matches them.
+
+The solver options were then removed one at a time and the benches rerun. Each set below is ``sparam``, ``noise``, ``dc`` and ``startup`` at every corner once, the same four benches at tt and slow_hot with 20 samples at the seeds of CI and at the ``--seed`` values 101 and 202, and ``make breakdown-mismatch``, 739 runs on the final circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Guide
+     - Runs stopped
+     - Where
+   * - Shunts, gmin, gmin stepping, guesses at every node (the guide of 2026-12-22)
+     - 0
+     -
+   * - Gmin stepping, guesses at every node
+     - 1
+     - ``noise`` at slow_hot, sample 19 ('timestep too small' in the operating point)
+   * - Guesses at every node, each set from the supply where it follows it
+     - 1
+     - ``noise`` at fast_hot
+   * - The fixed guesses at every node alone
+     - 1
+     - ``noise`` at fast_cold
+   * - No guide
+     - 4
+     - ``sparam`` at slow_hot without mismatch, in each of the four signoff runs
+   * - A guess at the PTAT core alone
+     - 3
+     - ``sparam`` and ``startup`` in two slow_hot samples
+   * - Gmin stepping and a guess at the PTAT core (kept)
+     - 0
+     -
+
+The kept guide, ``benches/operating_point.inc``, starts the operating point in gmin stepping and guesses the PTAT core's live state (nb, pg from the supply, eb). The same guide then ran the four benches at tt and slow_hot with 20 samples at the ``--seed`` values 303 and 404, at every corner once, and ``make breakdown-mismatch`` again: none of those runs stopped either, so 1087 runs in all. The ``model`` bench's unit decks take the same options line, and its five corners ran clean in the ``signoff run`` of 2026-12-23. Gmin stepping stays because the runs above show that a plain first Newton step from a guess still stops at the fast corners.
 
 Crossings
 ---------
@@ -324,56 +474,56 @@ Crossings
      - Vce max
      - Mirror 2 error
    * - ss, wcs, 1.6 V, -40 C
-     - 13.0 dB
-     - -16.9 dB
-     - 4.33 dB
-     - 0.08 %
+     - 13.7 dB
+     - -19.6 dB
+     - 4.05 dB
+     - 0.23 %
      - 1.09 V
      - -1.3 %
    * - ff, bcs, 1.4 V, 125 C
-     - 13.7 dB
-     - -19.7 dB
-     - 4.88 dB
-     - 0.03 %
-     - 0.77 V
+     - 14.3 dB
+     - -15.5 dB
+     - 4.57 dB
+     - 0.07 %
+     - 0.78 V
      - -1.9 %
    * - ss devices, bcs passives, 1.4 V, 125 C
-     - 11.7 dB
-     - -17.3 dB
-     - 5.84 dB
-     - 0.06 %
+     - 12.3 dB
+     - -17.0 dB
+     - 5.53 dB
+     - 0.12 %
      - 0.81 V
      - -3.1 %
    * - ss devices, bcs passives, 1.4 V, -40 C
-     - 12.8 dB
-     - -19.0 dB
-     - 4.15 dB
-     - 0.04 %
+     - 13.5 dB
+     - -17.7 dB
+     - 3.91 dB
+     - 0.11 %
      - 0.93 V
-     - -3.7 %
+     - -3.6 %
    * - ff devices, wcs passives, 1.6 V, -40 C
-     - 14.7 dB
-     - -23.8 dB
-     - 3.56 dB
-     - 0.16 %
+     - 15.4 dB
+     - -20.7 dB
+     - 3.29 dB
+     - 0.34 %
      - 1.09 V
-     - -1.0 %
+     - -0.9 %
    * - ff devices, wcs passives, 1.6 V, 125 C
-     - 14.0 dB
-     - -21.3 dB
-     - 5.05 dB
-     - 0.00 %
-     - 0.92 V
+     - 14.7 dB
+     - -18.8 dB
+     - 4.72 dB
+     - 0.07 %
+     - 0.93 V
      - 0.8 %
 
-The table comes from ``make crossings`` of 2026-12-22, on the cores with R_stop and L_E2 at 0.06 nH. K stays above 11 from 1 to 80 GHz and above 1600 from 80 to 300 GHz, and delta under 0.67, at every crossing. Every row holds at each crossing, so none became a row of its own. Q2's mirror ratio error reaches -3.7 % with slow devices and fast passives, beyond the plan's 3 %, because Q2's collector-base junction is forward biased by 0.39 V there while its references sit at one Vbe. The gain row still has 2.8 dB of room at that crossing, so this is recorded and not mended.
+The table comes from ``make crossings`` of 2026-12-23, on the cores with Ic1 a fifth higher and the ΔVbe pair at 8 and 64 units. K stays above 10 from 1 to 80 GHz and above 1300 from 80 to 300 GHz, and delta under 0.67, at every crossing. Every row holds at each crossing, so none became a row of its own. Q2's mirror ratio error reaches -3.6 % with slow devices and fast passives, beyond the plan's 3 %, because Q2's collector-base junction is forward biased by 0.39 V there while its references sit at one Vbe. The gain row still has 3.5 dB of room at that crossing, so this is recorded and not mended.
 
 Q2's collector-base junction is forward biased at every corner (-0.18 V at tt and -0.38 V at slow_cold on the schematic), because Q2's collector sits one Vbe below VCC. This is the plan's stack and is within the soft region of the HBT. ``dc`` prints ``vcb_q2_v`` at every corner.
 
 Layout
 ------
 
-Each of ``cb_core``, ``cascode_core`` and ``bias_mirror`` is one Magic Tcl script under ``layout/``, and ``make layout`` writes the GDS under ``build/gds``. The HBTs are the kit's npn13G2 cell, and the rppd, rsil and cap_cmim come from Magic's generators. ``layout/add_extblock.py`` adds the EXTBlock layer over each rppd body, which Magic leaves out and without which LVS sees no resistor. Q1's six units and Q2's eight units each sit side by side on one emitter strap, and each Q3 unit sits straight above its Q2 unit. The mirror's four reference units sit in one row with a dummy at both ends (D QR1a QR1b QR2a QR2b D). The coil and RF pins are on TopMetal2 at the core edges.
+Each of ``cb_core``, ``cascode_core`` and ``bias_mirror`` is one Magic Tcl script under ``layout/``, and ``make layout`` writes the GDS under ``build/gds``. The HBTs are the kit's npn13G2 cell, and the rppd, rsil and cap_cmim come from Magic's generators. ``layout/add_extblock.py`` adds the EXTBlock layer over each rppd body, which Magic leaves out and without which LVS sees no resistor. Q1's six units and Q2's eight units each sit side by side on one emitter strap, and each Q3 unit sits straight above its Q2 unit. The mirror's four reference units sit in one row with a dummy at both ends (D QR1a QR1b QR2a QR2b D). Each dummy's base and emitter go to a ground spine beside it and its collector up to the ``ip1`` or ``ip2`` bus above it. R_drop and R_tap of ``cb_core`` were shortened for the stiffer divider, with their bottom terminals kept on the drop bus. The coil and RF pins are on TopMetal2 at the core edges.
 
 .. list-table::
    :header-rows: 1
@@ -396,6 +546,9 @@ The extractions come from ``signoff extract signoff/CORE.toml CORE``. The plan's
 
 Design failures
 ---------------
+
+Mirror dummies with every terminal on ground
+   See "Convergence". A unit with no bias stopped gmin stepping with a singular matrix in some samples. Each dummy's collector now sits on a reference collector, and the grid of solver options is gone.
 
 Oscillation at 148 GHz at the fast corners
    See "Stability above 80 GHz". R_stop damps Q3's base, and ``sparam`` sweeps to 300 GHz.

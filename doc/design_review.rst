@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, and case 26 from the model's check against the transistor two-tone. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
+The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, case 26 from the model's check against the transistor two-tone, and cases 27 to 32 from a review of the extracted release and of the plan for the power-down and gain-step modes. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - Mismatch uses up Q1's breakdown margin. With a 0.40 V drop the expected worst Vce1 of 20 samples at 1.6 V and 125 C is 1.21 to 1.22 V, and the locked breakdown row draws no mismatch.
      - serious
      - A 0.50 V drop at 27 C, two reference units for Q1, and the fix of case 2.
-     - Run: ``make breakdown-mismatch`` draws 20 seeded samples at each process at 1.6 V and 125 C. The worst Vce is 1.000 V (slow_hot, sample 17), recorded in the design notes. The same target runs at 1.6 V and -40 C for case 16.
+     - Run: ``make breakdown-mismatch`` draws 20 seeded samples at each process at 1.6 V and 125 C. The worst Vce is 0.992 V (slow_hot, sample 18) in the run of 2026-12-23, recorded in the design notes. The same target runs at 1.6 V and -40 C for case 16.
    * - 4
      - The gain split was undefined, and the cascode cannot give 9 dB. With a feedback factor of 4 the cascode gives at most 3.1 dB, so a 6 plus 9 dB split gives at most 9.1 dB.
      - serious
@@ -136,9 +136,39 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - The plan's mirror rule said N times R_iso, while the base resistor also carries R_S's drop, so following it with a small R_iso2 would put Ic2 10 to 19 % low.
      - moderate
      - Each reference's base resistor is N (R_iso + R_S): 9.0 kohm for Q1 and 6.12 kohm for Q2.
-     - Now: ``dc`` prints each mirror's ratio error at every corner. It is within 2.5 % wherever ``dc`` runs in CI, and within 3.7 % at the crossings.
+     - Now: ``dc`` prints each mirror's ratio error at every corner. It is within 2.1 % wherever ``dc`` runs in CI, and within 3.7 % at the crossings.
    * - 26
      - The amplifier oscillated near 148 GHz at the fast corners. C_b3's 20 pH ground return made Q3's base inductive there, and |S22| reached +8.8 dB at 149 GHz at fast_cold, above the 80 GHz end of the stability rows. The transistor two-tone at fast_cold carried the oscillation at -27 dBV, above the tones, and read 3.5 dB under the model.
      - serious
      - R_stop, 22 ohm in series with C_b3, damps the base. It took 0.5 dB of S21 at slow_hot, which L_E2 at 0.06 nH wins back.
      - Now: ``sparam`` also sweeps from 80 to 300 GHz, and the project's row ``stability_above_80ghz`` holds K at 1 or more there at every corner.
+   * - 27
+     - The gain held in every sample but not at three sigma. Over the 20 samples at slow_hot S21 had a mean of 10.87 dB and a sigma of 0.42 dB, so the mean less three sigma was 9.62 dB, and about 2 % of parts would miss 10 dB.
+     - serious
+     - The spread was broken down by source before a fix was chosen (design notes, "Gain yield"). The ΔVbe pair went from 2 and 16 to 8 and 64 units, and Ic1 rose by a fifth with the divider at Q1's collector made stiffer, so that its drop is unchanged. The target is 10.2 dB, so that the modes can spend 0.2 dB.
+     - Now: the project's row ``gain_three_sigma`` holds S21's mean less three sigma over 20 samples at 10 dB or more at tt and slow_hot. It reads 10.46 dB at slow_hot.
+   * - 28
+     - Convergence rested on a grid of solver options. With 20 samples at slow_hot ``dc`` stopped at sample 17 with a singular matrix inside a mirror dummy, and ``make breakdown-mismatch`` lost 2 of its 180 runs. The options had been chosen by rerunning CI's own decks.
+     - serious
+     - The mirror's dummies had all four terminals on ground. Each dummy's collector now sits on its neighbour's reference collector, in the schematic and the layout. The 1 Tohm shunts, the 10 pS gmin and the guesses at the Q2 reference emitters are gone. What stays is gmin stepping from the start, which runs at fast_cold and fast_hot show is still needed, and a guess at the PTAT core's live state.
+     - Run: ``sparam``, ``noise``, ``dc`` and ``startup`` at tt and slow_hot with 20 samples at the seeds of CI and at four other seeds, every corner once, and ``make breakdown-mismatch``: 1087 runs, none stopped (design notes, "Convergence").
+   * - 29
+     - The noise figure at slow_hot was 6.14 dB, against the plan's 6.0 dB target, with Q1's six units giving 70 % of the output noise at 31 GHz.
+     - moderate
+     - The target stays. Ic1 a fifth higher lowers it to 5.78 dB, because Q1's gain then holds down the later stages' share.
+     - Now: ``noise`` at every corner in CI.
+   * - 30
+     - The README's two commands failed on a stock machine. With the operating system's Python first on the path, ``make test`` stopped at pip's "externally-managed-environment" error.
+     - moderate
+     - ``make deps`` installs the packages into a virtual environment, ``build/venv``, and the benches' scripts run from it.
+     - Now: ``.ci/run`` runs ``make main`` and ``make test`` once with ``/usr/bin/python3`` first on the path, from no environment.
+   * - 31
+     - The datasheet gave no reverse isolation (S12) and no compression point, and the README's schematic column described the circuit before the cores were drawn.
+     - minor
+     - ``sparam`` prints ``s12_max_db``, and the datasheet gives S12 and S22 beside S21 and S11 at every corner. The schematic column is dropped. The compression point comes with the gain step.
+     - Now: ``tests/test_measure.py`` checks S12 on known two-ports, with the greatest value at either band edge. The datasheet's tables come from the ``signoff run`` that they name.
+   * - 32
+     - The yield budget left no room for the mode hardware, and the PTAT core's own mismatch moved every current together. Its pair of 2 and 16 units gave a ln-ratio sigma of 0.075, 3.6 % on every current and about 0.21 dB of S21 sigma, which no layout removes because the kit's mismatch is random for each instance.
+     - serious
+     - The three-sigma target is 10.2 dB before the modes. The pair is 8 and 64 units, and the PTAT core's HBTs now give 0.10 dB of S21 sigma at slow_hot, from 0.23 dB.
+     - Now: the row of case 27. The same row must hold after each mode is added.

@@ -18,35 +18,36 @@ RFIN ──┬─ Q1 (CB) ─┴─ col ── Ls ── Cc ── Q2 (CE)    Co
 
 ## Results
 
-The table gives the run `signoff run signoff/truka.toml` of 2026-12-22 (signoff 1.6c) on the sources of this release, which ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure with its source, the ports, the two-tone figures, the mismatch spreads and the curves at every corner. In that run `cb_core`, `cascode_core` and `bias_mirror` are simulated from their drawn layouts after capacitance-only extraction, and the PTAT core, the coils, the 20 pH ground returns and the wire loads between the blocks are schematics. signoff labels such a row "on the schematic", because one cell in it (the PTAT core) is not drawn. The column "Schematic" gives the same rows from `signoff sim signoff/truka.toml sparam noise startup dc` of the same day, before the cores were drawn, with 5 fF and 2 fF wire loads on every net and the coils of that time. The worst corner is the one of the five (tt, slow_cold, slow_hot, fast_hot, fast_cold) that gives the worst figure.
+The table gives the run `signoff run signoff/truka.toml` of 2026-12-23 (signoff 1.6c) on the sources of this release, which ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure with its source, the ports, the two-tone figures, the mismatch spreads and the curves at every corner. In that run `cb_core`, `cascode_core` and `bias_mirror` are simulated from their drawn layouts after capacitance-only extraction, and the PTAT core, the coils, the 20 pH ground returns and the wire loads between the blocks are schematics. signoff labels such a row "on the schematic", because one cell in it (the PTAT core) is not drawn. The worst corner is the one of the five (tt, slow_cold, slow_hot, fast_hot, fast_cold) that gives the worst figure.
 
-| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Met |
-|---|---|---|---|---|---|
-| S21, least from 26 to 36 GHz | ≥ 10 dB | 11.4 dB (slow_hot) | 13.4 dB | 11.2 dB (slow_hot) | yes |
-| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -19.9 dB (slow_hot) | -19.8 dB | -14.8 dB (slow_hot) | yes |
-| Noise figure, band average | ≤ 6.5 dB | 5.92 dB (slow_hot) | 4.54 dB | 6.14 dB (slow_hot) | yes |
-| K, least from 1 to 80 GHz | > 1 | 130 (fast_hot) | 14 | 11 (fast_cold) | yes |
-| Delta, greatest from 1 to 80 GHz | < 1 | 0.66 | 0.66 | 0.66 (fast_hot) | yes |
-| Bias error 200 ns after a 1 µs ramp | ≤ 2 % | 0.19 % (slow_cold) | 0.08 % | 0.19 % (slow_cold) | yes |
-| Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.95 V | 0.94 V | 0.95 V (slow) | yes |
-| Supply power at 1.5 V and 27 C | ≤ 9 mW | 7.88 mW | 7.89 mW | | yes |
-| IIP3 at 31 GHz (model) | ≥ -12 dBm | | -8.1 dBm | -10.9 dBm (slow_cold) | yes |
-| Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | | 0.02 dB | 0.19 dB (fast_hot) | yes |
-| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 10.8 dB | | 10.02 dB (slow_hot, sample 14) | yes |
-| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -15.8 dB | | -12.4 dB (slow_hot, sample 8) | yes |
-| K, least from 80 to 300 GHz (project row) | ≥ 1 | | 2128 | 1338 (fast_cold) | yes |
-| Vce of any HBT at 1.6 V and -40 C (project row) | ≤ 1.15 V | 1.09 V | 1.09 V | 1.09 V (slow) | yes |
-| Vcb of Q1 at 1.4 V and 125 C (project row) | ≥ 0 V | 0.08 V | 0.09 V | 0.08 V (fast) | yes |
-| Noise figure, stretch | ≤ 5 dB | 5.92 dB (slow_hot) | 4.54 dB | 6.14 dB (slow_hot) | at tt only |
-| Gain flatness, stretch | ≤ 1.5 dB | 1.04 dB (slow_hot) | 3.75 dB | 4.55 dB (fast_cold) | no |
+| Row | Limit | Extracted, tt | Extracted, worst | Met |
+|---|---|---|---|---|
+| S21, least from 26 to 36 GHz | ≥ 10 dB | 14.0 dB | 12.0 dB (slow_hot) | yes |
+| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -19.0 dB | -14.8 dB (fast_hot) | yes |
+| Noise figure, band average | ≤ 6.5 dB | 4.24 dB | 5.78 dB (slow_hot) | yes |
+| K, least from 1 to 80 GHz | > 1 | 13 | 10 (fast_cold) | yes |
+| Delta, greatest from 1 to 80 GHz | < 1 | 0.66 | 0.67 (fast_hot) | yes |
+| Bias error 200 ns after a 1 µs ramp | ≤ 2 % | 0.18 % | 0.24 % (slow_cold) | yes |
+| Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.94 V | 0.96 V (slow) | yes |
+| Supply power at 1.5 V and 27 C | ≤ 9 mW | 8.20 mW | | yes |
+| IIP3 at 31 GHz (model) | ≥ -12 dBm | -8.5 dBm | -11.4 dBm (slow_cold) | yes |
+| Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | 0.03 dB | 0.20 dB (fast_hot) | yes |
+| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 12.91 dB | 10.90 dB (slow_hot, sample 18) | yes |
+| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -16.8 dB | -15.0 dB (slow_hot, sample 18) | yes |
+| S21 over 20 mismatch samples, mean less three sigma (project row) | ≥ 10 dB | 12.74 dB | 10.46 dB (slow_hot) | yes |
+| K, least from 80 to 300 GHz (project row) | ≥ 1 | 1869 | 1321 (fast_cold) | yes |
+| Vce of any HBT at 1.6 V and -40 C (project row) | ≤ 1.15 V | 1.09 V | 1.09 V (slow) | yes |
+| Vcb of Q1 at 1.4 V and 125 C (project row) | ≥ 0 V | 0.09 V | 0.08 V (fast) | yes |
+| Noise figure, stretch | ≤ 5 dB | 4.24 dB | 5.78 dB (slow_hot) | at every corner but slow_hot |
+| Gain flatness, stretch | ≤ 1.5 dB | 3.76 dB | 4.55 dB (fast_cold) | no |
 
-Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml` and `signoff/bias_mirror.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the two planted circuit faults, a start-up device off its gates fails the start-up row, and Q2's emitter wired past its coil (which the model still places) fails the model's agreement row by 3.4 dB or more.
+Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml` and `signoff/bias_mirror.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the two planted circuit faults, a start-up device off its gates fails the start-up row, and Q2's emitter wired past its coil (which the model still places) fails the model's agreement row.
 
-The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) gives -7.7 dBm at tt and -10.3 dBm at its worst (slow_cold), within 0.6 dB of the model at tt, slow_cold and fast_cold. At fast_hot the model reads 3.7 dB over the transistors, for a reason not found yet, and the datasheet and the design notes say so.
+The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) is the model's held-out check, and the datasheet gives both.
 
-The model's check against the transistor two-tone found that the amplifier oscillated near 148 GHz at the fast corners, above the 80 GHz end of the stability rows. R_stop, 22 ohm in series with Q3's base capacitor, mends it, L_E2 fell from 0.09 to 0.06 nH to win back the gain, and the project's row above 80 GHz now guards it. `doc/design_notes.rst` gives every attempt at a row, the model's findings, the crossings and mismatch runs, and every design failure. `doc/design_review.rst` gives the findings of the reviews and the test that covers each. `signoff/pending` is empty: every row of the specification is built and met, except the two stretch rows, which gate nothing.
+This release works on margin. The gain at slow_hot held 10 dB in every mismatch sample, but its mean less three sigma was 9.62 dB. The spread was broken down by source in `doc/design_notes.rst`: the kit's 10 % area sigma on each HBT sets almost all of it, through the PTAT core's ΔVbe pair, the mirror ratios and Q1's own units. The pair went from 2 and 16 to 8 and 64 units, and Ic1 rose by a fifth with a stiffer divider at Q1's collector, so that Q1's headroom is unchanged. The mean less three sigma is now 10.46 dB at slow_hot, the project's row `gain_three_sigma` holds it at 10 dB, and the noise figure at slow_hot fell from 6.14 to 5.78 dB, under the plan's 6.0 dB target. The mirror's two dummies had every terminal on ground, which stopped some samples with a singular matrix. Their collectors now sit on the reference collectors, and the grid of solver options that hid the fault is gone. The design notes record every attempt, the runs that show no simulation stopping at other seeds, and every design failure. `doc/design_review.rst` gives the findings of the reviews and the test that covers each. `signoff/pending` is empty: every row of the specification is built and met, except the two stretch rows, which gate nothing.
 
-Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. The gain-step control and the transmit-receive switch that will follow bring their own register, testbench and flow.
+Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. The power-down and gain-step controls that will follow are static inputs at supply level.
 
 ## Layout
 
@@ -67,7 +68,7 @@ make main     # draw the cores, then S-parameters and noise figure at tt
 make test     # tests of the measurement scripts
 ```
 
-Both install the Python packages of `requirements.txt` first (numpy, scikit-rf, pytest, klayout and matplotlib). Magic, Netgen and KLayout must be on the path. `make layout` draws the three cores with Magic into `build/gds`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup`, `make dc` and `make model` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make datasheet` runs `sparam`, `noise` and `model` at the five corners and redraws the datasheet's plots with `doc/plots.py`, and `make touchstone` writes each corner's S-parameters to `build/touchstone/truka_CORNER.s2p`. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the tests, the layout and the sign-off as CI does.
+Both first install the Python packages of `requirements.txt` (numpy, scikit-rf, pytest, klayout and matplotlib) into a virtual environment, `build/venv`, made by the `python3` on your path or by `PYTHON=`. That works with an operating system's own Python, which refuses packages outside such an environment (on Debian you need its `python3-venv` package). Every target that runs a bench puts `build/venv/bin` first on the path, so the benches' scripts run there too. Magic, Netgen and KLayout must be on the path. `make layout` draws the three cores with Magic into `build/gds`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup`, `make dc` and `make model` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make datasheet` runs `sparam`, `noise` and `model` at the five corners and redraws the datasheet's plots with `doc/plots.py`, and `make touchstone` writes each corner's S-parameters to `build/touchstone/truka_CORNER.s2p`. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the two commands above once with the operating system's `/usr/bin/python3` first on the path, then the sign-off, as CI does.
 
 Three targets are not part of CI, and their results are recorded in the design notes:
 
@@ -85,7 +86,7 @@ The `model` bench compiles `model/network.sv` and `model/truka_lna.sv` with `ive
 
 | Bench | Figures | Method |
 |---|---|---|
-| `sparam` | s21_min_db, s11_max_db, s22_max_db, flatness_db, k_min, delta_max, k_min_above_80ghz, s22_max_above_80ghz_db, q2_base_gain_31_db, q2_base_gain_36_db | `.sp` from 1 to 80 GHz and from 80 to 300 GHz, written as Touchstone and read with scikit-rf |
+| `sparam` | s21_min_db, s11_max_db, s12_max_db, s22_max_db, flatness_db, k_min, delta_max, k_min_above_80ghz, s22_max_above_80ghz_db, q2_base_gain_31_db, q2_base_gain_36_db | `.sp` from 1 to 80 GHz and from 80 to 300 GHz, written as Touchstone and read with scikit-rf |
 | `noise` | nf_avg_db, and the largest device shares at 31 GHz | `.noise` from 26 to 36 GHz with a silent source and load, and the source's 290 K noise added in the script |
 | `startup` | settle_error_pct, ip1_settle_us, ip2_settle_us, core_start_max_v | supply ramp from 0 V over 1 µs, held at 1.2 µs against a second transient started live at full supply |
 | `dc` | vce_max_v, power_mw, ic1_ma, ic2_ma, mirror1_error_pct, mirror2_error_pct, vcb_q1_v, vcb_q2_v, vcb_q3_v, vref_ip1, vref_ip2, vsd_min_v | end of a 3 µs transient that starts with the supply ramp |
