@@ -17,9 +17,10 @@ GDS := $(patsubst %,build/gds/%.gds,$(CORES))
 
 deps: $(VENV)/requirements.txt
 
+# make the environment from the interpreter itself, not from a link or shim that may not last
 $(VENV)/requirements.txt: requirements.txt
 	rm -rf $(VENV)
-	$(PYTHON) -m venv $(VENV)
+	"$$($(PYTHON) -c 'import os, sys; print(os.path.realpath(sys.executable))')" -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	cp requirements.txt $@
 

@@ -195,6 +195,7 @@ The spread was broken down before a fix was chosen. The sign-off's own slow_hot 
 
 * The PTAT pair moved every current together. With 2 and 16 units its ln-ratio sigma was 0.075, 3.6 % on every current.
 * Each mirror's ratio follows the areas of its reference units against those of its RF units, sqrt(1/2 + 1/6) x 10 % for Q1 and sqrt(1/2 + 1/8) x 10 % for Q2, less what each emitter's DC resistance degenerates. The reference's own emitter resistor does not help, because the PMOS output forces its current.
+* The kit's statistical model draws no beta of its own. The area factor scales a unit's base current with its collector current, so the base resistors' drops follow the same draw, and the PMOS outputs and the resistors together give under 0.05 dB.
 * Q1's units move stage 1's band, not only its current. A larger Q1 area raises Ic1 through the mirror and also Q1's capacitance, which pulls the 36 GHz end down and lifts the 26 GHz end. In the worst such sample Ic1 was 8 % high and S21 was 10.23 dB at 36 GHz against 12.21 dB at 26 GHz. This is why S21's least value follows the stage-1 gain at 36 GHz more than Ic1, and why Q1's mismatch also lowers the mean.
 
 The nominal gain at slow_hot was the other lever. Scaling one mirror input at a time on the same deck gave 3.5 dB of S21 per unit of ln Ic1 and 2.1 dB per unit of ln Ic2, both falling as the current rises. Raising Ic1 also lowered the noise figure, because stage 1 then holds down the later stages' share, while raising Ic2 cost about 0.4 mA at tt for every 0.2 dB. Ic1's only cost is Q1's headroom at 1.4 V and 125 C, because the divider drops Ic1 times its Thevenin resistance. That resistance now falls as Ic1 rises, so the drop and both headroom rows stay where they were.
