@@ -247,44 +247,44 @@ The transistor two-tone of ``make iip3-transient`` is the model's held-out check
      - Model less transient (-40 dBm)
      - Stage 1 alone, transient
    * - tt
-     - -8.1 dBm
-     - -6.6 dBm
-     - -7.7 dBm
-     - -7.9 dBm
+     - -8.5 dBm
+     - -4.9 dBm
+     - -8.2 dBm
+     - -8.5 dBm
      - -0.3 dB
-     - 0.2 dBm
+     - -2.1 dBm
    * - slow_cold
+     - -11.4 dBm
+     - -6.4 dBm
      - -10.9 dBm
-     - -8.6 dBm
-     - -10.3 dBm
-     - -10.5 dBm
+     - -11.0 dBm
      - -0.6 dB
-     - -0.5 dBm
+     - -3.1 dBm
    * - fast_cold
-     - -9.6 dBm
-     - -8.7 dBm
-     - -9.4 dBm
-     - -9.5 dBm
-     - -0.3 dB
-     - -4.3 dBm
+     - -10.0 dBm
+     - -7.2 dBm
+     - -9.7 dBm
+     - -10.0 dBm
+     - -0.2 dB
+     - -5.3 dBm
    * - slow_hot
-     - -6.5 dBm
-     - -4.6 dBm
-     - -7.3 dBm
+     - -7.1 dBm
+     - -2.9 dBm
      - -7.9 dBm
-     - +0.9 dB
-     - -0.9 dBm
+     - -8.6 dBm
+     - +0.8 dB
+     - -1.8 dBm
    * - fast_hot
-     - -4.6 dBm
+     - -4.9 dBm
+     - -2.0 dBm
+     - -8.9 dBm
+     - -9.9 dBm
+     - +4.0 dB
      - -3.5 dBm
-     - -8.3 dBm
-     - -9.4 dBm
-     - +3.7 dB
-     - -2.6 dBm
 
-The model figures come from the ``signoff run`` above. The transient figures come from ``make iip3-transient IIP3_CORNERS=tt,slow_cold,slow_hot,fast_hot,fast_cold`` of 2026-12-22 on the same circuit. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
+The model figures come from the ``signoff run`` above. The transient figures come from ``make iip3-transient`` (tt, slow_cold and fast_cold) and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of 2026-12-23 on the same circuit. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
 
-At tt, slow_cold and fast_cold, where the model is checked, it reads 0.3 to 0.6 dB under the transistors. At fast_hot it reads 3.7 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone also clears the -12 dBm limit, by 1.5 dB at its worst (slow_cold at -30 dBm).
+At tt, slow_cold and fast_cold, where the model is checked, it reads 0.2 to 0.6 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.0 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone also clears the -12 dBm limit, by 1.0 dB at its worst (slow_cold at -30 dBm).
 
 Mismatch
 --------

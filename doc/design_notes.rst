@@ -191,14 +191,14 @@ The spread was broken down before a fix was chosen. The sign-off's own slow_hot 
      - 0.02 or less
      - 0.00
 
-"Before" is the circuit of 2026-12-22 and "after" the one kept here. The resistors and capacitors hardly count, so the spread comes from the kit's 10 % area sigma on each HBT. Three mechanisms set it:
+"Before" is the circuit of 2026-12-22 and "after" the one kept here. The resistors and capacitors hardly count, so the spread comes from the kit's 10 % area sigma on each HBT, in these ways:
 
 * The PTAT pair moved every current together. With 2 and 16 units its ln-ratio sigma was 0.075, 3.6 % on every current.
 * Each mirror's ratio follows the areas of its reference units against those of its RF units, sqrt(1/2 + 1/6) x 10 % for Q1 and sqrt(1/2 + 1/8) x 10 % for Q2, less what each emitter's DC resistance degenerates. The reference's own emitter resistor does not help, because the PMOS output forces its current.
 * The kit's statistical model draws no beta of its own. The area factor scales a unit's base current with its collector current, so the base resistors' drops follow the same draw, and the PMOS outputs and the resistors together give under 0.05 dB.
 * Q1's units move stage 1's band, not only its current. A larger Q1 area raises Ic1 through the mirror and also Q1's capacitance, which pulls the 36 GHz end down and lifts the 26 GHz end. In the worst such sample Ic1 was 8 % high and S21 was 10.23 dB at 36 GHz against 12.21 dB at 26 GHz. This is why S21's least value follows the stage-1 gain at 36 GHz more than Ic1, and why Q1's mismatch also lowers the mean.
 
-The nominal gain at slow_hot was the other lever. Scaling one mirror input at a time on the same deck gave 3.5 dB of S21 per unit of ln Ic1 and 2.1 dB per unit of ln Ic2, both falling as the current rises. Raising Ic1 also lowered the noise figure, because stage 1 then holds down the later stages' share, while raising Ic2 cost about 0.4 mA at tt for every 0.2 dB. Ic1's only cost is Q1's headroom at 1.4 V and 125 C, because the divider drops Ic1 times its Thevenin resistance. That resistance now falls as Ic1 rises, so the drop and both headroom rows stay where they were.
+The nominal gain at slow_hot was the other lever. Scaling one mirror input at a time on the same deck gave 3.5 dB of S21 per unit of ln Ic1 and 2.1 dB per unit of ln Ic2, both falling as the current rises. Raising Ic1 also lowered the noise figure (see "Noise figure"), while raising Ic2 cost about 0.4 mA at tt for every 0.2 dB. Ic1's main cost is Q1's headroom at 1.4 V and 125 C, because the divider drops Ic1 times its Thevenin resistance. That resistance now falls as Ic1 rises, so the drop and both headroom rows stay where they were.
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ The nominal gain at slow_hot was the other lever. Scaling one mirror input at a 
      - 5.78 dB
      - ``signoff run`` of 2026-12-23, 20 samples
 
-The trials reran the sign-off's extracted decks in a scratch folder with the sizes changed in the netlist, and count only as trials. Attempt 3 was kept and drawn. Attempt 4 gains 0.3 dB more, but S11 rises to -13.5 dB at fast_hot, the supply power to about 8.45 mW at tt, and the gain ahead of Q2 lowers the IIP3 at slow_cold further. At tt the mean less three sigma is 12.74 dB. Attempt 3 gave 10.68 dB over 40 trial seeds, and 10.75 dB over 60 seeds once the dummies were retied, against 10.46 dB over CI's 20 samples. That is how far a sigma from 20 samples moves.
+The trials reran the sign-off's extracted decks in a scratch folder with the sizes changed in the netlist, and count only as trials. Attempt 3 was kept and drawn. Attempt 4 gains 0.3 dB more, but S11 rises to -13.5 dB at fast_hot and the supply power to an estimated 8.45 mW at tt, and its larger gain ahead of Q2 would lower the IIP3 at slow_cold further. At tt the mean less three sigma is 12.74 dB. Attempt 3 gave 10.68 dB over 40 trial seeds, and 10.75 dB over 60 seeds once the dummies were retied, against 10.46 dB over CI's 20 samples. That is how far a sigma from 20 samples moves.
 
 The cost of attempt 3 is 0.31 mW at tt (8.20 mW, inside the plan's 8.5 mW) and 0.5 dB of IIP3 at slow_cold, where the model now reads -11.4 dBm. Q1's unit mismatch is now the largest part of the spread. More Q1 units would cut it, at a cost in capacitance that the trials of the last review put at no gain in noise.
 
@@ -257,7 +257,7 @@ R_iso2 was lowered to 0.53 kohm, which with the 10 pF filter gives about 0.6 koh
 
 ``make iip3-transient`` runs two tones at 31.000 and 31.050 GHz at -40 and -30 dBm of available power a tone, on the extracted cores. The script takes the tones and products over one 20 ns period of the spacing. The window started at 10 ns at first, then at 40 ns, and now at 120 ns, each time because a settling that moves the gain during the window reads as IM3. The bias network settles in about 10 ns, but the junction temperature of a self-heated npn13G2 settles with a pole near 16 ns (see "Model"), so a window at 40 ns still held a drifting gain. The levels are -40 and -30 dBm because at -50 dBm the products of the fast corners lay under the transient's floor of about -100 dBV.
 
-The figures below come from ``make iip3-transient IIP3_CORNERS=tt,slow_cold,slow_hot,fast_hot,fast_cold`` of 2026-12-22 on the cores with R_stop and L_E2 at 0.06 nH. The stage 1 figure is the IIP3 read from the tones and products at Q2's base.
+The figures below come from ``make iip3-transient`` of 2026-12-23 at tt, slow_cold and fast_cold, and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of the same day, on the cores of this release. The stage 1 figure is the IIP3 read from the tones and products at Q2's base.
 
 .. list-table::
    :header-rows: 1
@@ -269,32 +269,32 @@ The figures below come from ``make iip3-transient IIP3_CORNERS=tt,slow_cold,slow
      - IIP3 at -30 dBm
      - Stage 1 alone at -30 dBm
    * - tt
-     - 16.5 dB
-     - -7.7 dBm
-     - -7.9 dBm
-     - 0.2 dBm
+     - 17.2 dB
+     - -8.2 dBm
+     - -8.5 dBm
+     - -2.1 dBm
    * - slow_cold
-     - 15.4 dB
-     - -10.3 dBm
-     - -10.5 dBm
-     - -0.5 dBm
+     - 16.1 dB
+     - -10.9 dBm
+     - -11.0 dBm
+     - -3.1 dBm
    * - slow_hot
-     - 14.1 dB
-     - -7.3 dBm
+     - 14.9 dB
      - -7.9 dBm
-     - -0.9 dBm
+     - -8.6 dBm
+     - -1.8 dBm
    * - fast_hot
-     - 17.7 dB
-     - -8.3 dBm
-     - -9.4 dBm
-     - -2.6 dBm
+     - 18.3 dB
+     - -8.9 dBm
+     - -9.9 dBm
+     - -3.5 dBm
    * - fast_cold
-     - 18.4 dB
-     - -9.4 dBm
-     - -9.5 dBm
-     - -4.3 dBm
+     - 19.0 dB
+     - -9.7 dBm
+     - -10.0 dBm
+     - -5.3 dBm
 
-Every corner clears the -12 dBm row. slow_cold misses the -10 dBm aim by 0.3 to 0.5 dB. Its currents are lowest, and L_E2 at 0.06 nH leaves Q2 less feedback than the 0.09 nH before it, which gave -9.1 dBm there. The first circuit gave -12.6 dBm at tt and -15.8 dBm at slow_cold. Before R_stop, the fast corners read -11.8 dBm (fast_cold) and -10.3 dBm (fast_hot), because the amplifier oscillated near 148 GHz there and the oscillation mixed with the tones (see "Stability above 80 GHz").
+Every corner clears the -12 dBm row, slow_cold by 1.0 dB at -30 dBm. slow_cold misses the -10 dBm aim by 0.9 to 1.0 dB, and fast_cold meets it by 0.04 dB at -30 dBm. In the release of 2026-12-22, before Ic1 rose by a fifth, the same runs gave -7.7 dBm at tt, -10.3 dBm at slow_cold, -7.3 dBm at slow_hot, -8.3 dBm at fast_hot and -9.4 dBm at fast_cold at -40 dBm, so the change cost 0.3 to 0.6 dB. Stage 1 gives 0.7 dB more gain ahead of Q2, and stage 1's own IIP3, read at Q2's base, fell by 0.9 to 2.6 dB (from 0.2 to -2.1 dBm at tt). slow_cold's currents are lowest, and L_E2 at 0.06 nH leaves Q2 less feedback than the 0.09 nH before it, which gave -9.1 dBm there. The first circuit gave -12.6 dBm at tt and -15.8 dBm at slow_cold. Before R_stop, the fast corners read -11.8 dBm (fast_cold) and -10.3 dBm (fast_hot), because the amplifier oscillated near 148 GHz there and the oscillation mixed with the tones (see "Stability above 80 GHz").
 
 Model
 -----
@@ -356,7 +356,7 @@ It then simulates each passive of the two RF cores alone and the bias network at
 
 The figures come from ``signoff run signoff/truka.toml`` of 2026-12-23. The model's S21 stays within 0.4 dB of the transistors from 20 to 45 GHz at every corner, and within 0.09 dB at tt (``make datasheet`` of 2026-12-23). Its noise figure reads 0.3 to 0.55 dB under ``.noise``, because it carries the shot noise of each device and the thermal noise of its base resistance, estimated from the input admittance at 80 GHz, but not the emitter and collector resistances. No row is judged on the model's noise.
 
-The transistor two-tone is the model's held-out check:
+The transistor two-tone above is the model's held-out check:
 
 .. list-table::
    :header-rows: 1
@@ -367,27 +367,27 @@ The transistor two-tone is the model's held-out check:
      - Transistor, -40 dBm
      - Difference
    * - tt
-     - -8.1 dBm
-     - -7.7 dBm
+     - -8.5 dBm
+     - -8.2 dBm
      - -0.3 dB
    * - slow_cold
+     - -11.4 dBm
      - -10.9 dBm
-     - -10.3 dBm
      - -0.6 dB
    * - fast_cold
-     - -9.6 dBm
-     - -9.4 dBm
-     - -0.3 dB
+     - -10.0 dBm
+     - -9.7 dBm
+     - -0.2 dB
    * - slow_hot
-     - -6.5 dBm
-     - -7.3 dBm
-     - +0.9 dB
+     - -7.1 dBm
+     - -7.9 dBm
+     - +0.8 dB
    * - fast_hot
-     - -4.6 dBm
-     - -8.3 dBm
-     - +3.7 dB
+     - -4.9 dBm
+     - -8.9 dBm
+     - +4.0 dB
 
-At tt, slow_cold and fast_cold, the corners that the model is checked at, the model reads 0.3 to 0.6 dB under the transistors. At slow_hot it reads 0.9 dB over them, and at fast_hot 3.7 dB over them. The fast_hot spectrum holds no spurious tone, but its IM3 is lopsided (the upper product 1.5 to 2 dB over the lower one) and its two levels differ by 1.1 dB, so memory in the second-order path sets it there. The model's second-order currents are quasi-static, taken from DC sweeps at a fixed collector voltage. It leaves out the nonlinear charges of the junctions and the collector, which carry the 62 GHz products, and the collector voltage's own nonlinearity, which a sweep of Q3 at fast_hot showed to be negligible. Q2's collector-base voltage is -0.18 V at tt and +0.07 V at fast_hot, so its base-collector junction sits near forward bias, and its charge is a likely part. What sets the 3.7 dB was not found in this release. Every corner of the transistor two-tone also clears the -12 dBm row, fast_hot by 3.7 dB.
+At tt, slow_cold and fast_cold, the corners that the model is checked at, the model reads 0.2 to 0.6 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.0 dB over them (3.7 dB in the release of 2026-12-22). In that release the fast_hot spectrum held no spurious tone, but its IM3 was lopsided (the upper product 1.5 to 2 dB over the lower one), and here its two levels differ by 1.0 dB, so memory in the second-order path sets it there. The model's second-order currents are quasi-static, taken from DC sweeps at a fixed collector voltage. It leaves out the nonlinear charges of the junctions and the collector, which carry the 62 GHz products, and the collector voltage's own nonlinearity, which a sweep of Q3 at fast_hot showed to be negligible. Q2's collector-base voltage is -0.18 V at tt and +0.07 V at fast_hot, so its base-collector junction sits near forward bias, and its charge is a likely part. What sets the difference was not found, and it is left to the gain step, where the model is extended. Every corner of the transistor two-tone also clears the -12 dBm row, fast_hot by 3.1 dB.
 
 Three findings came out of building the model:
 

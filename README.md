@@ -1,6 +1,6 @@
 # Truka
 
-Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets a 50 ohm input of 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges.
+Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets an input resistance of about 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges.
 
 ```
           VCC ─────┬──────────────────────────┬─────────────┬──────────────┐
@@ -43,7 +43,7 @@ The table gives the run `signoff run signoff/truka.toml` of 2026-12-23 (signoff 
 
 Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml` and `signoff/bias_mirror.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the two planted circuit faults, a start-up device off its gates fails the start-up row, and Q2's emitter wired past its coil (which the model still places) fails the model's agreement row.
 
-The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) is the model's held-out check, and the datasheet gives both.
+The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) is the model's held-out check. It gives -8.2 dBm at tt and -10.9 dBm at its worst (slow_cold), within 0.6 dB of the model at tt, slow_cold and fast_cold. At fast_hot the model reads 4.0 dB over the transistors, for a reason not found yet, and the datasheet and the design notes say so.
 
 This release works on margin. The gain at slow_hot held 10 dB in every mismatch sample, but its mean less three sigma was 9.62 dB. The spread was broken down by source in `doc/design_notes.rst`: the kit's 10 % area sigma on each HBT sets almost all of it, through the PTAT core's ΔVbe pair, the mirror ratios and Q1's own units. The pair went from 2 and 16 to 8 and 64 units, and Ic1 rose by a fifth with a stiffer divider at Q1's collector, so that Q1's headroom is unchanged. The mean less three sigma is now 10.46 dB at slow_hot, the project's row `gain_three_sigma` holds it at 10 dB, and the noise figure at slow_hot fell from 6.14 to 5.78 dB, under the plan's 6.0 dB target. The mirror's two dummies had every terminal on ground, which stopped some samples with a singular matrix. Their collectors now sit on the reference collectors, and the grid of solver options that hid the fault is gone. The design notes record every attempt, the runs that show no simulation stopping at other seeds, and every design failure. `doc/design_review.rst` gives the findings of the reviews and the test that covers each. `signoff/pending` is empty: every row of the specification is built and met, except the two stretch rows, which gate nothing.
 
@@ -93,4 +93,4 @@ The `model` bench compiles `model/network.sv` and `model/truka_lna.sv` with `ive
 | `model` | s21_model_db, s21_transistor_db, s21_error_db, iip3_dbm, iip3_cubic_dbm, iip3_stage1_dbm | command bench `model/characterise.py`: the amplifier's operating point and S21 at 31 GHz in the ports of `sparam`, each RF device, passive and the bias network simulated alone at that point, then the model in Icarus Verilog |
 | `cb_core_dc`, `cascode_core_dc`, `bias_mirror_dc` | one figure each on its core alone | operating point of the core with its coils' DC resistance, in the core's own configuration |
 
-Every bench of the whole amplifier feeds the supply through 0.2 nH and takes currents from elements outside the drawn cores, because the extraction renumbers the HBT units. The measurement scripts in `measure/` fail when ngspice failed, when the log says 'timestep too small', when the data ends before the window that they measure, or when a figure is not finite.
+Every bench of the whole amplifier feeds the supply through 0.2 nH and takes currents from elements outside the drawn cores, because the extraction renumbers the HBT units. Each one starts its operating point in gmin stepping from a guess at the PTAT core's live state (`benches/operating_point.inc`). The measurement scripts in `measure/` fail when ngspice failed, when the log says 'timestep too small' or 'singular matrix', when the data ends before the window that they measure, or when a figure is not finite.
