@@ -1,8 +1,8 @@
 * Operating point guide for the whole-amplifier benches
 
 * start the operating point in gmin stepping
-* A plain first Newton step from the guess can drive the self-heated HBTs to NaN and stop on a singular matrix
-* (noise at fast_cold and fast_hot, a start-up sample at slow_hot), while gmin stepping converges from it.
+* Without it, a plain first Newton step from the guess drove the self-heated HBTs to NaN and stopped on a
+* singular matrix in two slow_hot samples of sparam and startup, while gmin stepping converges from it.
 .options noopiter
 
 * guess the PTAT core's live state, because the core also has a zero-current state

@@ -59,7 +59,7 @@ Sizes
      - 2 x 5 pF each
      - 10 pF filters drawn as two cap_cmim, because the PDK allows at most 5625 um2 of MIM in one device (MIM.g)
 
-The supply power at tt is 8.20 mW, Ic1 is 0.622 mA and Ic2 is 3.23 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-23). The mirror ratio errors are within 2.1 % wherever ``dc`` runs in CI (extracted) and within 3.7 % at the crossings below.
+The PTAT core's thin-oxide MOS devices keep every terminal pair at or under 1.14 V through the supply ramp and at 1.6 V, at tt, slow and fast and at -40 and 125 C, with MSR and MSN the highest at 125 C (a trial on the ``dc`` decks of the ``signoff run`` of 2026-12-23, with the core's nodes saved over the whole transient). MO1 is wider, but its terminals sit where they did. The supply power at tt is 8.20 mW, Ic1 is 0.622 mA and Ic2 is 3.23 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-23). The mirror ratio errors are within 2.1 % wherever ``dc`` runs in CI (extracted) and within 3.7 % at the crossings below.
 
 Q1's headroom
 -------------
@@ -456,7 +456,7 @@ The solver options were then removed one at a time and the benches rerun. Each s
      - 0
      -
 
-The kept guide, ``benches/operating_point.inc``, starts the operating point in gmin stepping and guesses the PTAT core's live state (nb, pg from the supply, eb). The same guide then ran the four benches at tt and slow_hot with 20 samples at the ``--seed`` values 303 and 404, at every corner once, and ``make breakdown-mismatch`` again: none of those runs stopped either, so 1087 runs in all. The ``model`` bench's unit decks take the same options line, and its five corners ran clean in the ``signoff run`` of 2026-12-23. Gmin stepping stays because the runs above show that a plain first Newton step from a guess still stops at the fast corners.
+The kept guide, ``benches/operating_point.inc``, starts the operating point in gmin stepping and guesses the PTAT core's live state (nb, pg from the supply, eb). The same guide then ran the four benches at tt and slow_hot with 20 samples at the ``--seed`` values 303 and 404, at every corner once, and ``make breakdown-mismatch`` again: none of those runs stopped either, so 1087 runs in all. The ``model`` bench's unit decks take the same options line, and its five corners ran clean in the ``signoff run`` of 2026-12-23. Gmin stepping stays because the runs above show that a plain first Newton step still stops: in two slow_hot samples with the kept guess, and in ``noise`` at fast_cold or fast_hot with the fuller guesses.
 
 Crossings
 ---------
