@@ -10,7 +10,7 @@ VENV := build/venv
 # The operating system's Python refuses packages outside a virtual environment, so they go into build/venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORES := cb_core cascode_core bias_mirror
+CORES := cb_core cascode_core bias_mirror ptat_core
 GDS := $(patsubst %,build/gds/%.gds,$(CORES))
 
 .PHONY: deps main test layout snapshots signoff sparam noise startup dc model datasheet touchstone iip3-transient breakdown-mismatch crossings clean
@@ -35,7 +35,7 @@ test: deps
 layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
-	mkdir -p build/gds
+	mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	$(PYTHON_EXE) layout/add_extblock.py $@
 

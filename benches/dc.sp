@@ -9,12 +9,15 @@ Truka operating point
 Vsupply supply 0 pwl(0 0 1u {vdd})
 Lfeed supply vcc 200p
 
+* hold the amplifier on through 1 kohm from the supply
+Ren supply en 1k
+
 * terminate both ports
 Rsource source 0 50
 Cblock source rfin 100p
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 truka_lna
+Xdut rfin rfout vcc 0 en truka_lna
 
 * guide the operating point to the live core
 .include $ROOT/benches/operating_point.inc

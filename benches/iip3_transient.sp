@@ -9,6 +9,9 @@ Truka two-tone transient
 Vsupply supply 0 {vdd}
 Lfeed supply vcc 200p
 
+* hold the amplifier on through 1 kohm from the supply
+Ren supply en 1k
+
 * drive two tones, 31.000 and 31.050 GHz, from 50 ohm
 Vtone1 source mid 0 sin(0 1m 31.000G)
 Vtone2 mid 0 0 sin(0 1m 31.050G)
@@ -16,7 +19,7 @@ Rsource source port1 50
 Cblock port1 rfin 100p
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 truka_lna
+Xdut rfin rfout vcc 0 en truka_lna
 
 * guide the operating point to the live core
 .include $ROOT/benches/operating_point.inc

@@ -8,6 +8,9 @@ Truka noise figure
 Vsupply supply 0 {vdd}
 Lfeed supply vcc 200p
 
+* hold the amplifier on through 1 kohm from the supply
+Ren supply en 1k
+
 * silence the source and the load
 * ngspice 45 takes a resistor's temp in .noise as an offset from TNOM, so the source's 290 K noise is added in the script.
 Vsource source 0 dc 0 ac 1
@@ -15,7 +18,7 @@ Rsource source port1 50 noisy=0
 Cblock port1 rfin 100p
 Rload rfout 0 50 noisy=0
 
-Xdut rfin rfout vcc 0 truka_lna
+Xdut rfin rfout vcc 0 en truka_lna
 
 * guide the operating point to the live core
 .include $ROOT/benches/operating_point.inc

@@ -9,12 +9,15 @@ Truka start-up
 Vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 Lfeed supply vcc 200p
 
+* hold the amplifier on through 1 kohm from the supply
+Ren supply en 1k
+
 * terminate both ports
 Rsource source 0 50
 Cblock source rfin 100p
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 truka_lna
+Xdut rfin rfout vcc 0 en truka_lna
 
 * guide the operating point to the live core
 * A nodeset only guides the operating point, so the ramp from 0 V still starts discharged, where a .ic would precharge it.

@@ -1,5 +1,5 @@
 * Cascode core
-.subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2
+.subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 en enb
 
 * Cc, 0.34 pF: DC block into Q2's base, in series with Ls it sets the inter-stage resonance
 XCc ls2 base2 cap_cmim w=15u l=15u
@@ -26,7 +26,28 @@ XQ3f col3 base3 mid gnd npn13G2 Nx=1
 XQ3g col3 base3 mid gnd npn13G2 Nx=1
 XQ3h col3 base3 mid gnd npn13G2 Nx=1
 * R_b3, 1.0 kohm: feeds Q3's base from VCC, so Vce2 = VCC - Vbe3
-XRb3 vcc base3 gnd rppd w=1u l=3.6u b=0
+XRb3 feed3 base3 gnd rppd w=1u l=3.6u b=0
+* Header of R_b3, thick oxide: opens Q3's base feed in power-down. It carries only Q3's base current.
+XMb3 feed3 enb vcc vcc sg13_hv_pmos w=20u l=0.4u ng=2
+
+* Q3's base hold in power-down: 13 equal rppd bars of 62 kohm, 4 above base3 and 9 below, put it at
+* 0.69 VCC for 2 uA at 1.6 V, so Vce3 = 0.31 VCC + Vbe3 and Vce2 = 0.69 VCC - Vbe3 both stay under
+* 1.15 V for any Vbe3 up to 0.65 V. MOS diode stacks moved the level from 0.74 to 1.40 V over the corners.
+XMht hold1 en vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1
+XRh1 hold1 hold2 gnd rppd w=0.5u l=120u b=0
+XRh2 hold2 hold3 gnd rppd w=0.5u l=120u b=0
+XRh3 hold3 hold4 gnd rppd w=0.5u l=120u b=0
+XRh4 hold4 base3 gnd rppd w=0.5u l=120u b=0
+XRh5 base3 hold5 gnd rppd w=0.5u l=120u b=0
+XRh6 hold5 hold6 gnd rppd w=0.5u l=120u b=0
+XRh7 hold6 hold7 gnd rppd w=0.5u l=120u b=0
+XRh8 hold7 hold8 gnd rppd w=0.5u l=120u b=0
+XRh9 hold8 hold9 gnd rppd w=0.5u l=120u b=0
+XRh10 hold9 hold10 gnd rppd w=0.5u l=120u b=0
+XRh11 hold10 hold11 gnd rppd w=0.5u l=120u b=0
+XRh12 hold11 hold12 gnd rppd w=0.5u l=120u b=0
+XRh13 hold12 hold13 gnd rppd w=0.5u l=120u b=0
+XMhb hold13 enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 * C_b3, 2.0 pF: grounds Q3's base at RF
 * C_b3 and the supply bypass return on pins of their own, so that the stage can put 20 pH in each path.
 XCb3 base3 cb3 cap_cmim w=36.5u l=36.5u

@@ -1,7 +1,7 @@
 * Cascode output stage
-.subckt cascode_stage in rfout vb2 vcc gnd
+.subckt cascode_stage in rfout vb2 vcc gnd en enb
 
-Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 cascode_core
+Xcore ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2 en enb cascode_core
 
 * Ls, 1.15 nH: series coil between the stages, centred on the extracted cores so that slow_hot keeps its gain at both band edges
 XLs in ls2 coil_q10 l=1.15e-09

@@ -1,5 +1,5 @@
 * Common-base input core
-.subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1
+.subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1 enb
 
 * Input device, 6 units at 0.62 mA: 1/gm1 = 42 ohm, still a -19 dB match with Le, and more gain and less noise at slow_hot
 XQ1a col base rfin gnd npn13G2 Nx=1
@@ -21,8 +21,11 @@ XR1 lp1 drop gnd rsil w=8u l=1.58u b=0
 * The drop grows with the supply as well as with Ic1, so Vce1 stays under 1.15 V at 1.6 V and -40 C while Q1's
 * collector stays above its base at 1.4 V and 125 C, which a drop in Ic1 alone cannot do.
 * The Thevenin resistance fell with Ic1's rise, so Ic1 x 0.375 kohm is the drop of 0.52 mA x 0.45 kohm before it.
-XRdrop drop vcc gnd rppd w=1u l=1.52u b=0
+XRdrop drop feed1 gnd rppd w=1u l=1.48u b=0
 XRtap drop gnd gnd rppd w=1u l=7.0u b=0
+* Header of the divider, thick oxide for its gate's full swing: opens R_drop in power-down, so Q1's
+* collector falls to ground with its emitter. 1000 um give 10 ohm at tt, taken out of R_drop (0.458 kohm).
+XMdrop feed1 enb vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50
 * C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 

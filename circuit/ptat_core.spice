@@ -1,5 +1,5 @@
 * PTAT bias core
-.subckt ptat_core ip1 ip2 vcc gnd
+.subckt ptat_core ip1 ip2 vcc gnd en enb
 
 * Delta-Vbe pair, 8 and 64 units: area ratio 8 gives VT ln 8 = 54 mV at 27 C
 * The kit draws each unit's area with a 10 % sigma, so 2 and 16 units moved every current by 3.6 %
@@ -77,33 +77,79 @@ XQB62 pg nb eb gnd npn13G2 Nx=1
 XQB63 pg nb eb gnd npn13G2 Nx=1
 XQB64 pg nb eb gnd npn13G2 Nx=1
 
+* Dummy ring of the pair's 9 by 8 array, base and emitter on ground
+* Each collector sits on pg, because a unit with all four terminals on ground stops gmin stepping with a
+* singular matrix.
+XQD1 pg gnd gnd gnd npn13G2 Nx=1
+XQD2 pg gnd gnd gnd npn13G2 Nx=1
+XQD3 pg gnd gnd gnd npn13G2 Nx=1
+XQD4 pg gnd gnd gnd npn13G2 Nx=1
+XQD5 pg gnd gnd gnd npn13G2 Nx=1
+XQD6 pg gnd gnd gnd npn13G2 Nx=1
+XQD7 pg gnd gnd gnd npn13G2 Nx=1
+XQD8 pg gnd gnd gnd npn13G2 Nx=1
+XQD9 pg gnd gnd gnd npn13G2 Nx=1
+XQD10 pg gnd gnd gnd npn13G2 Nx=1
+XQD11 pg gnd gnd gnd npn13G2 Nx=1
+XQD12 pg gnd gnd gnd npn13G2 Nx=1
+XQD13 pg gnd gnd gnd npn13G2 Nx=1
+XQD14 pg gnd gnd gnd npn13G2 Nx=1
+XQD15 pg gnd gnd gnd npn13G2 Nx=1
+XQD16 pg gnd gnd gnd npn13G2 Nx=1
+XQD17 pg gnd gnd gnd npn13G2 Nx=1
+XQD18 pg gnd gnd gnd npn13G2 Nx=1
+XQD19 pg gnd gnd gnd npn13G2 Nx=1
+XQD20 pg gnd gnd gnd npn13G2 Nx=1
+XQD21 pg gnd gnd gnd npn13G2 Nx=1
+XQD22 pg gnd gnd gnd npn13G2 Nx=1
+XQD23 pg gnd gnd gnd npn13G2 Nx=1
+XQD24 pg gnd gnd gnd npn13G2 Nx=1
+XQD25 pg gnd gnd gnd npn13G2 Nx=1
+XQD26 pg gnd gnd gnd npn13G2 Nx=1
+XQD27 pg gnd gnd gnd npn13G2 Nx=1
+XQD28 pg gnd gnd gnd npn13G2 Nx=1
+XQD29 pg gnd gnd gnd npn13G2 Nx=1
+XQD30 pg gnd gnd gnd npn13G2 Nx=1
+XQD31 pg gnd gnd gnd npn13G2 Nx=1
+XQD32 pg gnd gnd gnd npn13G2 Nx=1
+XQD33 pg gnd gnd gnd npn13G2 Nx=1
+XQD34 pg gnd gnd gnd npn13G2 Nx=1
+XQD35 pg gnd gnd gnd npn13G2 Nx=1
+XQD36 pg gnd gnd gnd npn13G2 Nx=1
+XQD37 pg gnd gnd gnd npn13G2 Nx=1
+XQD38 pg gnd gnd gnd npn13G2 Nx=1
+
 * R_P, 2.2 kohm rppd: 54 mV / 25 uA; the stage drop resistors are rppd too, so they track it
 XRP eb gnd gnd rppd w=1u l=8.35u b=0
 
-* C_H, 1.5 pF from VCC: holds the PMOS gates to the rail through supply steps
-XCH vcc pg cap_cmim w=31.6u l=31.6u
+* C_H, 1.5 pF from the switched rail: holds the PMOS gates to their sources through supply steps
+XCH vsw pg cap_cmim w=31.6u l=31.6u
 * C_N, 1.0 pF: dominant pole of the core loop at nb
 XCN nb gnd cap_cmim w=25.8u l=25.8u
 
 * PMOS mirror, 25 uA a unit at W/L = 9u/1.5u; long channel for output resistance
-XMA nb pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
-XMB pg pg vcc vcc sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+XMA nb pg vsw vsw sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+XMB pg pg vsw vsw sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 
 * Outputs: 8.32 units = 0.208 mA for the Q1 reference, 33 units = 0.825 mA for Q2's
 * Ic1 sits 20 % above the 0.52 mA of 1/gm1 = 50 ohm, which buys 0.7 dB of S21 and 0.36 dB of noise figure at slow_hot.
-XMO1 ip1 pg vcc vcc sg13_lv_pmos w=74.88u l=1.5u ng=16 as=15.63p ad=14.23p ps=90.92u pd=80.96u
-XMO2 ip2 pg vcc vcc sg13_lv_pmos w=297u l=1.5u ng=66 as=57.78p ad=56.43p ps=331.68u pd=322.08u
+XMO1 ip1 pg vsw vsw sg13_lv_pmos w=74.88u l=1.5u ng=16 as=15.63p ad=14.23p ps=90.92u pd=80.96u
+XMO2 ip2 pg vsw vsw sg13_lv_pmos w=297u l=1.5u ng=66 as=57.78p ad=56.43p ps=331.68u pd=322.08u
 
-* Start-up: R_SU, 0.2 Mohm, lifts su with the supply, and M_S1 pulls the PMOS
+* Start-up: R_SU, 0.2 Mohm, lifts su with the switched rail, and M_S1 pulls the PMOS
 * gates down, so the core is at half current by VCC = 0.9 V
-XRSU vcc su gnd rppd w=0.5u l=390u b=0
-XMS1 pg su gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* R_SU hangs on the switched rail, so it draws nothing in power-down.
+XRSU vsw su gnd rppd w=0.5u l=390u b=0
+* Q_SU holds su one Vbe up, because a wake-up at full supply would lift su to VCC in 4 ns, long before
+* the release, and put 1.6 V on M_S1's gate
+XQSU su su gnd gnd npn13G2 Nx=1
+XMS1 pg su gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Release: M_SD copies a third of the unit current, M_SR and M_SN double it onto su;
 * 0.67 of the unit current outruns R_SU's 7 uA once the core is at about half current
-XMSD sd pg vcc vcc sg13_lv_pmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMSR sd sd gnd gnd sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSN su sd gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSD sd pg vsw vsw sg13_lv_pmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMSR sd sd gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN su sd gnd gnd sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Wire loads, 2 fF a bias net
 XCW1 nb gnd cparasitic c=2f
@@ -111,5 +157,36 @@ XCW2 pg gnd cparasitic c=2f
 XCW3 eb gnd cparasitic c=2f
 XCW4 su gnd cparasitic c=2f
 XCW5 sd gnd cparasitic c=2f
+XCW6 vsw gnd cparasitic c=2f
+XCW7 hdr gnd cparasitic c=2f
+XCW8 clamp gnd cparasitic c=2f
+XCW9 enb gnd cparasitic c=2f
+
+* Power-down: the header opens the core's PMOS sources and wells, thick oxide because its gate swings the
+* whole supply. 400 um keeps its drop under 50 mV at slow_cold, where MO2 has about 0.5 V of Vsd.
+XMH vsw hdr vcc vcc sg13_hv_pmos w=400u l=0.4u ng=20
+
+* header driver: fast off, slow on
+* R_RAMP with the header's gate ramps the switched rail at wake-up, so the core starts as on a supply
+* ramp and no thin-oxide drain sees the full supply before its node has come up.
+XMHP hdr en vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1
+XMHN ramp en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
+XRRAMP hdr ramp gnd rppd w=0.5u l=80u b=0
+XCRAMP vsw hdr cap_cmim w=18.2u l=18.2u
+
+* clamp driver: fast release, slow engage
+* The weak pull-up lets the rail collapse through the core before the clamps pull its drains to ground.
+XMCP clamp en vcc vcc sg13_hv_pmos w=0.3u l=4u ng=1
+XMCN clamp en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+
+* clamps on the rail, the pair's base and both outputs, weak so that a live core overrides them
+XMKV vsw hdr gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMKN nb clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMK1 ip1 clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMK2 ip2 clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+
+* inverted enable for the stage switches
+XMEP enb en vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
+XMEN enb en gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
 
 .ends ptat_core

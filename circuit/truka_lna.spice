@@ -1,10 +1,10 @@
 * Truka low-noise amplifier
-.subckt truka_lna rfin rfout vcc gnd
+.subckt truka_lna rfin rfout vcc gnd en
 
 * place the blocks
-Xinput rfin col vb1 vcc gnd cb_stage
-Xgain col rfout vb2 vcc gnd cascode_stage
-Xptat ip1 ip2 vcc gnd ptat_core
+Xinput rfin col vb1 vcc gnd enb cb_stage
+Xgain col rfout vb2 vcc gnd en enb cascode_stage
+Xptat ip1 ip2 vcc gnd en enb ptat_core
 Xmirror ip1 ip2 vb1 vb2 vcc gnd bias_mirror
 
 * load the wiring between the blocks
@@ -16,4 +16,6 @@ Xwire_vb1 vb1 gnd cparasitic c=2f
 Xwire_vb2 vb2 gnd cparasitic c=2f
 Xwire_ip1 ip1 gnd cparasitic c=2f
 Xwire_ip2 ip2 gnd cparasitic c=2f
+Xwire_en en gnd cparasitic c=5f
+Xwire_enb enb gnd cparasitic c=5f
 .ends truka_lna

@@ -47,12 +47,12 @@ PASSIVES = {
     "r_iso1": ("cb_core", {"vb1", "base"}),
     "c_b1": ("cb_core", {"base", "gnd_b1"}),
     "r1": ("cb_core", {"lp1", "drop"}),
-    "r_drop": ("cb_core", {"drop", "vcc"}),
+    "r_drop": ("cb_core", {"drop", "feed1"}),
     "r_tap": ("cb_core", {"drop", "gnd"}),
     "c_dec1": ("cb_core", {"drop", "gnd_dec1"}),
     "c_c": ("cascode_core", {"ls2", "base2"}),
     "r_iso2": ("cascode_core", {"vb2", "base2"}),
-    "r_b3": ("cascode_core", {"vcc", "base3"}),
+    "r_b3": ("cascode_core", {"feed3", "base3"}),
     "c_b3": ("cascode_core", {"base3", "cb3"}),
     "r_stop": ("cascode_core", {"cb3", "gnd_b3"}),
     "r2": ("cascode_core", {"lp2", "vcc"}),
@@ -61,6 +61,25 @@ PASSIVES = {
     "r_damp": ("cascode_core", {"vcc", "damp"}),
     "c_damp": ("cascode_core", {"damp", "gnd_dec2"}),
 }
+
+# power-down headers, on with en high, each in series with the resistor that it opens: (drain, gate, source)
+HEADERS = {
+    "r_drop": ("cb_core", ("feed1", "enb", "vcc")),
+    "r_b3": ("cascode_core", ("feed3", "enb", "vcc")),
+}
+
+# Q3's base hold for power-down: its two switches are off with en high, so the model leaves out the hold
+# and the 13 bars behind them, whose few femtofarads at base3 sit beside C_b3's 2 pF.
+HOLD_CORE = "cascode_core"
+HOLD_SWITCHES = 2
+HOLD_BARS = 13
+HOLD_BAR = {"w": 0.5e-6, "l": 120e-6}
+THICK_OXIDE = ("sg13_hv_pmos", "sg13_hv_nmos")
+
+# wiring on nets that the model does not carry: a header's drain sits within tens of ohms of VCC, the controls
+# are driven levels, and the hold's nets lie behind its off switches and 62 kohm bars
+WIRE_NETS = {"feed1": "vcc", "feed3": "vcc", "en": "gnd", "enb": "gnd"}
+WIRE_DROPPED = re.compile(r"hold\d+")
 
 # nets of the amplifier deck, as the whole-amplifier benches name them
 AMPLIFIER_NETS = {
@@ -74,6 +93,10 @@ AMPLIFIER_NETS = {
     "col3": "xdut.xgain.col3",
     "vb1": "xdut.vb1",
     "vb2": "xdut.vb2",
+    "vcc": "vcc",
+    "enb": "xdut.enb",
+    "feed1": "xdut.xinput.xcore.feed1",
+    "feed3": "xdut.xgain.xcore.feed3",
 }
 
 # coils of the stages, by instance
@@ -127,10 +150,15 @@ def instance_parts(fields):
     return nets[:-1], nets[-1], parameters
 
 
+def is_hold_bar(parameters):
+    return all(abs(spice_number(parameters.get(key, "0")) / value - 1) < 1e-3 for key, value in HOLD_BAR.items())
+
+
 def core_contents(cells):
-    """Device units, passives and wiring capacitors of the two RF cores."""
+    """Device units, passives, power-down headers and wiring capacitors of the two RF cores."""
     units = {name: 0 for name in DEVICES}
-    passives, wires = {}, []
+    passives, headers, wires = {}, {name: [] for name in HEADERS}, []
+    hold = {"switches": 0, "bars": 0}
     for core in ("cb_core", "cascode_core"):
         if core not in cells:
             raise ModelError(f"the netlist holds no subcircuit {core}")
@@ -154,12 +182,25 @@ def core_contents(cells):
                 if len(found) != 1:
                     raise ModelError(f"{core} holds an npn13G2 on nets {nets[:3]} that no stage names")
                 units[found[0]] += 1
+            elif model in THICK_OXIDE:
+                # an extracted header may come finger by finger, so every instance on its nets joins it
+                found = [name for name, (owner, terminals) in HEADERS.items()
+                         if owner == core and tuple(nets[:3]) == terminals]
+                if found:
+                    headers[found[0]].append((model, nets[:4], parameters))
+                elif core == HOLD_CORE and nets[1] in ("en", "enb"):
+                    hold["switches"] += 1
+                else:
+                    raise ModelError(f"{core} holds a {model} on nets {nets[:4]} that the model does not place")
             elif model in ("rppd", "rsil", "cap_cmim"):
                 ends = set(nets[:2])
                 found = [name for name, (owner, pair) in PASSIVES.items() if owner == core and pair == ends]
-                if len(found) != 1 or found[0] in passives:
+                if len(found) == 1 and found[0] not in passives:
+                    passives[found[0]] = (model, nets[:2], parameters)
+                elif core == HOLD_CORE and model == "rppd" and is_hold_bar(parameters):
+                    hold["bars"] += 1
+                else:
                     raise ModelError(f"{core} holds a {model} on nets {sorted(ends)} that the model does not place")
-                passives[found[0]] = (model, nets[:2], parameters)
             else:
                 raise ModelError(f"{core} holds a {model}, which the model does not know")
     for name, count in units.items():
@@ -168,7 +209,25 @@ def core_contents(cells):
     missing = sorted(set(PASSIVES) - set(passives))
     if missing:
         raise ModelError(f"the netlist lacks the passives {', '.join(missing)}")
-    return units, passives, wires
+    missing = sorted(name for name, parts in headers.items() if not parts)
+    if missing:
+        raise ModelError(f"the netlist lacks the headers of {', '.join(missing)}")
+    if hold != {"switches": HOLD_SWITCHES, "bars": HOLD_BARS}:
+        raise ModelError(f"Q3's base hold has {hold['switches']} switches and {hold['bars']} bars, "
+                         f"not {HOLD_SWITCHES} and {HOLD_BARS}")
+    return units, passives, headers, wires
+
+
+def wire_loads(wires, loads):
+    """Wiring capacitors of the cores and the loads between the blocks, on the nets that the model carries."""
+    wiring = []
+    for net_a, net_b, farad in [(a, b, farad) for _, a, b, farad in wires] + [(net, "gnd", farad) for net, farad in loads]:
+        if net_a in ("ip1", "ip2") or WIRE_DROPPED.fullmatch(net_a) or WIRE_DROPPED.fullmatch(net_b):
+            continue
+        net_a, net_b = WIRE_NETS.get(net_a, net_a), WIRE_NETS.get(net_b, net_b)
+        if net_a != net_b:
+            wiring.append((net_a, net_b, farad))
+    return wiring
 
 
 def stage_values():
@@ -429,10 +488,36 @@ def passive_admittances(folder, passives):
     return {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(passives)}
 
 
+def header_admittances(folder, headers, voltages):
+    """Admittance of each power-down header from drain to AC ground, alone at the amplifier's operating point."""
+    lines = []
+    for name, parts in headers.items():
+        drain, gate, source = HEADERS[name][1]
+        lines += [f"V{name}_d {name}_d 0 dc {voltages[drain]:.9g} ac 1",
+                  f"V{name}_g {name}_g 0 dc {voltages[gate]:.9g}", f"V{name}_s {name}_s 0 dc {voltages[source]:.9g}"]
+        for index, (model, nets, parameters) in enumerate(parts):
+            if nets[3] != source:
+                raise ModelError(f"the header of {name} has its body on {nets[3]}, not on its source")
+            geometry = " ".join(f"{key}={value}" for key, value in parameters.items())
+            lines.append(f"X{name}_{index} {name}_d {name}_g {name}_s {name}_s {model} {geometry}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for sweep, label in ((f"lin 1 {DIFFERENCE_HZ:g} {DIFFERENCE_HZ:g}", "low"), ("lin 159 1G 80G", "grid")):
+        lines.append(f"ac {sweep}")
+        for name in headers:
+            lines += [f"let {name}_re = real(-i(v{name}_d))", f"let {name}_im = imag(-i(v{name}_d))"]
+        lines.append(f"wrdata headers_{label}.txt " + " ".join(f"{name}_re {name}_im" for name in headers))
+    lines.append(".endc")
+    run_ngspice(folder, "headers", "\n".join(lines))
+    data = np.vstack([read_columns(os.path.join(folder, f"headers_{label}.txt"), 1 + 2 * len(headers))
+                      for label in ("low", "grid")])
+    check_grid(data[:, 0], "the headers")
+    return {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(headers)}
+
+
 def bias_impedances(folder, feed_henry, base_currents, loads):
     """Impedance of the bias network at each stage's base-bias node, loaded by the stage's base current."""
-    lines = ["Vsupply supply 0 {vdd}", f"Lfeed supply vcc {feed_henry:g}",
-             "Xptat ip1 ip2 vcc 0 ptat_core", "Xmirror ip1 ip2 vb1 vb2 vcc 0 bias_mirror",
+    lines = ["Vsupply supply 0 {vdd}", f"Lfeed supply vcc {feed_henry:g}", "Ren supply en 1k",
+             "Xptat ip1 ip2 vcc 0 en enb ptat_core", "Xmirror ip1 ip2 vb1 vb2 vcc 0 bias_mirror",
              f"Ibase1 vb1 0 dc {base_currents['vb1']:.6g}", f"Ibase2 vb2 0 dc {base_currents['vb2']:.6g}",
              "Iprobe1 0 vb1 dc 0 ac 0", "Iprobe2 0 vb2 dc 0 ac 0",
              *[f"Xwire_{net} {net} 0 cparasitic c={farad:g}" for net, farad in loads if net in ("ip1", "ip2")],
@@ -517,7 +602,7 @@ def run_model(folder, parameters):
 
 def characterise(folder):
     ambient = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    units, passives, wires = core_contents(read_subcircuits(os.environ["SIGNOFF_NETLIST"]))
+    units, passives, headers, wires = core_contents(read_subcircuits(os.environ["SIGNOFF_NETLIST"]))
     coils, return_henry, loads = stage_values()
 
     # simulate the whole amplifier, then each block at its operating point
@@ -557,8 +642,11 @@ def characterise(folder):
     base_currents = {"vb1": units["q1"] * devices["q1"]["ib"], "vb2": units["q2"] * devices["q2"]["ib"]}
     tables.update(bias_impedances(folder, scalars["feed_henry"], base_currents, loads))
     tables.update(passive_admittances(folder, passives))
-    wiring = [(net_a, net_b, farad) for _, net_a, net_b, farad in wires]
-    wiring += [(net, "gnd", farad) for net, farad in loads if net not in ("ip1", "ip2")]
+
+    # put each header in series with the resistor that it opens
+    for name, admittance in header_admittances(folder, headers, voltages).items():
+        tables[name] = 1 / (1 / tables[name] + 1 / admittance)
+    wiring = wire_loads(wires, loads)
 
     parameters = os.path.join(folder, "parameters.txt")
     write_parameters(parameters, scalars, devices, device_tables, tables, wiring)

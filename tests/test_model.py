@@ -157,9 +157,10 @@ def test_core_contents_counts_units_and_wiring():
     cells = {}
     for core in ("cb_core", "cascode_core"):
         cells.update(characterise.read_subcircuits(os.path.join(netlist, f"{core}.spice")))
-    units, passives, wires = characterise.core_contents(cells)
+    units, passives, headers, wires = characterise.core_contents(cells)
     assert units == {"q1": 6, "q2": 8, "q3": 8}
     assert len(passives) == len(characterise.PASSIVES)
+    assert {name: len(parts) for name, parts in headers.items()} == {"r_drop": 1, "r_b3": 1}
     assert wires == []
 
 
