@@ -19,6 +19,13 @@ Rload rfout 0 50
 
 Xdut rfin rfout vcc 0 en truka_lna
 
+* replicas of the mirror's emitter resistors RE1 and RE2a, to read the mirror inputs from their drops
+* The PMOS outputs sit in the drawn PTAT core, whose extraction renumbers them.
+Vreplica1 replica1 0 dc 10m
+Xreplica1 replica1 0 0 rppd w=20u l=2.43u b=0
+Vreplica2 replica2 0 dc 5m
+Xreplica2 replica2 0 0 rppd w=40u l=0.5u b=0
+
 * guide the operating point to the live core
 .include $ROOT/benches/operating_point.inc
 
@@ -28,10 +35,10 @@ set wr_singlescale
 save v(vcc) i(vsupply) v(rfin) v(xdut.col) v(xdut.ip1) v(xdut.ip2)
 save v(xdut.xinput.xcore.base) v(xdut.xgain.xcore.base2) v(xdut.xgain.xcore.base3)
 save v(xdut.xgain.xcore.mid) v(xdut.xgain.e2) v(xdut.xgain.col3)
-save v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.eb)
+save v(xdut.xptat.nb) v(xdut.xptat.pg) v(xdut.xptat.eb) v(xdut.xptat.vsw)
 save v(xdut.xmirror.e1) v(xdut.xmirror.e2a) v(xdut.xmirror.e2b)
-save @r.xdut.xinput.xlp1.rseries[i] @r.xdut.xgain.xle2.rseries[i] @r.xdut.xgain.xlp2.rseries[i]
-save @n.xdut.xptat.xmo1.nsg13_lv_pmos[ids] @n.xdut.xptat.xmo2.nsg13_lv_pmos[ids]
+save @r.xdut.xinput.xlp1.rseries[i] @r.xdut.xinput.xle.rseries[i] @r.xdut.xgain.xle2.rseries[i] @r.xdut.xgain.xlp2.rseries[i]
+save i(vreplica1) i(vreplica2) v(xdut.xptat.su)
 
 * settle after the ramp
 tran 1n 3u 0 5n
@@ -44,9 +51,12 @@ let ic1 = -@r.xdut.xinput.xlp1.rseries[i]
 let ie2 = @r.xdut.xgain.xle2.rseries[i]
 let ic3 = -@r.xdut.xgain.xlp2.rseries[i]
 
-* take the mirror inputs from the PMOS outputs
-let ip1 = @n.xdut.xptat.xmo1.nsg13_lv_pmos[ids]
-let ip2 = @n.xdut.xptat.xmo2.nsg13_lv_pmos[ids]
+* take each mirror input as its references' emitter current plus its stage's base current
+let re1 = -10m / i(vreplica1)
+let re2 = -5m / i(vreplica2)
+let ie1 = @r.xdut.xinput.xle.rseries[i]
+let ip1 = v(xdut.xmirror.e1) / re1 + ie1 - ic1
+let ip2 = (v(xdut.xmirror.e2a) + v(xdut.xmirror.e2b)) / re2 + ie2 - sqrt(abs(ie2 * ic3))
 
 * take every HBT's Vce, references and core included
 let vce_q1 = v(xdut.col) - v(rfin)
@@ -54,6 +64,7 @@ let vce_q2 = v(xdut.xgain.xcore.mid) - v(xdut.xgain.e2)
 let vce_q3 = v(xdut.xgain.col3) - v(xdut.xgain.xcore.mid)
 let vce_ptat_diode = v(xdut.xptat.nb)
 let vce_ptat_wide = v(xdut.xptat.pg) - v(xdut.xptat.eb)
+let vce_startup_clamp = v(xdut.xptat.su)
 let vce_reference1 = v(xdut.ip1) - v(xdut.xmirror.e1)
 let vce_reference2a = v(xdut.ip2) - v(xdut.xmirror.e2a)
 let vce_reference2b = v(xdut.ip2) - v(xdut.xmirror.e2b)
@@ -68,8 +79,8 @@ let vcb_q3 = v(xdut.xgain.col3) - v(xdut.xgain.xcore.base3)
 * take the reference collectors and PMOS headroom
 let vref_ip1 = v(xdut.ip1)
 let vref_ip2 = v(xdut.ip2)
-let vsd_ip1 = v(vcc) - v(xdut.ip1)
-let vsd_ip2 = v(vcc) - v(xdut.ip2)
-wrdata dc.txt vcc isupply ic1 ie2 ic3 ip1 ip2 vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_reference1 vce_reference2a vce_reference2b vce_mirror_dummy1 vce_mirror_dummy2 vcb_q1 vcb_q2 vcb_q3 vref_ip1 vref_ip2 vsd_ip1 vsd_ip2
+let vsd_ip1 = v(xdut.xptat.vsw) - v(xdut.ip1)
+let vsd_ip2 = v(xdut.xptat.vsw) - v(xdut.ip2)
+wrdata dc.txt vcc isupply ic1 ie2 ic3 ip1 ip2 vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_startup_clamp vce_reference1 vce_reference2a vce_reference2b vce_mirror_dummy1 vce_mirror_dummy2 vcb_q1 vcb_q2 vcb_q3 vref_ip1 vref_ip2 vsd_ip1 vsd_ip2
 .endc
 .end

@@ -288,3 +288,52 @@ def test_iip3_fails_without_data(tmp_path):
     write_two_tone(tmp_path / "iip3_low.txt", 140e-9, (2e-3, 2e-3), (0.1, 0.1), (1e-4, 1e-4))
     code, figures = run_script("iip3.py", tmp_path, {})
     assert code != 0
+
+
+# powerdown
+def run_powerdown_deck(tmp_path, replace=()):
+    deck = open(os.path.join(CASES, "powerdown_rc.sp")).read()
+    for old, new in replace:
+        assert old in deck
+        deck = deck.replace(old, new)
+    run_deck(tmp_path, "powerdown_rc.sp", deck)
+    return run_script("powerdown.py", tmp_path, {}, log=None)
+
+
+@pytest.mark.parametrize("taus", [
+    "tau_ic1=100n tau_ic2=50n tau_ptat=50n",
+    "tau_ic1=50n tau_ic2=100n tau_ptat=50n",
+    "tau_ic1=50n tau_ic2=50n tau_ptat=100n",
+], ids=["ic1 slowest", "ic2 slowest", "ptat slowest"])
+def test_powerdown_rc_through_ngspice(tmp_path, taus):
+    code, figures = run_powerdown_deck(tmp_path, [("tau_ic1=100n tau_ic2=50n tau_ptat=50n", taus)])
+    assert code == 0
+    # the step lands 0.1 ns after 4 us
+    assert figures["wake_error_200ns_pct"] == pytest.approx(100 * np.exp(-199.9 / 100), rel=2e-3)
+    assert figures["wake_error_500ns_pct"] == pytest.approx(100 * np.exp(-499.9 / 100), rel=5e-3)
+    assert figures["ioff_ua"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["ioff_after_1us_ua"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["vce_off_max_v"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["thin_oxide_max_v"] == pytest.approx(1.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("replace", [
+    [("tran 1n 8u 0 2n", "tran 1n 5u 0 2n")],
+    [("let ic1 = 1 + 0 * time", "let ic1 = 0 * time")],
+    [("wrdata powerdown_live.txt", "wrdata elsewhere.txt")],
+    [("let ptat_sd = 0 * time\n", ""), (" ptat_sd ", " ")],
+], ids=["cut run", "dead live run", "no live run", "core net missing"])
+def test_powerdown_fails_without_good_data(tmp_path, replace):
+    code, figures = run_powerdown_deck(tmp_path, replace)
+    assert code != 0
+    assert "wake_error_500ns_pct" not in figures
+
+
+def test_powerdown_thin_oxide_outside_the_core_fails(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "measure"))
+    import powerdown
+    (tmp_path / "other.spice").write_text(".subckt other a b\nXM1 a b 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(powerdown.MeasureError, match="thin-oxide"):
+        powerdown.thin_oxide_devices(str(tmp_path))
+    devices = powerdown.thin_oxide_devices(os.path.join(ROOT, "circuit"))
+    assert ("XMA", "nb", "pg", "vsw") in devices
