@@ -15,7 +15,8 @@ Rle2 e2 0 0.877
 Rls2 ls2 0 1meg
 Rload rfout 0 50
 
-Xdut ls2 e2 col3 lp2 rfout vb2 vcc 0 0 0 cascode_core
+* run the core with en high and enb low
+Xdut ls2 e2 col3 lp2 rfout vb2 vcc 0 0 0 vcc 0 cascode_core
 
 .control
 set num_threads=1

@@ -17,6 +17,11 @@ set cout [magic::gencell_makecell sg13g2::cap_cmim w 5.5 l 5.5]
 set cb3 [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
 set cdec2 [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
 set cdamp [magic::gencell_makecell sg13g2::cap_cmim w 63.2 l 63.2]
+# Draw the 13 hold bars and a dummy at each end as one array, so that they share a guard ring and neighbours.
+set hold [magic::gencell_makecell sg13g2::rppd w 0.5 l 120.0 nx 15 bar 0]
+set mb3 [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10.0 l 0.4 nf 2 guard 1]
+set mht [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1.0 l 0.4 guard 1]
+set mhb [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.0 l 0.45 guard 1]
 
 load cascode_core
 
@@ -124,14 +129,37 @@ rect metal2 110.07 45.0 121.0 46.155
 stack 2 7 117.5 43.5 121.0 47.5
 pin lp2 metal7 117.5 43.5 121.0 47.5
 
-# join R2, R_b3 and C_dec2 on the vcc rail
+# join R2, the R_b3 header and C_dec2 on the vcc rail
 pin vcc metal3 44.0 57.0 121.0 60.0
 rect metal2 111.0 47.845 113.0 60.0
 rect via2 111.1 57.1 112.9 59.9
-rect metal2 45.5 50.0 46.5 60.0
-rect via2 45.6 57.1 46.4 59.9
 rect metal6 85.0 57.0 89.0 65.0
 stack 3 6 85.0 57.0 89.0 60.0
+
+# place the R_b3 header beside R_b3
+set headx 51.5
+set heady 45.5
+place $mb3 $headx $heady
+
+# join its two drains to R_b3 on a Metal3 bar
+rect metal2 45.5 49.855 46.5 50.5
+rect via2 45.6 49.95 46.4 50.4
+foreach dx {-0.78 0.78} {
+    rect via2 [expr {$headx + $dx - 0.1}] 49.5 [expr {$headx + $dx + 0.1}] 49.9
+}
+tag feed3 metal3 45.5 49.4 [expr {$headx + 1.4}] 50.5
+
+# take its source and well ring up to the vcc rail on Metal3
+rect via2 [expr {$headx - 0.1}] 41.0 [expr {$headx + 0.1}] 41.4
+rect metal3 [expr {$headx - 0.2}] 40.9 54.8 41.5
+rect metal1 [expr {$headx + 1.21}] 44.0 54.8 44.8
+stack 1 3 54.0 44.0 54.8 44.8
+rect metal3 54.0 40.9 54.8 57.0
+
+# join its two gates at both ends and take enb up to the gap above C_b3
+rect metal2 [expr {$headx - 0.52}] 40.135 [expr {$headx + 0.52}] 40.425
+rect metal2 [expr {$headx - 0.52}] 50.575 [expr {$headx + 0.52}] 50.865
+rect metal2 [expr {$headx - 0.2}] 50.575 [expr {$headx + 0.2}] 62.8
 
 # join the bottom plates of C_dec2 and C_damp, take them to the right edge
 rect metal5 66.0 70.0 70.5 90.0
@@ -149,7 +177,8 @@ tag damp metal6 64.0 110.3 74.0 114.3
 
 # tie every guard ring to ground, which also taps the substrate
 pin gnd metal1 45.0 0.0 121.0 1.0
-rect metal1 -3.52 0.0 -2.52 42.0
+rect metal1 -3.52 0.0 -2.52 47.2
+rect metal1 -9.3 46.73 -2.52 47.2
 rect metal1 -3.52 0.0 45.0 1.0
 rect metal1 46.5 0.0 47.5 2.7
 rect metal1 119.5 0.0 120.5 111.0
@@ -158,7 +187,104 @@ rect metal1 45.5 50.8 46.5 56.0
 rect metal1 111.5 48.7 112.5 56.0
 rect metal1 99.5 110.0 120.5 111.0
 
+# place the hold array left of C_b3 and C_damp, above R_stop
+# Bar 1 is second from the right and bar 13 second from the left, so the base3 tap lands next to C_b3.
+set holdx -16.89
+set holdy 107.8
+set bars {}
+for {set index 0} {$index < 15} {incr index} {
+    lappend bars [expr {$holdx + ($index - 7) * 0.98}]
+}
+set top [expr {$holdy + 60.24}]
+set bottom [expr {$holdy - 60.24}]
+place $hold $holdx $holdy
+
+# tie both ends of each dummy to the guard ring
+# Their Metal2 pads are grown out over the ring, since alone they are under the Metal2 minimum area (M2.d).
+set first [lindex $bars 0]
+set last [lindex $bars end]
+foreach {y out} [list $top 0.4 $bottom -0.4] {
+    rect metal1 [expr {$holdx - 7.75}] [expr {$y - 0.145}] [expr {$first + 0.23}] [expr {$y + 0.145}]
+    rect metal1 [expr {$last - 0.23}] [expr {$y - 0.145}] [expr {$holdx + 7.75}] [expr {$y + 0.145}]
+    foreach x [list $first $last] {
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + $out}]
+    }
+}
+
+# chain the bars end to end on Metal2
+foreach {left right name} {12 13 hold2 10 11 hold4 8 9 hold5 6 7 hold7 4 5 hold9 2 3 hold11} {
+    tag $name metal2 [expr {[lindex $bars $left] - 0.18}] [expr {$top - 0.185}] \
+        [expr {[lindex $bars $right] + 0.18}] [expr {$top + 0.185}]
+}
+foreach {left right name} {11 12 hold3 7 8 hold6 5 6 hold8 3 4 hold10 1 2 hold12} {
+    tag $name metal2 [expr {[lindex $bars $left] - 0.18}] [expr {$bottom - 0.185}] \
+        [expr {[lindex $bars $right] + 0.18}] [expr {$bottom + 0.185}]
+}
+
+# tap base3 between bars 4 and 5 and run it on Metal3 to C_b3's top plate
+set tap [expr {([lindex $bars 9] + [lindex $bars 10]) / 2.0}]
+rect metal2 [expr {[lindex $bars 9] - 0.18}] [expr {$bottom - 0.185}] [expr {[lindex $bars 10] + 0.18}] [expr {$bottom + 0.185}]
+rect via2 [expr {$tap - 0.25}] [expr {$bottom - 0.15}] [expr {$tap + 0.25}] [expr {$bottom + 0.15}]
+rect metal3 [expr {$tap - 0.35}] 47.3 4.0 47.8
+stack 3 6 1.0 46.6 4.0 49.6
+rect metal6 1.0 46.6 7.0 49.6
+
+# place the hold switches in the gap right of the array, the vcc one at the bottom
+set lowx -3.0
+set lowy 51.5
+set highx 0.0
+set highy 165.5
+place $mht $lowx $lowy
+place $mhb $highx $highy
+
+# join the lower switch's source to its well ring and bring vcc down to it
+rect metal1 [expr {$lowx + 0.26}] [expr {$lowy - 0.2}] [expr {$lowx + 0.98}] [expr {$lowy + 0.2}]
+rect metal1 [expr {$lowx + 0.82}] [expr {$lowy - 0.4}] -0.6 [expr {$lowy + 0.4}]
+stack 1 3 -1.4 [expr {$lowy - 0.4}] -0.6 [expr {$lowy + 0.4}]
+rect metal3 -1.4 [expr {$lowy - 0.4}] -0.6 62.0
+rect metal3 -1.4 61.2 45.0 62.0
+rect metal3 44.0 57.0 45.0 62.0
+
+# feed hold1 from the lower switch's drain
+tag hold1 metal2 [expr {[lindex $bars 13] - 0.2}] 46.3 [expr {[lindex $bars 13] + 0.2}] [expr {$bottom + 0.185}]
+rect metal2 [expr {[lindex $bars 13] - 0.2}] 46.3 -7.0 46.7
+rect metal2 -7.4 46.3 -7.0 [expr {$lowy + 0.15}]
+rect metal2 -7.4 [expr {$lowy - 0.15}] [expr {$lowx - 0.29}] [expr {$lowy + 0.15}]
+
+# tie the upper switch's source and ring to the array's guard ring
+rect metal1 [expr {$highx + 0.265}] [expr {$highy - 0.2}] [expr {$highx + 1.005}] [expr {$highy + 0.2}]
+rect metal1 [expr {$holdx + 7.59}] [expr {$highy - 1.17}] [expr {$highx - 0.9}] [expr {$highy - 0.7}]
+
+# take hold13 from bar 13 over the top of the array to the upper switch's drain
+set far [lindex $bars 1]
+rect metal2 [expr {$far - 0.2}] [expr {$top - 0.185}] [expr {$far + 0.2}] 169.9
+rect via2 [expr {$far - 0.2}] 169.45 [expr {$far + 0.2}] 169.85
+tag hold13 metal3 [expr {$far - 0.25}] 169.35 -1.5 169.95
+rect via2 -1.9 169.45 -1.5 169.85
+rect metal2 -1.9 [expr {$highy - 0.15}] -1.5 169.9
+rect metal2 -1.9 [expr {$highy - 0.15}] [expr {$highx - 0.315}] [expr {$highy + 0.15}]
+
+# grow the switches' unused gate pads to the Metal2 minimum area
+rect metal2 [expr {$lowx - 0.13}] [expr {$lowy - 1.3}] [expr {$lowx + 0.13}] [expr {$lowy - 0.575}]
+rect metal2 [expr {$highx - 0.115}] [expr {$highy + 0.575}] [expr {$highx + 0.115}] [expr {$highy + 1.4}]
+
+# run en and enb down from the top edge to the gates
+# enb turns right through the gap between C_b3 and C_damp to the R_b3 header.
+pin en metal2 -6.0 169.5 -5.5 170.5
+rect metal2 -6.0 52.8 -5.5 170.5
+rect metal2 -6.0 52.8 [expr {$lowx + 0.13}] 53.2
+rect metal2 [expr {$lowx - 0.13}] [expr {$lowy + 0.575}] [expr {$lowx + 0.13}] 53.2
+pin enb metal2 -3.5 169.5 -3.0 170.5
+rect metal2 -3.5 62.3 -3.0 170.5
+rect metal2 -3.5 62.3 [expr {$headx + 0.2}] 62.8
+rect metal2 -3.5 163.8 [expr {$highx + 0.115}] 164.2
+rect metal2 [expr {$highx - 0.115}] 163.8 [expr {$highx + 0.115}] [expr {$highy - 0.575}]
+
 # write the GDS by name from inside its folder, since a path would become the top cell's name
 cd build/gds
 gds write cascode_core
+
+# write the abstract beside it, with every shape that is not a pin hidden under obstructions
+cd ../lef
+lef write cascode_core -hide
 quit -noprompt
