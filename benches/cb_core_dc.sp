@@ -11,7 +11,8 @@ Rlp1 col lp1 17.5
 * Q1's emitter current at 125 C, drawn out of rfin
 Ie rfin 0 0.69m
 
-Xdut rfin col lp1 vb1 vcc 0 0 0 cb_core
+* enb low keeps the header on, so the amplifier runs
+Xdut rfin col lp1 vb1 vcc 0 0 0 0 cb_core
 
 .control
 set num_threads=1

@@ -124,8 +124,9 @@ XRP eb gnd gnd rppd w=1u l=8.35u b=0
 
 * C_H, 1.5 pF from the switched rail: holds the PMOS gates to their sources through supply steps
 XCH vsw pg cap_cmim w=31.6u l=31.6u
-* C_N, 1.0 pF: dominant pole of the core loop at nb
-XCN nb gnd cap_cmim w=25.8u l=25.8u
+* C_N, 0.5 pF: dominant pole of the core loop at nb. 1.0 pF held the core 12 % low 200 ns after a
+* wake-up at slow_cold, and a current kick into nb still settles without overshoot at every corner.
+XCN nb gnd cap_cmim w=18.2u l=18.2u
 
 * PMOS mirror, 25 uA a unit at W/L = 9u/1.5u; long channel for output resistance
 XMA nb pg vsw vsw sg13_lv_pmos w=9u l=1.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u

@@ -178,4 +178,8 @@ pin vcc metal2 119.0 22.5 120.0 23.5
 # write the GDS by name from inside its folder, since a path would become the top cell's name
 cd build/gds
 gds write bias_mirror
+
+# write the abstract beside it, with everything but the pins hidden
+cd ../lef
+lef write bias_mirror -hide
 quit -noprompt

@@ -6,13 +6,18 @@ source [file join [file dirname [info script]] draw.tcl]
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set riso [magic::gencell_makecell sg13g2::rppd w 1.0 l 7.48 bar 0]
-set rdrop [magic::gencell_makecell sg13g2::rppd w 1.0 l 1.52 bar 0]
+set rdrop [magic::gencell_makecell sg13g2::rppd w 1.0 l 1.48 bar 0]
 set rtap [magic::gencell_makecell sg13g2::rppd w 1.0 l 7.0 bar 0]
 # Draw R1 without its own guard ring, whose pSD sits 0.1 um from the EXTBlock that Magic writes (EXTB.c wants 0.31).
 # The rppd rings tie the substrate instead.
 set rone [magic::gencell_makecell sg13g2::rsil w 8.0 l 1.58 bar 0 guard 0]
 # The dialog would clamp a cap_cmim at 30 um, but gencell_makecell draws 36.5 um as asked.
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
+# Contact the header's gates on one side only and move its well ring 1 um further out, to land Via1 for enb there.
+# Keep that step at 1 um: further out, the ring gets a ThickGateOx strip of its own, 0.84 um wide (TGO.f wants 0.86).
+# The generator's own vias do not fit these 0.26 um strips, so the script draws them.
+set header [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20.0 l 0.4 nf 50 guard 1 topc 1 botc 0 conn_gates 1 \
+    viasrc 0 viadrn 0 viagate 0 set_y_to_guard 1.0]
 
 load cb_core
 
@@ -40,7 +45,6 @@ set last [lindex $units end]
 set isox 42.55
 set isoy [expr {$rowy + 1.41}]
 place $riso $isox $isoy
-place $rdrop 46.5 44.447
 place $rtap 75.16 46.965
 place $rone 55.0 52.5
 
@@ -76,8 +80,8 @@ rect metal6 12.0 39.5 26.0 41.8
 # take vb1 from R_iso1 up to the top edge
 pin vb1 metal2 [expr {$isox - 0.43}] [expr {$isoy + 3.795}] [expr {$isox + 0.43}] 57.7
 
-# join R1, R_drop, R_tap and C_dec1's top plate on the drop bus
-tag drop metal2 45.0 42.5 75.6 44.0
+# join R1, R_tap, C_dec1's top plate and R_drop on the drop bus
+tag drop metal2 50.0 42.5 78.205 44.0
 stack 2 6 50.0 41.8 62.0 44.0
 rect metal6 50.0 39.5 62.0 41.8
 rect metal2 51.07 44.0 58.93 51.655
@@ -87,16 +91,12 @@ rect metal2 51.07 53.345 58.93 54.7
 stack 2 7 51.07 54.7 58.93 57.7
 pin lp1 metal7 51.07 54.7 58.93 57.7
 
-# take vcc from R_drop up to the top edge
-pin vcc metal2 46.07 45.46 46.93 57.7
-
 # tie R_tap and every guard ring to the ground rail
-pin gnd metal1 41.4 56.7 76.4 57.7
+pin gnd metal1 41.4 56.7 79.5 57.7
 rect metal2 74.66 50.525 75.66 57.7
 rect metal1 76.14 51.045 76.3 56.7
 rect via1 74.76 56.8 75.56 57.6
 rect metal1 41.4 55.8 43.7 56.7
-rect metal1 45.36 45.935 45.86 56.7
 
 # bring each bottom plate down to a TopMetal2 pin on the bottom edge
 foreach {name x} [list gnd_b1 $cbx gnd_dec1 $cdecx] {
@@ -105,7 +105,64 @@ foreach {name x} [list gnd_b1 $cbx gnd_dec1 $cdecx] {
     pin $name metal7 [expr {$x - 4.0}] 0.0 [expr {$x + 4.0}] 2.4
 }
 
+# place the header in a column right of R_tap, turned so that its fingers run across, and R_drop above it
+# Even strips from the top are the source (vcc), odd strips the drain (feed1).
+set headx 89.5
+set heady 21.3
+place $header $headx $heady 90
+set dropx 79.0
+set dropy 44.6
+place $rdrop $dropx $dropy 90
+
+# land Via1 along every source and drain strip
+for {set strip 0} {$strip <= 50} {incr strip} {
+    set y [expr {$heady + 19.5 - 0.78 * $strip}]
+    rect via1 [expr {$headx - 9.925}] [expr {$y - 0.1}] [expr {$headx + 9.735}] [expr {$y + 0.1}]
+    rect metal2 [expr {$headx - 10.025}] [expr {$y - 0.13}] [expr {$headx + 9.785}] [expr {$y + 0.13}]
+}
+
+# collect the drains on a Metal3 sheet over the left half and the sources over the right half
+for {set strip 0} {$strip <= 50} {incr strip} {
+    set y [expr {$heady + 19.5 - 0.78 * $strip}]
+    if {$strip % 2 == 0} {
+        rect via2 [expr {$headx + 0.6}] [expr {$y - 0.1}] [expr {$headx + 9.635}] [expr {$y + 0.1}]
+    } else {
+        rect via2 [expr {$headx - 9.925}] [expr {$y - 0.1}] [expr {$headx - 0.6}] [expr {$y + 0.1}]
+    }
+}
+set sheetlow [expr {$heady - 19.63}]
+set sheethigh [expr {$heady + 19.63}]
+rect metal3 [expr {$headx - 10.025}] $sheetlow [expr {$headx - 0.5}] $sheethigh
+rect metal3 [expr {$headx + 0.5}] $sheetlow [expr {$headx + 9.835}] $sheethigh
+
+# join R_drop's lower end to the drop bus
+rect metal2 77.0 44.0 78.205 [expr {$dropy + 0.43}]
+
+# bring feed1 from R_drop's upper end down onto the drain sheet
+rect metal2 79.795 [expr {$dropy - 0.43}] 81.0 [expr {$dropy + 0.43}]
+stack 2 3 81.0 [expr {$dropy - 1.0}] 84.0 [expr {$dropy + 1.0}]
+tag feed1 metal3 81.0 [expr {$sheethigh - 0.2}] 84.0 [expr {$dropy - 1.0}]
+
+# tie the well ring to the source sheet and take vcc up to the top edge
+stack 1 3 [expr {$headx + 1.0}] [expr {$heady + 19.93}] [expr {$headx + 9.0}] [expr {$heady + 21.2}]
+rect metal3 [expr {$headx + 1.0}] $sheethigh [expr {$headx + 9.0}] 57.7
+pin vcc metal3 [expr {$headx + 1.0}] 56.7 [expr {$headx + 9.0}] 57.7
+
+# tie R_drop's guard ring to the ground rail
+rect metal1 78.5 [expr {$dropy + 1.0}] 79.5 56.7
+
+# take the gate bar out through Via1 and down to enb on the bottom edge
+set gatex [expr {$headx + 10.045}]
+rect metal1 $gatex [expr {$heady - 19.6}] [expr {$gatex + 0.855}] [expr {$heady - 17.6}]
+rect via1 [expr {$gatex + 0.155}] [expr {$heady - 19.45}] [expr {$gatex + 0.7}] [expr {$heady - 17.75}]
+rect metal2 $gatex 1.0 [expr {$gatex + 0.855}] [expr {$heady - 17.6}]
+pin enb metal2 $gatex 0.0 [expr {$gatex + 0.855}] 1.0
+
 # write the GDS by name from inside its folder, since a path would become the top cell's name
 cd build/gds
 gds write cb_core
+
+# write the abstract beside it, with everything but the pins hidden
+cd ../lef
+lef write cb_core -hide
 quit -noprompt
