@@ -12,6 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORES := cb_core cascode_core bias_mirror ptat_core
 GDS := $(patsubst %,build/gds/%.gds,$(CORES))
+LEF := $(patsubst %,build/lef/%.lef,$(CORES))
 
 .PHONY: deps main test layout snapshots signoff sparam noise startup dc model datasheet touchstone iip3-transient breakdown-mismatch crossings clean
 
@@ -31,13 +32,13 @@ main: deps layout
 test: deps
 	$(VENV)/bin/python -m pytest -v tests
 
-# draw each core in Magic, then add EXTBlock over its rppd bodies
-layout: $(GDS)
+# draw each core in Magic with its LEF abstract, then add EXTBlock over its rppd bodies
+layout: $(GDS) $(LEF)
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
+build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/draw.tcl layout/add_extblock.py
 	mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
-	$(PYTHON_EXE) layout/add_extblock.py $@
+	$(PYTHON_EXE) layout/add_extblock.py build/gds/$*.gds
 
 # picture each core for the documents
 snapshots: $(GDS)
