@@ -184,8 +184,9 @@ def core_contents(cells):
                 units[found[0]] += 1
             elif model in THICK_OXIDE:
                 # an extracted header may come finger by finger, so every instance on its nets joins it
-                found = [name for name, (owner, terminals) in HEADERS.items()
-                         if owner == core and tuple(nets[:3]) == terminals]
+                # the channel is symmetric, so an extracted finger may swap its drain and source
+                found = [name for name, (owner, (drain, gate, source)) in HEADERS.items()
+                         if owner == core and nets[1] == gate and {nets[0], nets[2]} == {drain, source}]
                 if found:
                     headers[found[0]].append((model, nets[:4], parameters))
                 elif core == HOLD_CORE and nets[1] in ("en", "enb"):
@@ -194,6 +195,10 @@ def core_contents(cells):
                     raise ModelError(f"{core} holds a {model} on nets {nets[:4]} that the model does not place")
             elif model in ("rppd", "rsil", "cap_cmim"):
                 ends = set(nets[:2])
+
+                # skip the dummy bars at the ends of a drawn array, shorted on one net
+                if len(ends) == 1:
+                    continue
                 found = [name for name, (owner, pair) in PASSIVES.items() if owner == core and pair == ends]
                 if len(found) == 1 and found[0] not in passives:
                     passives[found[0]] = (model, nets[:2], parameters)
@@ -495,11 +500,12 @@ def header_admittances(folder, headers, voltages):
         drain, gate, source = HEADERS[name][1]
         lines += [f"V{name}_d {name}_d 0 dc {voltages[drain]:.9g} ac 1",
                   f"V{name}_g {name}_g 0 dc {voltages[gate]:.9g}", f"V{name}_s {name}_s 0 dc {voltages[source]:.9g}"]
+        terminal = {drain: f"{name}_d", gate: f"{name}_g", source: f"{name}_s"}
         for index, (model, nets, parameters) in enumerate(parts):
             if nets[3] != source:
                 raise ModelError(f"the header of {name} has its body on {nets[3]}, not on its source")
             geometry = " ".join(f"{key}={value}" for key, value in parameters.items())
-            lines.append(f"X{name}_{index} {name}_d {name}_g {name}_s {name}_s {model} {geometry}")
+            lines.append(f"X{name}_{index} {' '.join(terminal[net] for net in nets)} {model} {geometry}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for sweep, label in ((f"lin 1 {DIFFERENCE_HZ:g} {DIFFERENCE_HZ:g}", "low"), ("lin 159 1G 80G", "grid")):
         lines.append(f"ac {sweep}")

@@ -171,3 +171,42 @@ def test_spice_numbers():
     assert characterise.spice_number("2meg") == pytest.approx(2e6)
     with pytest.raises(characterise.ModelError):
         characterise.spice_number("abc")
+
+
+def extracted_cores(tmp_path, extra_cb="", extra_cascode=""):
+    """The schematic cores with the header of R_drop split into fingers, one of them turned, as extraction writes
+    them, and a shorted dummy bar beside the hold."""
+    text = ""
+    for core in ("cb_core", "cascode_core"):
+        text += open(os.path.join(ROOT, "circuit", f"{core}.spice")).read()
+    finger = "sg13_hv_pmos w=500u l=0.4u ng=25"
+    text = text.replace("XMdrop feed1 enb vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50",
+                        f"X0 feed1 enb vcc vcc {finger}\nX1 vcc enb feed1 vcc {finger}\n{extra_cb}")
+    text = text.replace("XRh1 ", f"XRdummy gnd gnd gnd rppd w=0.5u l=120u b=0\n{extra_cascode}XRh1 ")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return characterise.read_subcircuits(str(netlist))
+
+
+def test_core_contents_takes_extracted_fingers(tmp_path):
+    units, passives, headers, wires = characterise.core_contents(extracted_cores(tmp_path))
+    assert [nets for _, nets, _ in headers["r_drop"]] == [["feed1", "enb", "vcc", "vcc"], ["vcc", "enb", "feed1", "vcc"]]
+    assert len(headers["r_b3"]) == 1
+
+
+@pytest.mark.parametrize("extra_cb, extra_cascode, message", [
+    ("X2 drop enb vcc vcc sg13_hv_pmos w=1u l=0.4u\n", "", "does not place"),
+    ("", "XRextra base3 hold13 gnd rppd w=0.5u l=120u b=0\n", "14 bars"),
+    ("", "XMextra hold13 en gnd gnd sg13_hv_nmos w=1u l=0.45u\n", "3 switches"),
+], ids=["header on the wrong net", "extra hold bar", "extra hold switch"])
+def test_core_contents_fails_on_unplaced_switch_parts(tmp_path, extra_cb, extra_cascode, message):
+    with pytest.raises(characterise.ModelError, match=message):
+        characterise.core_contents(extracted_cores(tmp_path, extra_cb, extra_cascode))
+
+
+def test_wire_loads_fold_control_and_hold_nets():
+    wires = [("cb_core", "feed1", "gnd", 1e-15), ("cascode_core", "hold4", "base3", 2e-15),
+             ("cascode_core", "feed3", "vcc", 3e-15), ("cascode_core", "enb", "base3", 4e-15)]
+    loads = [("ip1", 2e-15), ("col", 5e-15), ("en", 5e-15)]
+    assert characterise.wire_loads(wires, loads) == [("vcc", "gnd", 1e-15), ("gnd", "base3", 4e-15),
+                                                    ("col", "gnd", 5e-15)]
