@@ -79,13 +79,13 @@ IIP3_CORNERS ?= tt,slow_cold,fast_cold
 iip3-transient: deps layout
 	signoff sim benches/iip3_transient.toml iip3 --corner $(IIP3_CORNERS) -j 5 --out build/iip3
 
-# run dc over 20 seeded mismatch samples at each process, outside CI
+# run dc and powerdown over 20 seeded mismatch samples at each process, outside CI
 breakdown-mismatch: deps layout
-	signoff sim benches/breakdown_mismatch.toml dc -j 4 --out build/breakdown-mismatch
+	signoff sim benches/breakdown_mismatch.toml dc powerdown -j 4 --out build/breakdown-mismatch
 
 # run every bench once at the crossings of process, supply and temperature, outside CI
 crossings: deps layout
-	signoff sim benches/crossings.toml sparam noise startup dc -j 4 --out build/crossings
+	signoff sim benches/crossings.toml sparam noise startup dc powerdown -j 4 --out build/crossings
 
 clean:
 	rm -rf build

@@ -152,16 +152,6 @@ XMSD sd pg vsw vsw sg13_lv_pmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XMSR sd sd gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN su sd gnd gnd sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Wire loads, 2 fF a bias net
-XCW1 nb gnd cparasitic c=2f
-XCW2 pg gnd cparasitic c=2f
-XCW3 eb gnd cparasitic c=2f
-XCW4 su gnd cparasitic c=2f
-XCW5 sd gnd cparasitic c=2f
-XCW6 vsw gnd cparasitic c=2f
-XCW7 hdr gnd cparasitic c=2f
-XCW8 clamp gnd cparasitic c=2f
-XCW9 enb gnd cparasitic c=2f
 
 * Power-down: the header opens the core's PMOS sources and wells, thick oxide because its gate swings the
 * whole supply. 400 um keeps its drop under 50 mV at slow_cold, where MO2 has about 0.5 V of Vsd.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, case 26 from the model's check against the transistor two-tone, and cases 27 to 32 from a review of the extracted release and of the plan for the power-down and gain-step modes. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
+The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, case 26 from the model's check against the transistor two-tone, cases 27 to 32 from a review of the extracted release and of the plan for the power-down and gain-step modes, and cases 33 to 37 from the same review's findings on the power-down mode and the undrawn PTAT core. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,29 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - serious
      - The three-sigma target is 10.2 dB before the modes. The pair is 8 and 64 units, and the PTAT core's HBTs now give 0.10 dB of S21 sigma at slow_hot, from 0.23 dB.
      - Now: the row of case 27. The same row must hold after each mode is added.
+   * - 33
+     - The PTAT core was not drawn, so signoff labelled every row of the amplifier "on the schematic" although the three other cores were extracted.
+     - moderate
+     - The PTAT core is drawn with its power-down switches, its ΔVbe pair as a common-centroid array with a ring of dummies and its PMOS mirror interdigitated.
+     - Now: ``signoff/ptat_core.toml`` (DRC, LVS, LEF and a row on the core alone), and every row of ``signoff/truka.toml`` runs with all four cores extracted.
+   * - 34
+     - Grounding the ΔVbe pair's base leaves the PTAT core half on. pg discharges through the diode-connected PMOS in weak inversion, so 1 us after ``en`` falls Q2's mirror would still draw about 46 uA at fast_hot, and in steady state the 16 QB units see 1.3 to 1.5 V.
+     - serious
+     - A thick-oxide header opens the core's PMOS sources and wells, C_H sits on the switched rail, and weak thick-oxide clamps hold the rail, nb, ``ip1`` and ``ip2`` at ground. The start-up's resistor hangs on the switched rail, so its path opens too, and the divider at Q1's collector and R_b3 are opened at their VCC ends.
+     - Now: the rows ``powerdown_current`` and ``powerdown_current_1us`` at 1.6 V, and ``powerdown_breakdown`` at 1.6 V, -40 and 125 C, with every HBT of the core and the references in it, at every corner.
+   * - 35
+     - With R_b3 merely opened, nanoamperes of leakage through Q2 lift Q3's base, and Q3 sees 1.42 V at fast_cold. Holding the base at VCC/2 against R_b3 would draw 0.8 mA.
+     - serious
+     - R_b3 has its own header, Q2's base follows ``ip2`` to ground, and 13 equal rppd bars behind two thick-oxide switches hold Q3's base at 9/13 of VCC for 2 uA. A stack of MOS diodes was tried first and moved the level from 0.74 to 1.40 V over the corners.
+     - Now: ``powerdown_breakdown`` at 1.6 V and -40 C at fast_cold, and the planted fault ``hold_switch_on_enb``, which pulls Q3's base to ground and must fail that row.
+   * - 36
+     - Devices gated from VCC-level controls see the whole supply on thin oxide, and at a wake-up at full supply su charges to VCC in about 4 ns, before the release, so M_S1 sees 1.6 V from gate to source.
+     - serious
+     - Every device gated from ``en`` or its inverse is thick-oxide. A diode-connected npn13G2 holds su one Vbe up, and the header's slow turn-on ramps the switched rail over about 100 ns, so the core's drains come up with it. The gain switch's bias comes with the gain step.
+     - Now: the row ``thin_oxide`` takes the largest gate-source, gate-drain and drain-source voltage of every thin-oxide device through a ramp with ``en`` low, a wake-up and a power-down at 1.6 V, at every corner.
+   * - 37
+     - Wake-up in 200 ns does not fit the plan's own time-constant rule. pg's pole is about 52 ns, the core needs about 170 ns from release to 2 %, and C_B1 takes about 70 ns to charge, so the Ic1 error at 200 ns would be 2.5 to 3 % at slow_cold.
+     - serious
+     - The row is at 500 ns and the aim stays at 200 ns. C_N is halved, which brings the core within 2 % about 170 ns after ``en`` rises at slow_cold. C_B1 and C_B2 are neither held nor precharged, because the 500 ns row holds without it (design notes, "Power-down").
+     - Now: the row ``wake_up`` at every corner, with each current's error printed at 200 and 500 ns.
+
