@@ -354,8 +354,7 @@ def simulate_amplifier(folder):
     return voltages, values["s21_fundamental"]
 
 
-# start in gmin stepping as the amplifier benches do, because a plain first Newton step on a self-heated unit at
-# 125 C finds a singular matrix
+# start the unheated units and the bias network in gmin stepping, as the amplifier benches do
 UNIT_OPTIONS = guide_options()
 
 
@@ -377,7 +376,9 @@ def thermal(folder, voltages):
         base = voltages[DEVICES[name][1][1]]
         lines += [line.replace(f" dc {base:.9g}", f" dc {base:.9g} sin({base:.9g} {THERMAL_SWING_VOLT:g} "
                                                  f"{DIFFERENCE_HZ:g})") for line in unit_lines(name, voltages, 1, 0)]
-    lines += [UNIT_OPTIONS, ".control", "op"]
+    # Every terminal is held by a source, so the plain operating point converges. Gmin stepping from the start met
+    # 'singular matrix' at Q2's internal emitter with its base-collector junction forward biased by 0.18 V.
+    lines += [".control", "op"]
     for name in DEVICES:
         lines += [f"let rise_{name} = v(x{name}.t)", f'echo "rise_{name} = $&rise_{name}"',
                   f"let ic_{name} = -i(v{name}_c)", f'echo "ic_{name} = $&ic_{name}"',
