@@ -14,7 +14,7 @@ CORES := cb_core cascode_core bias_mirror ptat_core
 GDS := $(patsubst %,build/gds/%.gds,$(CORES))
 LEF := $(patsubst %,build/lef/%.lef,$(CORES))
 
-.PHONY: deps main test layout snapshots signoff sparam noise startup dc model datasheet touchstone iip3-transient breakdown-mismatch crossings clean
+.PHONY: deps main test layout snapshots signoff sparam noise startup dc powerdown model datasheet touchstone iip3-transient breakdown-mismatch crossings clean
 
 deps: $(VENV)/requirements.txt
 
@@ -52,7 +52,7 @@ signoff: deps layout
 		signoff run $$config || exit 1; \
 	done
 
-sparam noise startup dc model: deps layout
+sparam noise startup dc powerdown model: deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # simulate every corner on the extracted cores, then plot the datasheet's curves from that run

@@ -1,20 +1,20 @@
 Truka datasheet
 ===============
 
-Truka is a low-noise amplifier IP for the receive channel of a 26 to 36 GHz transceiver on IHP SG13G2. A common-base npn13G2 stage presents an input resistance of about 1/gm, so the match holds over the whole band and does not depend on the load. A cascode with an emitter coil gives the rest of the gain. Both stages have shunt peaking, one series coil joins them, and a PTAT core sets every collector current through a base-bias mirror, so gm and the match hold from -40 to 125 C. The amplifier runs from one supply of 1.4 to 1.6 V and draws 5.47 mA at 1.5 V and 27 C.
+Truka is a low-noise amplifier IP for the receive channel of a 26 to 36 GHz transceiver on IHP SG13G2. A common-base npn13G2 stage presents an input resistance of about 1/gm, so the match holds over the whole band and does not depend on the load. A cascode with an emitter coil gives the rest of the gain. Both stages have shunt peaking, one series coil joins them, and a PTAT core sets every collector current through a base-bias mirror, so gm and the match hold from -40 to 125 C. The amplifier runs from one supply of 1.4 to 1.6 V and draws 5.46 mA at 1.5 V and 27 C. An enable input, ``en``, powers it down to about 2 uA and wakes it within 500 ns.
 
 The coils are lumped models with a Q of 10 and sit outside the drawn cores. You must place them, and the 20 pH ground returns that the stages assume, in your own floor plan.
 
-There is no logic in this release, so there is no logic testbench and no OpenROAD flow. The gain-step control and the transmit-receive switch that will follow bring their own register, testbench and flow.
+There is no logic in this release, so there is no logic testbench and no OpenROAD flow. ``en`` is a static input at supply level, and so is the gain-step control that will follow.
 
 Sources of the figures
 ----------------------
 
 Each figure gives its source:
 
-* **extracted**: the transistors of ``cb_core``, ``cascode_core`` and ``bias_mirror`` from their drawn layouts after capacitance-only extraction, with the PTAT core, the coils, the ground returns and the wire loads between the blocks as schematics. ``signoff`` labels these rows "on the schematic", because one cell (the PTAT core) is not drawn.
+* **extracted**: the transistors of all four cores (``cb_core``, ``cascode_core``, ``bias_mirror`` and ``ptat_core``) from their drawn layouts after capacitance-only extraction, with the coils, the ground returns and the wire loads between the blocks as schematics.
 * **model**: the real-number SystemVerilog model, ``model/truka_lna.sv``, run by the ``model`` bench on parameters that the same bench takes from the extracted blocks at the same corner.
-* **transient**: ``make iip3-transient``, the transistor-level two-tone run on the extracted cores, outside CI.
+* **transient**: ``make iip3-transient``, the transistor-level two-tone run on the extracted cores, outside CI. Its figures below come from the cores of the margin release, before the power-down hardware and with the PTAT core as its schematic.
 
 Unless a row says otherwise, the figures come from ``signoff run signoff/truka.toml`` of 2026-12-23 (signoff 1.6c), which ended SIGNOFF PASS, with every corner on the extracted cores.
 
@@ -35,22 +35,22 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
    * - S21, least from 26 to 36 GHz
      - ≥ 10 dB
      - 14.0 dB
-     - 12.0 dB (slow_hot)
+     - 11.9 dB (slow_hot)
      - extracted
    * - S11, greatest from 26 to 36 GHz
      - ≤ -7 dB
      - -19.0 dB
-     - -14.8 dB (fast_hot)
+     - -14.3 dB (fast_hot)
      - extracted
    * - Noise figure, band average, source at 290 K
      - ≤ 6.5 dB
-     - 4.24 dB
+     - 4.25 dB
      - 5.78 dB (slow_hot)
      - extracted
    * - Rollett K, least from 1 to 80 GHz
      - > 1
-     - 13
-     - 10 (fast_cold)
+     - 14
+     - 11 (fast_cold)
      - extracted
    * - abs(delta), greatest from 1 to 80 GHz
      - < 1
@@ -59,17 +59,17 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - extracted
    * - Bias error 200 ns after a 1 µs supply ramp
      - ≤ 2 %
-     - 0.18 %
-     - 0.24 % (slow_cold)
+     - 0.41 %
+     - 0.41 % (tt)
      - extracted
    * - Vce of any HBT at 1.6 V and 125 C
      - ≤ 1.2 V
      - 0.94 V
-     - 0.96 V (slow corners)
+     - 0.95 V (slow corners)
      - extracted
    * - Supply power at 1.5 V and 27 C
      - ≤ 9 mW
-     - 8.20 mW
+     - 8.19 mW
      -
      - extracted
    * - IIP3 at 31 GHz, tones 50 MHz apart
@@ -79,23 +79,23 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - model
    * - Model S21 less transistor S21 at 31 GHz
      - ≤ 1 dB
-     - 0.03 dB
-     - 0.20 dB (fast_hot)
+     - 0.06 dB
+     - 0.23 dB (fast_hot)
      - model and extracted
    * - S21 over 20 mismatch samples at tt and slow_hot
      - ≥ 10 dB
-     - 12.91 dB
-     - 10.90 dB (slow_hot, sample 18)
+     - 12.82 dB
+     - 10.87 dB (slow_hot, sample 11)
      - extracted
    * - S11 over 20 mismatch samples at tt and slow_hot
      - ≤ -7 dB
-     - -16.8 dB
-     - -15.0 dB (slow_hot, sample 18)
+     - -16.6 dB
+     - -15.2 dB (slow_hot, sample 11)
      - extracted
    * - S21 over 20 mismatch samples, mean less three sigma (project row)
      - ≥ 10 dB
-     - 12.74 dB
-     - 10.46 dB (slow_hot)
+     - 12.35 dB
+     - 10.47 dB (slow_hot)
      - extracted
    * - Vce of any HBT at 1.6 V and -40 C (project row)
      - ≤ 1.15 V
@@ -104,31 +104,56 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - extracted
    * - Q1's collector-base voltage at 1.4 V and 125 C (project row)
      - ≥ 0 V
-     - 0.09 V
-     - 0.08 V (fast corners)
+     - 0.08 V
+     - 0.07 V (fast corners)
      - extracted
    * - Rollett K, least from 80 to 300 GHz (project row)
      - ≥ 1
-     - 1869
-     - 1321 (fast_cold)
+     - 2166
+     - 1471 (fast_cold)
+     - extracted
+   * - Supply current with ``en`` low, 1.6 V (project row)
+     - ≤ 10 uA
+     - 1.99 uA
+     - 2.31 uA (fast_hot)
+     - extracted
+   * - Supply current 1 us after ``en`` falls, 1.6 V (project row)
+     - ≤ 10 uA
+     - 1.85 uA
+     - 2.22 uA (fast_hot)
+     - extracted
+   * - Vce of any HBT with ``en`` low, 1.6 V, -40 and 125 C (project row)
+     - ≤ 1.2 V
+     - 1.07 V
+     - 1.08 V (slow corners, -40 C)
+     - extracted
+   * - Any thin-oxide terminal pair, both modes and transitions, 1.6 V (project row)
+     - ≤ 1.2 V
+     - 0.91 V
+     - 1.06 V (slow_hot)
+     - extracted
+   * - Bias error 500 ns after ``en`` rises (project row)
+     - ≤ 2 %
+     - 0.05 %
+     - 0.51 % (slow_hot)
      - extracted
    * - Noise figure, stretch
      - ≤ 5 dB
-     - 4.24 dB
+     - 4.25 dB
      - 5.78 dB (slow_hot), missed
      - extracted
    * - Gain flatness from 26 to 36 GHz, stretch
      - ≤ 1.5 dB
-     - 3.76 dB
-     - 4.55 dB (fast_cold), missed
+     - 3.75 dB
+     - 4.53 dB (fast_cold), missed
      - extracted
 
-The amplifier is unconditionally stable from 1 to 300 GHz at every corner. The project's row above 80 GHz guards a cascode instability that this release mends with R_stop, 22 ohm in series with Q3's base capacitor. The two stretch rows are not met. The noise figure exceeds 5 dB only at slow_hot, where every internal source scales with temperature and the base resistances are at their wcs values. The gain peaks near 31 GHz and falls towards both band edges, so the flatness is set by the slope of the inter-stage resonance.
+The amplifier is unconditionally stable from 1 to 300 GHz at every corner. The project's row above 80 GHz guards a cascode instability that R_stop, 22 ohm in series with Q3's base capacitor, mends. The two stretch rows are not met. The noise figure exceeds 5 dB only at slow_hot, where every internal source scales with temperature and the base resistances are at their wcs values. The gain peaks near 31 GHz and falls towards both band edges, so the flatness is set by the slope of the inter-stage resonance.
 
 Ports
 -----
 
-The amplifier is the subcircuit ``truka_lna`` in ``circuit/truka_lna.spice``. The DC levels are at tt.
+The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en`` in ``circuit/truka_lna.spice``. The DC levels are at tt.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +174,9 @@ The amplifier is the subcircuit ``truka_lna`` in ``circuit/truka_lna.spice``. Th
    * - ``gnd``
      - 0 V
      - Ground and substrate.
+   * - ``en``
+     - VCC or 0 V
+     - Enable. High (at least VCC - 0.15 V) runs the amplifier, low (at most 0.15 V) powers it down. It drives only thick-oxide gates in the PTAT core and the cascode core. The testbenches drive it through 1 kohm with 100 ps edges.
 
 Operating conditions and supply current
 ---------------------------------------
@@ -164,11 +192,57 @@ Operating conditions and supply current
    * - Temperature
      - -40 to 125 C
    * - Supply current
-     - 5.47 mA at 1.5 V and 27 C (8.20 mW). From 4.1 mA (slow, 1.6 V, -40 C) to 8.5 mA (fast, 1.6 V, 125 C), because the PTAT currents track the absolute temperature.
+     - 5.46 mA at 1.5 V and 27 C (8.19 mW). From 4.06 mA (slow, 1.6 V, -40 C) to 8.77 mA (fast, 1.6 V, 125 C), because the PTAT currents track the absolute temperature.
+   * - Supply current in power-down
+     - 1.56 to 2.31 uA (see "Power-down")
    * - Collector currents at tt
-     - Q1 0.62 mA, Q2 and Q3 3.23 mA
+     - Q1 0.62 mA, Q2 and Q3 3.22 mA
 
 The supply currents at the other conditions come from ``dc`` in the same run, at 1.6 V and -40 C and at 1.6 V and 125 C.
+
+Power-down
+----------
+
+With ``en`` low, a thick-oxide header opens the PTAT core's supply, weak clamps hold the core's nodes and both mirror inputs at ground, and thick-oxide headers open Q1's collector divider and Q3's base resistor at VCC. Q3's base is held at 9/13 of VCC by a resistive divider, so no HBT stands off more than 1.2 V. That divider draws almost all of the off current. At wake-up the core's supply ramps over about 70 ns, so that no thin-oxide device sees more than 1.2 V, and the mirror filters charge from empty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 30
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+   * - Supply current with ``en`` low, 1.6 V
+     - ≤ 10 uA
+     - 1.99 uA
+     - 2.31 uA (fast_hot)
+   * - Supply current 1 us after ``en`` falls, 1.6 V
+     - ≤ 10 uA
+     - 1.85 uA
+     - 2.22 uA (fast_hot)
+   * - Largest error of Ic1, Ic2 and the PTAT current 500 ns after ``en`` rises
+     - ≤ 2 %
+     - 0.05 %
+     - 0.51 % (slow_hot)
+   * - The same, 200 ns after ``en`` rises (not gated)
+     - aim 2 %
+     - 2.9 %
+     - 25.5 % (slow_hot)
+   * - Time for Ic1 to come within 2 % after ``en`` rises, slow_cold
+     -
+     -
+     - 231 ns
+   * - Largest Vce of any HBT with ``en`` low, 1.6 V, -40 and 125 C
+     - ≤ 1.2 V
+     - 1.07 V
+     - 1.08 V (Q3, slow corners, -40 C)
+   * - Largest gate-source, gate-drain or drain-source voltage of any thin-oxide MOS, both modes and transitions, 1.6 V
+     - ≤ 1.2 V
+     - 0.91 V
+     - 1.06 V (MO1, slow_hot)
+
+Every figure is extracted, from ``powerdown`` in the ``signoff run`` above. The bench ramps the supply with ``en`` low, raises ``en`` at 4 us and lowers it at 6 us, through 1 kohm with 100 ps edges, and compares the currents with a run that starts live at full supply. The wake-up rows run at each corner's own supply, the others at 1.6 V. The time to 2 % at slow_cold comes from the same run's data.
 
 S-parameters and noise
 ----------------------
@@ -184,37 +258,37 @@ S-parameters and noise
      - S22, greatest
      - Noise figure
    * - tt
-     - 14.05 dB
-     - -18.95 dB
-     - -54.6 dB
-     - -2.03 dB
-     - 4.24 dB
+     - 13.99 dB
+     - -19.03 dB
+     - -54.8 dB
+     - -2.12 dB
+     - 4.25 dB
    * - slow_cold
-     - 13.48 dB
-     - -19.18 dB
-     - -53.5 dB
-     - -1.80 dB
+     - 13.40 dB
+     - -19.21 dB
+     - -53.8 dB
+     - -1.91 dB
      - 4.09 dB
    * - slow_hot
-     - 11.96 dB
-     - -17.65 dB
-     - -52.7 dB
-     - -2.11 dB
+     - 11.88 dB
+     - -17.70 dB
+     - -53.0 dB
+     - -2.22 dB
      - 5.78 dB
    * - fast_hot
-     - 14.67 dB
-     - -14.84 dB
-     - -56.2 dB
-     - -2.57 dB
-     - 4.52 dB
+     - 14.82 dB
+     - -14.28 dB
+     - -56.3 dB
+     - -2.64 dB
+     - 4.47 dB
    * - fast_cold
-     - 15.17 dB
-     - -16.12 dB
-     - -57.3 dB
-     - -2.56 dB
+     - 15.12 dB
+     - -16.18 dB
+     - -57.5 dB
+     - -2.64 dB
      - 3.13 dB
 
-Each figure is the worst from 26 to 36 GHz (extracted), and the noise figure is the band average. The output is poorly matched, so the gain you see depends on the input of the next stage. Use the Touchstone files below in your system simulation.
+Each figure is the worst from 26 to 36 GHz (extracted, the ``signoff run`` above), and the noise figure is the band average. The output is poorly matched, so the gain you see depends on the input of the next stage. Use the Touchstone files below in your system simulation.
 
 .. image:: datasheet_s21.png
 
@@ -224,7 +298,7 @@ Each figure is the worst from 26 to 36 GHz (extracted), and the noise figure is 
 
 .. image:: datasheet_k.png
 
-The curves come from ``make datasheet`` of 2026-12-23, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's, and K runs from 1 to 300 GHz. Its S21 lies within 0.2 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.55 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
+The curves come from ``make datasheet`` of 2026-12-23, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's, and K runs from 1 to 300 GHz. Its S21 lies within 0.25 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.55 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
 
 To simulate Truka in a system, run ``make touchstone``. It writes each corner's S-parameters from 1 to 80 GHz, on the extracted cores, to ``build/touchstone/truka_CORNER.s2p``. These files are not kept in the repository.
 
@@ -255,17 +329,17 @@ The transistor two-tone of ``make iip3-transient`` is the model's held-out check
      - -2.1 dBm
    * - slow_cold
      - -11.4 dBm
-     - -6.4 dBm
+     - -6.5 dBm
      - -10.9 dBm
      - -11.0 dBm
-     - -0.6 dB
+     - -0.5 dB
      - -3.1 dBm
    * - fast_cold
      - -10.0 dBm
      - -7.2 dBm
      - -9.7 dBm
      - -10.0 dBm
-     - -0.2 dB
+     - -0.3 dB
      - -5.3 dBm
    * - slow_hot
      - -7.1 dBm
@@ -275,16 +349,16 @@ The transistor two-tone of ``make iip3-transient`` is the model's held-out check
      - +0.8 dB
      - -1.8 dBm
    * - fast_hot
-     - -4.9 dBm
-     - -2.0 dBm
+     - -4.8 dBm
+     - -1.7 dBm
      - -8.9 dBm
      - -9.9 dBm
-     - +4.0 dB
+     - +4.1 dB
      - -3.5 dBm
 
-The model figures come from the ``signoff run`` above. The transient figures come from ``make iip3-transient`` (tt, slow_cold and fast_cold) and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of 2026-12-23 on the same circuit. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
+The model figures come from the ``signoff run`` above, whose model reads within 0.1 dB of the margin release's at every corner. The transient figures come from ``make iip3-transient`` (tt, slow_cold and fast_cold) and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of 2026-12-23 on the cores of the margin release, before the power-down hardware. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
 
-At tt, slow_cold and fast_cold, where the model is checked, it reads 0.2 to 0.6 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.0 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone also clears the -12 dBm limit, by 1.0 dB at its worst (slow_cold at -30 dBm).
+At tt, slow_cold and fast_cold, where the model is checked, it reads 0.3 to 0.5 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.1 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone also clears the -12 dBm limit, by 1.0 dB at its worst (slow_cold at -30 dBm).
 
 Mismatch
 --------
@@ -305,63 +379,73 @@ The mismatch rows draw 20 seeded samples at tt and at slow_hot. Each sample draw
      - Limit
    * - S21, least from 26 to 36 GHz
      - tt
-     - 12.91 dB
-     - 14.68 dB
-     - 13.97 dB
-     - 0.41 dB
-     - 12.74 dB
+     - 12.82 dB
+     - 14.51 dB
+     - 13.89 dB
+     - 0.52 dB
+     - 12.35 dB
      - ≥ 10 dB
    * - S21, least from 26 to 36 GHz
      - slow_hot
-     - 10.90 dB
-     - 12.11 dB
-     - 11.58 dB
-     - 0.37 dB
-     - 10.46 dB
+     - 10.87 dB
+     - 12.30 dB
+     - 11.55 dB
+     - 0.36 dB
+     - 10.47 dB
      - ≥ 10 dB
    * - S11, greatest from 26 to 36 GHz
      - tt
-     - -20.9 dB
-     - -16.8 dB
-     - -18.8 dB
-     - 1.2 dB
+     - -20.5 dB
+     - -16.6 dB
+     - -18.9 dB
+     - 1.3 dB
      -
      - ≤ -7 dB
    * - S11, greatest from 26 to 36 GHz
      - slow_hot
-     - -20.1 dB
-     - -15.0 dB
+     - -20.0 dB
+     - -15.2 dB
      - -17.5 dB
-     - 1.2 dB
+     - 1.3 dB
      -
      - ≤ -7 dB
 
-Every sample holds both limits, and the gain's mean less three sigma is held at 10 dB or more by a row of the project's own (``gain_three_sigma``). At slow_hot it has 0.46 dB of margin, which the plan keeps partly for the power-down and gain-step hardware. The kit's 10 % area sigma on each HBT sets almost all of the spread. The design notes break it down by source.
+Every sample holds both limits, and the gain's mean less three sigma is held at 10 dB or more by a row of the project's own (``gain_three_sigma``). At slow_hot it has 0.47 dB of margin with the power-down hardware in place, and the plan keeps part of it for the gain step. The kit's 10 % area sigma on each HBT sets almost all of the spread. The design notes break it down by source.
 
 Layout
 ------
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 22 18 22 38
 
    * - Core
      - Area
+     - LEF size
      - Picture
    * - ``cb_core``
-     - 4408 µm²
+     - 5859 µm²
+     - 101.5 by 57.7 µm
      - ``doc/layout_cb_core.png``
    * - ``cascode_core``
-     - 18713 µm²
+     - 24849 µm²
+     - 146.0 by 170.5 µm
      - ``doc/layout_cascode_core.png``
    * - ``bias_mirror``
      - 17694 µm²
+     - 122.1 by 145.0 µm
      - ``doc/layout_bias_mirror.png``
+   * - ``ptat_core``
+     - 15129 µm²
+     - 138.7 by 109.0 µm
+     - ``doc/layout_ptat_core.png``
 
-Each core is clean in DRC and matches its schematic in LVS in the same run. The PTAT core is not drawn in this release, and the coils are not part of any core.
+Each core is clean in DRC and matches its schematic in LVS in the same run, and its LEF abstract, written by ``make layout`` into ``build/lef``, passes signoff's lef check: the core's size, every pin on its own net's metal, and obstructions over everything else. The coils are not part of any core.
 
 .. image:: layout_cb_core.png
 
 .. image:: layout_cascode_core.png
 
 .. image:: layout_bias_mirror.png
+
+.. image:: layout_ptat_core.png

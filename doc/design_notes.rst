@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the sizes that differ from the plan, each design failure with its cause and fix, every attempt at a row that missed, and the runs made outside CI. Every figure names the run that made it. "Extracted" means that ``cb_core``, ``cascode_core`` and ``bias_mirror`` were simulated from their drawn layouts after capacitance-only extraction, with the PTAT core, the coils and the 20 pH returns as schematics. "Schematic" means the figure was taken before the cores were drawn, with the estimated wire loads.
+These notes keep the sizes that differ from the plan, each design failure with its cause and fix, every attempt at a row that missed, and the runs made outside CI. Every figure names the run that made it. "Extracted" means that the drawn cores were simulated from their layouts after capacitance-only extraction, with the coils, the 20 pH returns and the wire loads between the blocks as schematics. Since 2026-12-23 all four cores are drawn. Earlier extracted figures had the PTAT core as its schematic. "Schematic" means the figure was taken before the cores were drawn, with the estimated wire loads.
 
 Sizes
 -----
@@ -58,8 +58,29 @@ Sizes
    * - C_B1, C_B2
      - 2 x 5 pF each
      - 10 pF filters drawn as two cap_cmim, because the PDK allows at most 5625 um2 of MIM in one device (MIM.g)
+   * - C_N
+     - 0.5 pF
+     - Halved from 1.0 pF, which sped the core's start after a wake-up without overshoot (see "Power-down")
+   * - Core header
+     - sg13_hv_pmos, 400/0.4 um
+     - Under 50 mV of drop at slow_cold, where MO2 has about 0.5 V of Vsd
+   * - Divider header
+     - sg13_hv_pmos, 1000/0.4 um
+     - 10 ohm at tt in series with R_drop, which is 10 ohm shorter (0.458 kohm), so Q1's headroom holds
+   * - R_b3 header
+     - sg13_hv_pmos, 20/0.4 um
+     - Carries only Q3's base current
+   * - Q3's base hold
+     - 13 rppd bars of 62 kohm, 4 over 9
+     - 9/13 of VCC for 2 uA at 1.6 V
+   * - R_RAMP, C_RAMP
+     - 40 kohm, 0.33 pF
+     - Ramp the core's switched rail over about 70 ns at a wake-up, so no thin-oxide drain sees the whole supply
+   * - Q_SU
+     - 1 npn13G2 unit as a diode
+     - Holds su at one Vbe at a wake-up at full supply
 
-The PTAT core's thin-oxide MOS devices keep every terminal pair at or under 1.14 V through the supply ramp and at 1.6 V, at tt, slow and fast and at -40 and 125 C, with MSR and MSN the highest at 125 C (a trial on the ``dc`` decks of the ``signoff run`` of 2026-12-23, with the core's nodes saved over the whole transient). MO1 is wider, but its terminals sit where they did. The supply power at tt is 8.20 mW, Ic1 is 0.622 mA and Ic2 is 3.23 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-23). The mirror ratio errors are within 2.1 % wherever ``dc`` runs in CI (extracted) and within 3.7 % at the crossings below.
+Before the power-down mode, the PTAT core's thin-oxide MOS devices kept every terminal pair at or under 1.14 V through the supply ramp and at 1.6 V (a trial on the ``dc`` decks of the margin release). The project's row ``thin_oxide`` now judges them through both modes and transitions (see "Power-down"). The supply power at tt is 8.19 mW, Ic1 is 0.621 mA and Ic2 is 3.22 mA (extracted, ``dc`` in the ``signoff run`` of 2026-12-23 with all four cores drawn). The mirror ratio errors are within 2.1 % wherever ``dc`` runs in CI (extracted) and within 3.7 % at the crossings below.
 
 Q1's headroom
 -------------
@@ -456,12 +477,12 @@ The solver options were then removed one at a time and the benches rerun. Each s
      - 0
      -
 
-The kept guide, ``benches/operating_point.inc``, starts the operating point in gmin stepping and guesses the PTAT core's live state (nb, pg from the supply, eb). The same guide then ran the four benches at tt and slow_hot with 20 samples at the ``--seed`` values 303 and 404, at every corner once, and ``make breakdown-mismatch`` again: none of those runs stopped either, so 1087 runs in all. The ``model`` bench's unit decks take the same options line, and its five corners ran clean in the ``signoff run`` of 2026-12-23. Gmin stepping stays because the runs above show that a plain first Newton step still stops: in two slow_hot samples with the kept guess, and in ``noise`` at fast_cold or fast_hot with the fuller guesses.
+The kept guide, ``benches/operating_point.inc``, starts the operating point in gmin stepping and guesses the PTAT core's live state (nb, pg from the supply, eb). The same guide then ran the four benches at tt and slow_hot with 20 samples at the ``--seed`` values 303 and 404, at every corner once, and ``make breakdown-mismatch`` again: none of those runs stopped either, so 1087 runs in all. The ``model`` bench's unheated unit decks and its bias-network deck take the same options line, and its five corners ran clean in the ``signoff run`` of 2026-12-23. Its self-heated unit deck no longer does (see "Design failures"). Gmin stepping stays because the runs above show that a plain first Newton step still stops: in two slow_hot samples with the kept guess, and in ``noise`` at fast_cold or fast_hot with the fuller guesses.
 
 Crossings
 ---------
 
-``make crossings`` runs every bench once at six crossings that the specification's ranges allow, on the extracted cores. The PTAT core has no bench of its own and is covered by ``startup`` and ``dc``.
+``make crossings`` runs every bench once at six crossings that the specification's ranges allow, on the extracted cores. The PTAT core's own configuration holds its output ratio at the five corners, and ``startup``, ``dc`` and ``powerdown`` cover it in the amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -476,55 +497,196 @@ Crossings
      - Mirror 2 error
    * - ss, wcs, 1.6 V, -40 C
      - 13.7 dB
-     - -19.6 dB
+     - -19.7 dB
      - 4.05 dB
-     - 0.23 %
+     - 0.62 %
      - 1.09 V
      - -1.3 %
    * - ff, bcs, 1.4 V, 125 C
-     - 14.3 dB
-     - -15.5 dB
-     - 4.57 dB
-     - 0.07 %
-     - 0.78 V
-     - -1.9 %
-   * - ss devices, bcs passives, 1.4 V, 125 C
-     - 12.3 dB
-     - -17.0 dB
-     - 5.53 dB
+     - 14.4 dB
+     - -15.1 dB
+     - 4.54 dB
      - 0.12 %
+     - 0.77 V
+     - -2.0 %
+   * - ss devices, bcs passives, 1.4 V, 125 C
+     - 12.2 dB
+     - -17.0 dB
+     - 5.54 dB
+     - 0.31 %
      - 0.81 V
      - -3.1 %
    * - ss devices, bcs passives, 1.4 V, -40 C
-     - 13.5 dB
-     - -17.7 dB
+     - 13.4 dB
+     - -17.8 dB
      - 3.91 dB
-     - 0.11 %
+     - 0.21 %
      - 0.93 V
-     - -3.6 %
+     - -3.7 %
    * - ff devices, wcs passives, 1.6 V, -40 C
-     - 15.4 dB
-     - -20.7 dB
+     - 15.3 dB
+     - -20.8 dB
      - 3.29 dB
-     - 0.34 %
+     - 0.73 %
      - 1.09 V
-     - -0.9 %
+     - -1.0 %
    * - ff devices, wcs passives, 1.6 V, 125 C
-     - 14.7 dB
-     - -18.8 dB
-     - 4.72 dB
-     - 0.07 %
-     - 0.93 V
+     - 14.9 dB
+     - -17.8 dB
+     - 4.65 dB
+     - 0.14 %
+     - 0.91 V
      - 0.8 %
 
-The table comes from ``make crossings`` of 2026-12-23, on the cores with Ic1 a fifth higher and the ΔVbe pair at 8 and 64 units. K stays above 10 from 1 to 80 GHz and above 1300 from 80 to 300 GHz, and delta under 0.67, at every crossing. Every row holds at each crossing, so none became a row of its own. Q2's mirror ratio error reaches -3.6 % with slow devices and fast passives, beyond the plan's 3 %, because Q2's collector-base junction is forward biased by 0.39 V there while its references sit at one Vbe. The gain row still has 3.5 dB of room at that crossing, so this is recorded and not mended.
+``powerdown`` runs at each crossing's own supply, so the 1.4 V crossings give its figures at 1.4 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Crossing
+     - Vce max with ``en`` low
+     - Thin-oxide max
+     - Wake-up error at 500 ns
+   * - ss, wcs, 1.6 V, -40 C
+     - 1.08 V
+     - 0.97 V
+     - 0.27 %
+   * - ff, bcs, 1.4 V, 125 C
+     - 0.83 V
+     - 0.85 V
+     - 0.02 %
+   * - ss devices, bcs passives, 1.4 V, 125 C
+     - 0.77 V
+     - 0.99 V
+     - 0.16 %
+   * - ss devices, bcs passives, 1.4 V, -40 C
+     - 0.99 V
+     - 0.87 V
+     - 0.05 %
+   * - ff devices, wcs passives, 1.6 V, -40 C
+     - 1.06 V
+     - 1.06 V
+     - 0.28 %
+   * - ff devices, wcs passives, 1.6 V, 125 C
+     - 1.02 V
+     - 1.00 V
+     - 0.03 %
+
+The tables come from ``make crossings`` of 2026-12-23, with all four cores drawn and the power-down hardware in place. The supply current with ``en`` low is 1.8 to 2.0 uA at every crossing. K stays above 12 from 1 to 80 GHz and above 1500 from 80 to 300 GHz, and delta under 0.68, at every crossing. Every row holds at each crossing, so none became a row of its own. Q2's mirror ratio error reaches -3.7 % with slow devices and fast passives, beyond the plan's 3 %, because Q2's collector-base junction is forward biased by about 0.39 V there while its references sit at one Vbe. The gain row still has 3.4 dB of room at that crossing, so this is recorded and not mended.
 
 Q2's collector-base junction is forward biased at every corner (-0.18 V at tt and -0.38 V at slow_cold on the schematic), because Q2's collector sits one Vbe below VCC. This is the plan's stack and is within the soft region of the HBT. ``dc`` prints ``vcb_q2_v`` at every corner.
+
+Power-down
+----------
+
+``en`` drives three thick-oxide inverters in the PTAT core, each from VCC. ``hdr`` gates the core's header and is pulled up hard but pulled down through R_RAMP, so the header opens at once and closes slowly. ``clamp`` gates the clamps and is pulled up weakly but pulled down hard, so the clamps engage late and let go at once. ``enb`` is a plain inverter for the headers and the hold switch of the two RF cores.
+
+With ``en`` low:
+
+* The 400 um header opens the switched rail ``vsw``, which carries the sources and wells of every PMOS of the core, C_H and R_SU. With R_SU on that rail the start-up's path is open, and no current runs in it.
+* Weak 1 um clamps hold ``vsw`` (gated from ``hdr``), nb, ``ip1`` and ``ip2`` at ground. Each clamp is far weaker than the core that it holds, so a live core overrides it during either transition, and no thin-oxide drain is pulled down while its source is still at VCC.
+* The 1000 um header of ``cb_core`` opens R_drop at VCC, so Q1's collector falls to ground with its emitter.
+* The 20 um header of ``cascode_core`` opens R_b3, and Q2's base follows ``ip2`` to ground through R_S2 and R_iso2. Thirteen equal rppd bars behind two thick-oxide switches hold Q3's base at 9/13 of VCC, 1.11 V at 1.6 V, for 2 uA.
+* C_B1 and C_B2 discharge through the clamps, so every wake-up starts with the filters empty, which is the worst case.
+
+The supply current with ``en`` low is 1.56 to 2.31 uA, almost all of it in the hold's bars. 1 us after ``en`` falls it is at most 2.22 uA. The largest HBT Vce with ``en`` low is 1.08 V (Q3, slow process, 1.6 V, -40 C), and the largest thin-oxide voltage over a ramp with ``en`` low, a wake-up and a power-down at 1.6 V is 1.06 V (MO1 from drain to source, slow_hot). All four come from ``powerdown`` in the ``signoff run`` of 2026-12-23, extracted.
+
+The mode hardware costs 0.12 dB of S21 at slow_hot (11.88 dB, against 12.00 dB in the release before), within the 0.2 dB budget, and the noise figure at slow_hot is 5.78 dB, as before. Most of the S21 comes from the divider header's 10 ohm, which was taken out of R_drop at tt and grows to about 14 ohm at slow_hot. Q1's collector-base voltage at 1.4 V and 125 C is 0.067 V at its worst (fast_hot), 13 mV less than before, for the same reason. The gain's mean less three sigma at slow_hot is 10.47 dB. The supply power at tt is 8.19 mW.
+
+Wake-up
+~~~~~~~
+
+The wake-up at slow_cold (1.4 V, -40 C), extracted, runs as follows, counted from ``en`` rising:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Time
+     - Plan's estimate
+   * - Header: ``vsw`` at 10, 50 and 90 % of VCC
+     - 34, 58 and 103 ns
+     - a few nanoseconds
+   * - Core: the PTAT current within 2 %
+     - 112 ns
+     - about 170 ns from release
+   * - Mirrors: ``ip2`` and ``ip1`` within 2 %
+     - 122 and 189 ns
+     -
+   * - Filters: Ic2 and Ic1 within 2 %
+     - 203 and 231 ns
+     - about 70 ns to charge C_B1
+
+The wake-up row, the largest error of Ic1, Ic2 and the PTAT current 500 ns after ``en`` rises, is 0.51 % at its worst (slow_hot) and 0.06 % at slow_cold. The plan's aim of 200 ns is not met: at 200 ns the largest error is 25.5 % at slow_hot and 15.1 % at slow_cold, and it is under 3 % only at tt and fast_hot.
+
+The ramp of ``vsw`` is deliberate. A header that closes in a few nanoseconds puts the whole supply on thin-oxide drains that are still at ground: MO1's and MO2's outputs wait for C_B1 and C_B2, and MA's drain for nb. The Miller capacitor C_RAMP from ``vsw`` to ``hdr`` and R_RAMP set the slew, so the core starts on a ramp of about 70 ns, much as it does on a supply ramp. The 200 ns aim would need a faster ramp, which the thin-oxide row does not allow with the filters empty, and precharged filters.
+
+The plan asked for C_B1 and C_B2 held charged or precharged. Neither is built, and this is the case against it. A hold that keeps a base at one Vbe keeps Q1 and Q2 conducting. A series switch that isolates the capacitor needs a gate drive above one Vbe, which a thick-oxide device does not get from a 1.4 V supply, and a thin-oxide one would see the supply from gate to drain with the filter discharged. A precharge into ``ip1`` or ``ip2`` while ``vsw`` is still at ground forward-biases MO1's and MO2's drains into their well. The 500 ns row holds by a factor of four at every corner without it.
+
+The plan also asked for pg's pole under about 20 ns. It is unchanged. C_N was halved to 0.5 pF instead, because nb's charge from MA set most of the core's time to 2 %: with 1.0 pF the core was 12 % low 200 ns after a wake-up at slow_cold, against 1.7 % with 0.5 pF. A 1 uA, 20 ns current kick into nb settles without overshoot with either value at tt, slow_cold, fast_cold and fast_hot, so the loop stays overdamped (a trial deck of the PTAT core alone on the schematic, its outputs into 4 and 1 kohm).
+
+These attempts were run on the schematic with ``powerdown`` at the five corners and at 1.6 V. The wake-up error is at each corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Header drive
+     - Wake-up error at 500 ns
+     - Largest thin-oxide voltage
+     - Start-up error
+   * - Long 0.5/4 um NMOS pulling ``hdr`` down, C_N 1 pF
+     - 4.4 % (slow_hot)
+     - 1.24 V (MO1, fast_hot)
+     -
+   * - 30 kohm R_RAMP alone: ``vsw`` rises in 5 ns
+     - not run
+     - 1.57 V (MO1, slow_hot)
+     -
+   * - 60 kohm and C_RAMP 0.33 pF
+     - 4.4 % (slow_cold)
+     - 1.16 V (M_SR, fast_hot)
+     -
+   * - 40 kohm, the rail's clamp gated from ``hdr``
+     - 1.9 % (slow_cold)
+     - 1.24 V (MA, slow_hot)
+     -
+   * - 60 kohm, M_S1 6 um, M_SR and M_SN doubled
+     - 3.4 % (slow_cold)
+     - 1.05 V
+     -
+   * - 30 kohm, ``hdr``'s pull-down 10 um wide
+     - 0.7 % (slow_hot)
+     - 1.22 V (slow_hot)
+     - 1.2 % (slow_cold)
+   * - 40 kohm
+     - 1.0 % (slow_cold)
+     - 1.14 V (MA, slow_hot)
+     - 1.6 % (slow_cold)
+   * - 40 kohm, C_N 0.5 pF (kept)
+     - 0.3 % (slow_hot)
+     - 1.07 V (MO1, slow_hot)
+     - 0.28 % (tt)
+
+The start-up bench still ramps the supply with ``en`` following it through 1 kohm. Until ``hdr``'s pull-down was widened, the header lagged the ramp, because at a supply under 0.8 V the pull-down and the header's own gate capacitance left ``hdr`` 0.2 to 0.3 V up, and the error at 1.2 us grew from 0.24 % to 1.9 % at slow_cold. With the pull-down at 10 um and C_N halved it is 0.41 % at its worst (tt) in the ``signoff run`` of 2026-12-23.
+
+The start-up device M_S1 gets its gate from su, which R_SU would lift to VCC within about 4 ns of a wake-up at full supply, long before the release. Q_SU, one npn13G2 unit as a diode, holds su at one Vbe. M_S1 went from 2 to 6 um for a fast start with that smaller drive, and M_SR and M_SN were doubled, which keeps M_SR's gate under 1.2 V when the stronger start-up pulls pg down.
+
+Q3's base hold
+~~~~~~~~~~~~~~
+
+The hold was first a stack of MOS diodes, because a resistive divider under 1 uA needs megaohms of rppd. A thick-oxide PMOS diode above two NMOS diodes put Q3's base at 0.86 V at fast_cold and 1.6 V, and Q3 at 1.24 V. Three NMOS diodes sat at 0.74 to 0.91 V, lower still, from the body effect of the upper ones. A wide PMOS over three long NMOS diodes reached 1.00 V at slow_cold but 1.40 V at fast_hot, where Q2 then saw 1.19 V. Every such stack sets its level by subthreshold currents, which move by decades over the corners. Thirteen equal rppd bars of 62 kohm (0.5 by 120 um), four above Q3's base and nine below, hold 9/13 of VCC at every corner for 2 uA at 1.6 V, and they are drawn as one array with a dummy at each end.
 
 Layout
 ------
 
-Each of ``cb_core``, ``cascode_core`` and ``bias_mirror`` is one Magic Tcl script under ``layout/``, and ``make layout`` writes the GDS under ``build/gds``. The HBTs are the kit's npn13G2 cell, and the rppd, rsil and cap_cmim come from Magic's generators. ``layout/add_extblock.py`` adds the EXTBlock layer over each rppd body, which Magic leaves out and without which LVS sees no resistor. Q1's six units and Q2's eight units each sit side by side on one emitter strap, and each Q3 unit sits straight above its Q2 unit. The mirror's four reference units sit in one row with a dummy at both ends (D QR1a QR1b QR2a QR2b D). Each dummy's base and emitter go to a ground spine beside it and its collector up to the ``ip1`` or ``ip2`` bus above it. R_drop and R_tap of ``cb_core`` were shortened for the stiffer divider, with their bottom terminals kept on the drop bus. The coil and RF pins are on TopMetal2 at the core edges.
+Each of the four cores is one Magic Tcl script under ``layout/``, and ``make layout`` writes the GDS under ``build/gds`` and a LEF abstract of each core under ``build/lef`` (Magic's ``lef write -hide``: the cell's size, every pin on its own metal, and obstructions over the rest). The HBTs are the kit's npn13G2 cell, and the rppd, rsil, cap_cmim and MOS devices come from Magic's generators. ``layout/add_extblock.py`` adds the EXTBlock layer over each rppd body, which Magic leaves out and without which LVS sees no resistor. Q1's six units and Q2's eight units each sit side by side on one emitter strap, and each Q3 unit sits straight above its Q2 unit. The mirror's four reference units sit in one row with a dummy at both ends (D QR1a QR1b QR2a QR2b D). Each dummy's base and emitter go to a ground spine beside it and its collector up to the ``ip1`` or ``ip2`` bus above it. The coil and RF pins are on TopMetal2 at the core edges.
+
+The PTAT core's ΔVbe pair is an 11 by 10 array of npn13G2 units: the 8 QA units sit in two mirror-image quads inside the 9 by 8 centre, among the 64 QB units, so both share the array's centroid, and the 38 units of the outer ring are dummies with their collectors on pg. Its PMOS mirror is three rows of two-finger units in one well. MB sits at the centre and MO1's units in three columns around it, so MO1's centroid is MB's, and MO2's is 0.14 um off it. MA sits one slot beside MB, because one unit cannot be symmetric with it. MO1's fingers are 4.68 um against 4.5 um for the others, the 8.32 units of the Ic1 rise. R_SU is ten 39 um bars in series. The header and the thick-oxide drivers share one well on VCC, and the clamps sit in a band above the mirror.
+
+``cb_core`` grew to the right for the divider header, 50 fingers of 20 um turned 90 degrees under R_drop, so that ``feed1`` stays about 4 um long. ``cascode_core`` grew upward for the hold: its 13 bars and two dummies stand as one array left of C_b3, with the base3 tap between bars 4 and 5 next to C_b3's top plate.
 
 .. list-table::
    :header-rows: 1
@@ -534,14 +696,17 @@ Each of ``cb_core``, ``cascode_core`` and ``bias_mirror`` is one Magic Tcl scrip
      - Area
      - Extracted wiring against the wire loads it replaced
    * - ``cb_core``
-     - 4408 um2
-     - 105 fF in all. col 10.7 fF, rfin 9.8 fF and lp1 6.7 fF against 5 fF each. base 25.6 fF (5 fF) and drop 20.6 fF (2 fF) are grounded at RF by C_b1 and C_dec1.
+     - 5859 um2
+     - 377 fF in all, most of it on the divider header's source and drain sheets, which sit on VCC and ``feed1`` behind C_dec1. Before the header, 105 fF. col 10.7 fF, rfin 9.8 fF and lp1 6.7 fF against 5 fF each, and base 25.6 fF (5 fF) and drop 20.6 fF (2 fF), grounded at RF by C_b1 and C_dec1.
    * - ``cascode_core``
-     - 18713 um2
-     - R_stop and its routes at the left edge added 3177 um2. Before that, 236 fF in all. e2 26.7 fF, base2 21.4 fF, col3 21.0 fF and mid 20.4 fF against 5 fF each. ls2 4.8, lp2 5.3 and rfout 3.4 fF are under the estimate. base3 26.6 fF is grounded by C_b3.
+     - 24849 um2
+     - 515 fF in all. The hold array and its routes added 6136 um2. Before it, 236 fF. e2 26.7 fF, base2 21.4 fF, col3 21.0 fF and mid 20.4 fF against 5 fF each. ls2 4.8, lp2 5.3 and rfout 3.4 fF are under the estimate. base3 26.6 fF is grounded by C_b3.
    * - ``bias_mirror``
      - 17694 um2
-     - 163 fF in all, mostly on the emitter and ground sheets. Every net sits behind a 10 pF filter or a reference, so no RF figure moves.
+     - 164 fF in all, mostly on the emitter and ground sheets. Every net sits behind a 10 pF filter or a reference, so no RF figure moves.
+   * - ``ptat_core``
+     - 15129 um2
+     - 885 fF in all against the 18 fF of its nine schematic loads, mostly on pg, ``vsw`` and the array's sheets. pg already carries several picofarads of PMOS gates, and the wake-up and start-up rows hold with it.
 
 The extractions come from ``signoff extract signoff/CORE.toml CORE``. The plan's 5 fF estimate held for the coil pins, but the collector and emitter nets of the RF rows came out four to six times higher, and that is what cost the gain of attempt 2.
 
@@ -598,3 +763,28 @@ Negative output resistance after extraction
 
 Two-tone window too early
    See the IIP3 section.
+
+Q3's base hold from MOS diodes
+   See "Q3's base hold". The level moved from 0.74 to 1.40 V over the corners. Thirteen equal rppd bars hold 9/13 of VCC.
+
+Thin-oxide drains under a fast header
+   With R_RAMP alone the switched rail rose in 5 ns at a wake-up, while ``ip1``, ``ip2`` and nb were still near ground, and MO1 saw 1.57 V from drain to source at slow_hot. C_RAMP now sets the rail's slew (see "Wake-up").
+
+Switched rail pulled below ground
+   With C_RAMP in place and the rail's clamp gated from ``clamp``, the clamp let go at once when ``en`` rose, and ``hdr``'s fall pulled the floating rail to -0.24 V through C_RAMP before the header conducted, which forward-biases the PMOS wells. The rail's clamp is now gated from ``hdr``, so it holds the rail until the header turns on.
+
+Start-up lagging the supply ramp
+   With ``en`` following the supply, ``hdr``'s 1 um pull-down could not hold the header's gate down below a supply of about 0.8 V, so the core started late and the start-up error at slow_cold grew from 0.24 % to 1.9 %. The pull-down is 10 um wide, which only R_RAMP limits at full supply.
+
+Wire loads in a drawn core's schematic
+   The PTAT core's schematic kept its nine 2 fF wire loads, and LVS refuses ideal elements. They were dropped when the core was drawn, as the other cores' were, and the extraction gives 885 fF in their place.
+
+Mirror inputs from device probes
+   ``dc`` read ``ip1`` and ``ip2`` as MO1's and MO2's drain currents, which the extraction of the drawn PTAT core renumbers. Each mirror input is now its references' emitter current, read from the emitter resistors' drops against replicas of RE1 and RE2a in the deck, plus its stage's base current from the coils.
+
+Extracted headers unknown to the model
+   The extraction writes the divider header as 50 fingers, some with drain and source exchanged, and keeps the hold array's two shorted dummy bars. The model bench refused all of them. It now joins every finger on the header's nets in either orientation and skips shorted bars, and ``tests/test_model.py`` holds such a netlist.
+
+Planted model fault stopping the model bench
+   With Q2's emitter wired past its coil, the model bench's self-heated unit deck stopped on 'singular matrix' at slow_hot, inside gmin stepping, with Q2's base-collector junction forward biased by 0.18 V. A crash is no catch, so the fault was not caught. Every terminal of that deck is held by a source, so it now takes a plain operating point, which converges at every corner with and without the fault. The fault reads 2.0 to 2.4 dB of disagreement at every corner.
+

@@ -473,6 +473,23 @@ def check_grid(frequencies, what):
         raise ModelError(f"{what} was not simulated at the model's frequencies")
 
 
+def sweep_admittances(folder, tag, lines, probes):
+    """Run a deck's elements through the model's frequencies and return the admittance that each probe source
+    drives, by probe name."""
+    lines = lines + [".control", "set wr_singlescale", "set wr_vecnames"]
+    for sweep, label in ((f"lin 1 {DIFFERENCE_HZ:g} {DIFFERENCE_HZ:g}", "low"), ("lin 159 1G 80G", "grid")):
+        lines.append(f"ac {sweep}")
+        for name, source in probes.items():
+            lines += [f"let {name}_re = real(-i({source}))", f"let {name}_im = imag(-i({source}))"]
+        lines.append(f"wrdata {tag}_{label}.txt " + " ".join(f"{name}_re {name}_im" for name in probes))
+    lines.append(".endc")
+    run_ngspice(folder, tag, "\n".join(lines))
+    data = np.vstack([read_columns(os.path.join(folder, f"{tag}_{label}.txt"), 1 + 2 * len(probes))
+                      for label in ("low", "grid")])
+    check_grid(data[:, 0], f"the {tag}")
+    return {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(probes)}
+
+
 def passive_admittances(folder, passives):
     """Admittance of each passive of the cores, alone, at the model's frequencies."""
     lines = []
@@ -480,18 +497,7 @@ def passive_admittances(folder, passives):
         body = " 0" if model != "cap_cmim" else ""
         geometry = " ".join(f"{key}={value}" for key, value in parameters.items())
         lines += [f"V{name} {name}_a 0 dc 0 ac 1", f"X{name} {name}_a 0{body} {model} {geometry}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for sweep, label in ((f"lin 1 {DIFFERENCE_HZ:g} {DIFFERENCE_HZ:g}", "low"), ("lin 159 1G 80G", "grid")):
-        lines.append(f"ac {sweep}")
-        for name in passives:
-            lines += [f"let {name}_re = real(-i(v{name}))", f"let {name}_im = imag(-i(v{name}))"]
-        lines.append(f"wrdata passives_{label}.txt " + " ".join(f"{name}_re {name}_im" for name in passives))
-    lines.append(".endc")
-    run_ngspice(folder, "passives", "\n".join(lines))
-    data = np.vstack([read_columns(os.path.join(folder, f"passives_{label}.txt"), 1 + 2 * len(passives))
-                      for label in ("low", "grid")])
-    check_grid(data[:, 0], "the passives")
-    return {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(passives)}
+    return sweep_admittances(folder, "passives", lines, {name: f"v{name}" for name in passives})
 
 
 def header_admittances(folder, headers, voltages):
@@ -507,18 +513,7 @@ def header_admittances(folder, headers, voltages):
                 raise ModelError(f"the header of {name} has its body on {nets[3]}, not on its source")
             geometry = " ".join(f"{key}={value}" for key, value in parameters.items())
             lines.append(f"X{name}_{index} {' '.join(terminal[net] for net in nets)} {model} {geometry}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for sweep, label in ((f"lin 1 {DIFFERENCE_HZ:g} {DIFFERENCE_HZ:g}", "low"), ("lin 159 1G 80G", "grid")):
-        lines.append(f"ac {sweep}")
-        for name in headers:
-            lines += [f"let {name}_re = real(-i(v{name}_d))", f"let {name}_im = imag(-i(v{name}_d))"]
-        lines.append(f"wrdata headers_{label}.txt " + " ".join(f"{name}_re {name}_im" for name in headers))
-    lines.append(".endc")
-    run_ngspice(folder, "headers", "\n".join(lines))
-    data = np.vstack([read_columns(os.path.join(folder, f"headers_{label}.txt"), 1 + 2 * len(headers))
-                      for label in ("low", "grid")])
-    check_grid(data[:, 0], "the headers")
-    return {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(headers)}
+    return sweep_admittances(folder, "headers", lines, {name: f"v{name}_d" for name in headers})
 
 
 def bias_impedances(folder, feed_henry, base_currents, loads):

@@ -5,7 +5,7 @@ Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transce
 ```
           VCC ─────┬──────────────────────────┬─────────────┬──────────────┐
                    │                          │             │              │
-               R_drop, C_dec1          Lp2 + R2, C_dec2  Q3 base      ptat_core
+               R_drop, C_dec1          Lp2 + R2, C_dec2  Q3 base      ptat_core ◄── EN (headers, clamps, hold)
                    │                          │          (R_b3, C_b3)   │ ip1  │ ip2
                Lp1 + R1                       Q3 ─────────┘             │      │
                    │                          │                       bias_mirror
@@ -16,48 +16,63 @@ RFIN ──┬─ Q1 (CB) ─┴─ col ── Ls ── Cc ── Q2 (CE)    Co
       GND
 ```
 
+| Port | Use |
+|---|---|
+| `rfin` | 50 Ω input at Q1's emitter, DC-grounded through Le, so the source is coupled through a capacitor |
+| `rfout` | output through Cout, AC-coupled inside the amplifier |
+| `vcc`, `gnd` | supply, 1.4 to 1.6 V, and ground |
+| `en` | high (at least VCC − 0.15 V) runs the amplifier, low (at most 0.15 V) powers it down; thick-oxide gates only |
+
+The subcircuit is `truka_lna rfin rfout vcc gnd en` in `circuit/truka_lna.spice`. The testbenches drive `en` through 1 kΩ from the supply's own level, with 100 ps edges where it switches.
+
 ## Results
 
-The table gives the run `signoff run signoff/truka.toml` of 2026-12-23 (signoff 1.6c) on the sources of this release, which ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure with its source, the ports, the two-tone figures, the mismatch spreads and the curves at every corner. In that run `cb_core`, `cascode_core` and `bias_mirror` are simulated from their drawn layouts after capacitance-only extraction, and the PTAT core, the coils, the 20 pH ground returns and the wire loads between the blocks are schematics. signoff labels such a row "on the schematic", because one cell in it (the PTAT core) is not drawn. The worst corner is the one of the five (tt, slow_cold, slow_hot, fast_hot, fast_cold) that gives the worst figure.
+The table gives the run `signoff run signoff/truka.toml` of 2026-12-23 (signoff 1.6c) on the sources of this release, which ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure with its source, the ports, the power-down figures, the two-tone figures, the mismatch spreads and the curves at every corner. In that run all four cores are simulated from their drawn layouts after capacitance-only extraction, and the coils, the 20 pH ground returns and the wire loads between the blocks are schematics. The worst corner is the one of the five (tt, slow_cold, slow_hot, fast_hot, fast_cold) that gives the worst figure.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Met |
 |---|---|---|---|---|
-| S21, least from 26 to 36 GHz | ≥ 10 dB | 14.0 dB | 12.0 dB (slow_hot) | yes |
-| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -19.0 dB | -14.8 dB (fast_hot) | yes |
-| Noise figure, band average | ≤ 6.5 dB | 4.24 dB | 5.78 dB (slow_hot) | yes |
-| K, least from 1 to 80 GHz | > 1 | 13 | 10 (fast_cold) | yes |
+| S21, least from 26 to 36 GHz | ≥ 10 dB | 14.0 dB | 11.9 dB (slow_hot) | yes |
+| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -19.0 dB | -14.3 dB (fast_hot) | yes |
+| Noise figure, band average | ≤ 6.5 dB | 4.25 dB | 5.78 dB (slow_hot) | yes |
+| K, least from 1 to 80 GHz | > 1 | 14 | 11 (fast_cold) | yes |
 | Delta, greatest from 1 to 80 GHz | < 1 | 0.66 | 0.67 (fast_hot) | yes |
-| Bias error 200 ns after a 1 µs ramp | ≤ 2 % | 0.18 % | 0.24 % (slow_cold) | yes |
-| Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.94 V | 0.96 V (slow) | yes |
-| Supply power at 1.5 V and 27 C | ≤ 9 mW | 8.20 mW | | yes |
+| Bias error 200 ns after a 1 µs ramp | ≤ 2 % | 0.41 % | 0.41 % (tt) | yes |
+| Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.94 V | 0.95 V (slow) | yes |
+| Supply power at 1.5 V and 27 C | ≤ 9 mW | 8.19 mW | | yes |
 | IIP3 at 31 GHz (model) | ≥ -12 dBm | -8.5 dBm | -11.4 dBm (slow_cold) | yes |
-| Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | 0.03 dB | 0.20 dB (fast_hot) | yes |
-| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 12.91 dB | 10.90 dB (slow_hot, sample 18) | yes |
-| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -16.8 dB | -15.0 dB (slow_hot, sample 18) | yes |
-| S21 over 20 mismatch samples, mean less three sigma (project row) | ≥ 10 dB | 12.74 dB | 10.46 dB (slow_hot) | yes |
-| K, least from 80 to 300 GHz (project row) | ≥ 1 | 1869 | 1321 (fast_cold) | yes |
+| Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | 0.06 dB | 0.23 dB (fast_hot) | yes |
+| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 12.82 dB | 10.87 dB (slow_hot, sample 11) | yes |
+| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -16.6 dB | -15.2 dB (slow_hot, sample 11) | yes |
+| S21 over 20 mismatch samples, mean less three sigma (project row) | ≥ 10 dB | 12.35 dB | 10.47 dB (slow_hot) | yes |
+| K, least from 80 to 300 GHz (project row) | ≥ 1 | 2166 | 1471 (fast_cold) | yes |
 | Vce of any HBT at 1.6 V and -40 C (project row) | ≤ 1.15 V | 1.09 V | 1.09 V (slow) | yes |
-| Vcb of Q1 at 1.4 V and 125 C (project row) | ≥ 0 V | 0.09 V | 0.08 V (fast) | yes |
-| Noise figure, stretch | ≤ 5 dB | 4.24 dB | 5.78 dB (slow_hot) | at every corner but slow_hot |
-| Gain flatness, stretch | ≤ 1.5 dB | 3.76 dB | 4.55 dB (fast_cold) | no |
+| Vcb of Q1 at 1.4 V and 125 C (project row) | ≥ 0 V | 0.08 V | 0.07 V (fast) | yes |
+| Supply current with `en` low, 1.6 V (project row) | ≤ 10 µA | 1.99 µA | 2.31 µA (fast_hot) | yes |
+| Supply current 1 µs after `en` falls, 1.6 V (project row) | ≤ 10 µA | 1.85 µA | 2.22 µA (fast_hot) | yes |
+| Vce of any HBT with `en` low, 1.6 V, -40 and 125 C (project row) | ≤ 1.2 V | 1.07 V | 1.08 V (slow, -40 C) | yes |
+| Any thin-oxide terminal pair, both modes and transitions, 1.6 V (project row) | ≤ 1.2 V | 0.91 V | 1.06 V (slow_hot) | yes |
+| Bias error 500 ns after `en` rises (project row) | ≤ 2 % | 0.05 % | 0.51 % (slow_hot) | yes |
+| Noise figure, stretch | ≤ 5 dB | 4.25 dB | 5.78 dB (slow_hot) | at every corner but slow_hot |
+| Gain flatness, stretch | ≤ 1.5 dB | 3.75 dB | 4.53 dB (fast_cold) | no |
 
-Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml` and `signoff/bias_mirror.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the two planted circuit faults, a start-up device off its gates fails the start-up row, and Q2's emitter wired past its coil (which the model still places) fails the model's agreement row.
+Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml`, `signoff/bias_mirror.toml` and `signoff/ptat_core.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, the LEF check of its abstract, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the three planted circuit faults, a start-up device off its gates in the PTAT core's layout fails the start-up row, Q2's emitter wired past its coil (which the model still places) fails the model's agreement row, and the hold's upper switch gated from `enb` in the cascode core's layout fails the power-down breakdown row.
 
-The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) is the model's held-out check. It gives -8.2 dBm at tt and -10.9 dBm at its worst (slow_cold), within 0.6 dB of the model at tt, slow_cold and fast_cold. At fast_hot the model reads 4.0 dB over the transistors, for a reason not found yet, and the datasheet and the design notes say so.
+The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) is the model's held-out check. On the cores of the margin release, before the power-down hardware, it gave -8.2 dBm at tt and -10.9 dBm at its worst (slow_cold), within 0.6 dB of the model at tt, slow_cold and fast_cold. At fast_hot the model read 4.0 dB over the transistors, for a reason not found yet, and the datasheet and the design notes say so.
 
-This release works on margin. The gain at slow_hot held 10 dB in every mismatch sample, but its mean less three sigma was 9.62 dB. The spread was broken down by source in `doc/design_notes.rst`: the kit's 10 % area sigma on each HBT sets almost all of it, through the PTAT core's ΔVbe pair, the mirror ratios and Q1's own units. The pair went from 2 and 16 to 8 and 64 units, and Ic1 rose by a fifth with a stiffer divider at Q1's collector, so that Q1's headroom is unchanged. The mean less three sigma is now 10.46 dB at slow_hot, the project's row `gain_three_sigma` holds it at 10 dB, and the noise figure at slow_hot fell from 6.14 to 5.78 dB, under the plan's 6.0 dB target. The mirror's two dummies had every terminal on ground, which stopped some samples with a singular matrix. Their collectors now sit on the reference collectors, and the grid of solver options that hid the fault is gone. The design notes record every attempt, the runs that show no simulation stopping at other seeds, and every design failure. `doc/design_review.rst` gives the findings of the reviews and the test that covers each. `signoff/pending` is empty: every row of the specification is built and met, except the two stretch rows, which gate nothing.
+This release adds the power-down mode. `en` high runs the amplifier, and `en` low stops every current but the 2 µA that holds Q3's base, with every HBT at or under 1.08 V and every thin-oxide device at or under 1.06 V, in power-down and through both transitions at 1.6 V. The PTAT core is switched from the supply side by a thick-oxide header whose slow turn-on ramps the core's rail over about 70 ns, so a wake-up looks to the core like a supply ramp. Ic1, Ic2 and the PTAT current are within 2 % of their final values 231 ns after `en` rises at slow_cold and within 0.51 % at 500 ns at every corner. The plan's aim of 200 ns is not met, because a faster rail puts the whole supply on thin-oxide drains while the 10 pF mirror filters are still empty. The mode hardware costs 0.12 dB of S21 at slow_hot and no measurable noise figure. With the PTAT core drawn, every block of the amplifier is simulated from its layout. The design notes record every attempt and every design failure, and `doc/design_review.rst` gives the findings of the reviews and the test that covers each. `signoff/pending` is empty: every row of the specification and of the project is built and met, except the two stretch rows, which gate nothing.
 
-Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. The power-down and gain-step controls that will follow are static inputs at supply level.
+Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. `en` and the gain-step control that will follow are static inputs at supply level.
 
 ## Layout
 
-The three cores are drawn by `layout/cb_core.tcl`, `layout/cascode_core.tcl` and `layout/bias_mirror.tcl`. The coils stay outside the cores, and their pins are on TopMetal2 at the core edges.
+The four cores are drawn by `layout/cb_core.tcl`, `layout/cascode_core.tcl`, `layout/bias_mirror.tcl` and `layout/ptat_core.tcl`. The coils stay outside the cores, and their pins are on TopMetal2 at the core edges. `make layout` writes each core's GDS to `build/gds` and its LEF abstract to `build/lef`, both from the same Magic layout, for the transceiver's floor plan. Each abstract gives the core's size, every pin on its own metal, and obstructions over the rest, and signoff's lef check passes on it.
 
-| Core | Area | Picture |
-|---|---|---|
-| `cb_core` | 4408 µm² | `doc/layout_cb_core.png` |
-| `cascode_core` | 18713 µm² | `doc/layout_cascode_core.png` |
-| `bias_mirror` | 17694 µm² | `doc/layout_bias_mirror.png` |
+| Core | Area | LEF size | Picture |
+|---|---|---|---|
+| `cb_core` | 5859 µm² | 101.5 by 57.7 µm | `doc/layout_cb_core.png` |
+| `cascode_core` | 24849 µm² | 146.0 by 170.5 µm | `doc/layout_cascode_core.png` |
+| `bias_mirror` | 17694 µm² | 122.1 by 145.0 µm | `doc/layout_bias_mirror.png` |
+| `ptat_core` | 15129 µm² | 138.7 by 109.0 µm | `doc/layout_ptat_core.png` |
 
 ## Setting up and running
 
@@ -68,15 +83,15 @@ make main     # draw the cores, then S-parameters and noise figure at tt
 make test     # tests of the measurement scripts
 ```
 
-Both first install the Python packages of `requirements.txt` (numpy, scikit-rf, pytest, klayout and matplotlib) into a virtual environment, `build/venv`, made by the `python3` on your path or by `PYTHON=`. That works with an operating system's own Python, which refuses packages outside such an environment (on Debian you need its `python3-venv` package). Every target that runs a bench puts `build/venv/bin` first on the path, so the benches' scripts run there too. Magic, Netgen and KLayout must be on the path. `make layout` draws the three cores with Magic into `build/gds`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup`, `make dc` and `make model` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make datasheet` runs `sparam`, `noise` and `model` at the five corners and redraws the datasheet's plots with `doc/plots.py`, and `make touchstone` writes each corner's S-parameters to `build/touchstone/truka_CORNER.s2p`. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the two commands above once with the operating system's `/usr/bin/python3` first on the path, then the sign-off, as CI does.
+Both first install the Python packages of `requirements.txt` (numpy, scikit-rf, pytest, klayout and matplotlib) into a virtual environment, `build/venv`, made by the `python3` on your path or by `PYTHON=`. That works with an operating system's own Python, which refuses packages outside such an environment (on Debian you need its `python3-venv` package). Every target that runs a bench puts `build/venv/bin` first on the path, so the benches' scripts run there too. Magic, Netgen and KLayout must be on the path. `make layout` draws the four cores with Magic into `build/gds` and writes their LEF abstracts into `build/lef`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup`, `make dc`, `make powerdown` and `make model` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make datasheet` runs `sparam`, `noise` and `model` at the five corners and redraws the datasheet's plots with `doc/plots.py`, and `make touchstone` writes each corner's S-parameters to `build/touchstone/truka_CORNER.s2p`. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the two commands above once with the operating system's `/usr/bin/python3` first on the path, then the sign-off, as CI does.
 
 Three targets are not part of CI, and their results are recorded in the design notes:
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
 | `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others) | about 30 minutes |
-| `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C | about 2 minutes |
-| `make crossings` | every bench at six crossings of process, passives, supply and temperature | under a minute |
+| `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C, and `powerdown` over the same samples at 1.6 V and -40 and 125 C | TIME_BD |
+| `make crossings` | every bench at six crossings of process, passives, supply and temperature | TIME_CR |
 
 Only the last line SIGNOFF PASS of `signoff run` is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN.
 
@@ -89,8 +104,9 @@ The `model` bench compiles `model/network.sv` and `model/truka_lna.sv` with `ive
 | `sparam` | s21_min_db, s11_max_db, s12_max_db, s22_max_db, flatness_db, k_min, delta_max, k_min_above_80ghz, s22_max_above_80ghz_db, q2_base_gain_31_db, q2_base_gain_36_db | `.sp` from 1 to 80 GHz and from 80 to 300 GHz, written as Touchstone and read with scikit-rf |
 | `noise` | nf_avg_db, and the largest device shares at 31 GHz | `.noise` from 26 to 36 GHz with a silent source and load, and the source's 290 K noise added in the script |
 | `startup` | settle_error_pct, ip1_settle_us, ip2_settle_us, core_start_max_v | supply ramp from 0 V over 1 µs, held at 1.2 µs against a second transient started live at full supply |
-| `dc` | vce_max_v, power_mw, ic1_ma, ic2_ma, mirror1_error_pct, mirror2_error_pct, vcb_q1_v, vcb_q2_v, vcb_q3_v, vref_ip1, vref_ip2, vsd_min_v | end of a 3 µs transient that starts with the supply ramp |
+| `dc` | vce_max_v, power_mw, ic1_ma, ic2_ma, mirror1_error_pct, mirror2_error_pct, vcb_q1_v, vcb_q2_v, vcb_q3_v, vref_ip1, vref_ip2, vsd_min_v | end of a 3 µs transient that starts with the supply ramp. Each mirror input is its references' emitter current, read against replicas of their emitter resistors, plus its stage's base current |
 | `model` | s21_model_db, s21_transistor_db, s21_error_db, iip3_dbm, iip3_cubic_dbm, iip3_stage1_dbm | command bench `model/characterise.py`: the amplifier's operating point and S21 at 31 GHz in the ports of `sparam`, each RF device, passive and the bias network simulated alone at that point, then the model in Icarus Verilog |
-| `cb_core_dc`, `cascode_core_dc`, `bias_mirror_dc` | one figure each on its core alone | operating point of the core with its coils' DC resistance, in the core's own configuration |
+| `powerdown` | ioff_ua, ioff_after_1us_ua, vce_off_max_v, thin_oxide_max_v, wake_error_200ns_pct, wake_error_500ns_pct, and each current's error at 200 and 500 ns | one 8 µs transient: a supply ramp with `en` low, `en` up at 4 µs and down at 6 µs through 1 kΩ with 100 ps edges, against a second transient started live at full supply |
+| `cb_core_dc`, `cascode_core_dc`, `bias_mirror_dc`, `ptat_core_dc` | one figure each on its core alone | operating point of the core with its coils' DC resistance or its loads, in the core's own configuration |
 
-Every bench of the whole amplifier feeds the supply through 0.2 nH and takes currents from elements outside the drawn cores, because the extraction renumbers the HBT units. Each one starts its operating point in gmin stepping from a guess at the PTAT core's live state (`benches/operating_point.inc`). The measurement scripts in `measure/` fail when ngspice failed, when the log says 'timestep too small' or 'singular matrix', when the data ends before the window that they measure, or when a figure is not finite.
+Every bench of the whole amplifier feeds the supply through 0.2 nH, holds `en` at the supply through 1 kΩ unless it switches it, and takes currents from elements outside the drawn cores, because the extraction renumbers the devices. `powerdown` takes the voltages across every thin-oxide MOS of `circuit/ptat_core.spice` from the core's labelled nets, and fails if a thin-oxide device sits in another block. Each one starts its operating point in gmin stepping from a guess at the PTAT core's live state (`benches/operating_point.inc`). The measurement scripts in `measure/` fail when ngspice failed, when the log says 'timestep too small' or 'singular matrix', when the data ends before the window that they measure, or when a figure is not finite.
