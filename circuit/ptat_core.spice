@@ -144,39 +144,43 @@ XRSU vsw su gnd rppd w=0.5u l=390u b=0
 * Q_SU holds su one Vbe up, because a wake-up at full supply would lift su to VCC in 4 ns, long before
 * the release, and put 1.6 V on M_S1's gate
 XQSU su su gnd gnd npn13G2 Nx=1
+* M_S1, 6 um: starts the core as fast from one Vbe of drive as the 2 um device did from the supply
 XMS1 pg su gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Release: M_SD copies a third of the unit current, M_SR and M_SN double it onto su;
 * 0.67 of the unit current outruns R_SU's 7 uA once the core is at about half current
+* M_SR and M_SN are 1 and 2 um wide, so M_SR's gate stays under 1.2 V while the stronger M_S1 pulls pg down.
 XMSD sd pg vsw vsw sg13_lv_pmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMSR sd sd gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN su sd gnd gnd sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 
 * Power-down: the header opens the core's PMOS sources and wells, thick oxide because its gate swings the
 * whole supply. 400 um keeps its drop under 50 mV at slow_cold, where MO2 has about 0.5 V of Vsd.
 XMH vsw hdr vcc vcc sg13_hv_pmos w=400u l=0.4u ng=20
 
 * header driver: fast off, slow on
-* R_RAMP with the header's gate ramps the switched rail at wake-up, so the core starts as on a supply
-* ramp and no thin-oxide drain sees the full supply before its node has come up.
+* R_RAMP, 40 kohm, into C_RAMP, 0.33 pF, from the rail ramps the rail over about 70 ns at a wake-up, so the
+* core starts as on a supply ramp and no thin-oxide drain sees the full supply before its node has come up.
+* M_HN, 10 um, holds hdr down while the supply ramps up through 0.8 V, where a narrow one let the header lag.
 XMHP hdr en vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1
 XMHN ramp en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
 XRRAMP hdr ramp gnd rppd w=0.5u l=80u b=0
 XCRAMP vsw hdr cap_cmim w=18.2u l=18.2u
 
 * clamp driver: fast release, slow engage
-* The weak pull-up lets the rail collapse through the core before the clamps pull its drains to ground.
+* The 0.3/4 um pull-up lets the rail collapse through the core before the clamps pull its drains to ground.
 XMCP clamp en vcc vcc sg13_hv_pmos w=0.3u l=4u ng=1
 XMCN clamp en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 
-* clamps on the rail, the pair's base and both outputs, weak so that a live core overrides them
+* clamps on the rail, the pair's base and both outputs, 1 um so that a live core overrides them
+* The rail's clamp follows hdr, so it holds the rail until the header conducts. On clamp it let go at once,
+* and hdr's fall pulled the floating rail below ground through C_RAMP.
 XMKV vsw hdr gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XMKN nb clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XMK1 ip1 clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XMK2 ip2 clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
-* inverted enable for the stage switches
+* inverted enable for the stage switches, sized to swing the 1000 um divider header in a few nanoseconds
 XMEP enb en vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
 XMEN enb en gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
 
