@@ -25,7 +25,7 @@ proc hvntap {x1 y1 x2 y2} {
 proc via2at {x y} { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
 # size the power-down switches as in the schematic: total width, length, fingers (MK for all four clamps)
-# They may still change, so each one is drawn from these values. Keep R_RAMP's bar count odd,
+# Each switch is drawn from these values. Keep R_RAMP's bar count odd,
 # so that its hdr and ramp ends sit at opposite ends of the bars.
 array set switch {
     MH  {pmos 400.0 0.4 20}
