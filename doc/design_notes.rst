@@ -590,9 +590,9 @@ With ``en`` low:
 * The 20 um header of ``cascode_core`` opens R_b3, and Q2's base follows ``ip2`` to ground through R_S2 and R_iso2. Thirteen equal rppd bars behind two thick-oxide switches hold Q3's base at 9/13 of VCC, 1.11 V at 1.6 V, for 2 uA.
 * C_B1 and C_B2 discharge through the clamps, so every wake-up starts with the filters empty, which is the worst case.
 
-The supply current with ``en`` low is 1.56 to 2.31 uA, almost all of it in the hold's bars. 1 us after ``en`` falls it is at most 2.22 uA. The largest HBT Vce with ``en`` low is 1.08 V (Q3, slow process, 1.6 V, -40 C), and the largest thin-oxide voltage over a ramp with ``en`` low, a wake-up and a power-down at 1.6 V is 1.06 V (MO1 from drain to source, slow_hot). All four come from ``powerdown`` in the ``signoff run`` of 2026-12-23, extracted.
+The supply current with ``en`` low is 1.79 to 2.31 uA at 1.6 V and 1.56 uA at slow_hot on its own 1.4 V, almost all of it in the hold's bars (2.0 uA at 1.6 V with 0.8 Mohm). 1 us after ``en`` falls it is at most 2.22 uA. The largest HBT Vce with ``en`` low is 1.08 V (Q3, slow process, 1.6 V, -40 C), and the largest thin-oxide voltage over a ramp with ``en`` low, a wake-up and a power-down at 1.6 V is 1.06 V (MO1 from drain to source, slow_hot). All four come from ``powerdown`` in the ``signoff run`` of 2026-12-23, extracted.
 
-The mode hardware costs 0.12 dB of S21 at slow_hot (11.88 dB, against 12.00 dB in the release before), within the 0.2 dB budget, and the noise figure at slow_hot is 5.78 dB, as before. Most of the S21 comes from the divider header's 10 ohm, which was taken out of R_drop at tt and grows to about 14 ohm at slow_hot. Q1's collector-base voltage at 1.4 V and 125 C is 0.067 V at its worst (fast_hot), 13 mV less than before, for the same reason. The gain's mean less three sigma at slow_hot is 10.47 dB. The supply power at tt is 8.19 mW.
+The mode hardware costs 0.12 dB of S21 at slow_hot (11.88 dB, against 12.00 dB in the release before), within the 0.2 dB budget, and the noise figure at slow_hot is 5.78 dB, as before. The divider header's 10 ohm was taken out of R_drop at tt, and it grows to about 14 ohm at slow_hot (a trial of the device alone). Q1's collector-base voltage at 1.4 V and 125 C is 0.067 V at its worst (fast_hot), 13 mV less than in the release before, with the header in place and the PTAT core drawn. Which of the two moved it was not run apart. The gain's mean less three sigma at slow_hot is 10.47 dB. The supply power at tt is 8.19 mW.
 
 Wake-up
 ~~~~~~~
