@@ -190,11 +190,11 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
    * - 36
      - Devices gated from VCC-level controls see the whole supply on thin oxide, and at a wake-up at full supply su charges to VCC in about 4 ns, before the release, so M_S1 sees 1.6 V from gate to source.
      - serious
-     - Every device gated from ``en`` or its inverse is thick-oxide. A diode-connected npn13G2 holds su one Vbe up, and the header's slow turn-on ramps the switched rail over about 100 ns, so the core's drains come up with it. The gain switch's bias comes with the gain step.
+     - Every device gated from ``en`` or its inverse is thick-oxide. A diode-connected npn13G2 holds su one Vbe up, and the header's slow turn-on ramps the switched rail over about 70 ns, so the core's drains come up with it. The gain switch's bias comes with the gain step.
      - Now: the row ``thin_oxide`` takes the largest gate-source, gate-drain and drain-source voltage of every thin-oxide device through a ramp with ``en`` low, a wake-up and a power-down at 1.6 V, at every corner.
    * - 37
      - Wake-up in 200 ns does not fit the plan's own time-constant rule. pg's pole is about 52 ns, the core needs about 170 ns from release to 2 %, and C_B1 takes about 70 ns to charge, so the Ic1 error at 200 ns would be 2.5 to 3 % at slow_cold.
      - serious
-     - The row is at 500 ns and the aim stays at 200 ns. C_N is halved, which brings the core within 2 % about 170 ns after ``en`` rises at slow_cold. C_B1 and C_B2 are neither held nor precharged, because the 500 ns row holds without it (design notes, "Power-down").
+     - The row is at 500 ns and the aim stays at 200 ns. C_N is halved, which brings the PTAT current within 2 % 112 ns after ``en`` rises at slow_cold, and Ic1 within 2 % at 231 ns. C_B1 and C_B2 are neither held nor precharged, because the 500 ns row holds without it (design notes, "Power-down").
      - Now: the row ``wake_up`` at every corner, with each current's error printed at 200 and 500 ns.
 
