@@ -120,7 +120,7 @@ The first drop was Ic1 times 0.96 kohm, which is PTAT. Vce1 reached 1.198 V at 1
      - 0.018 V (fast_hot, sample 20)
      - ``make breakdown-mismatch`` of 2026-12-23, extracted, after the power-down mode
 
-The nominal figures are rows of the project's own configuration, ``breakdown_cold`` (at most 1.15 V) and ``q1_headroom`` (at least 0 V), at every process. The worst Vce at 1.6 V and 125 C over the same samples is 0.990 V (slow_hot, sample 11, extracted), inside the plan's 1.05 V, and the worst Vce with ``en`` low over the same samples at 1.6 V, -40 and 125 C is 1.084 V (slow_hot at -40 C, sample 13). The divider draws 0.64 mA at 1.5 V. None of the 180 ``dc`` runs and 120 ``powerdown`` runs of the last target stopped. The divider header costs Q1 21 mV of headroom in the worst sample, because its resistance rises at 125 C and 1.4 V while the 10 ohm taken out of R_drop was set at tt. 18 mV is left, and the flat-gain retune, which moves the coils' DC resistance at Q1's collector, will run this target again. In the run of 2026-12-22, 2 of them stopped with 'singular matrix', which "Convergence" traces to the mirror's dummies. This target is not part of CI.
+The nominal figures are rows of the project's own configuration, ``breakdown_cold`` (at most 1.15 V) and ``q1_headroom`` (at least 0 V), at every process. The worst Vce at 1.6 V and 125 C over the same samples is 0.990 V (slow_hot, sample 11, extracted), inside the plan's 1.05 V, and the worst Vce with ``en`` low over the same samples at 1.6 V, -40 and 125 C is 1.084 V (slow_hot at -40 C, sample 13). The divider draws 0.64 mA at 1.5 V. None of the 180 ``dc`` runs and 120 ``powerdown`` runs of the last target stopped. Q1 has 21 mV less headroom in the worst sample than in the run before. The divider header's resistance rises at 125 C and 1.4 V, while the 10 ohm taken out of R_drop was set at tt, and the PTAT core is now drawn too; the two were not run apart. 18 mV is left, and the flat-gain retune, which moves the coils' DC resistance at Q1's collector, will run this target again. In the run of 2026-12-22, 2 of them stopped with 'singular matrix', which "Convergence" traces to the mirror's dummies. This target is not part of CI.
 
 Gain at slow_hot
 ----------------
