@@ -1,6 +1,6 @@
 # Truka
 
-Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets an input resistance of about 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges.
+Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets an input resistance of about 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges. An enable input, `en`, powers the amplifier down to about 2 µA and wakes it to within 2 % of its bias in 500 ns.
 
 ```
           VCC ─────┬──────────────────────────┬─────────────┬──────────────┐
