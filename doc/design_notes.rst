@@ -282,7 +282,7 @@ R_iso2 was lowered to 0.53 kohm, which with the 10 pF filter gives about 0.6 koh
 
 ``make iip3-transient`` runs two tones at 31.000 and 31.050 GHz at -40 and -30 dBm of available power a tone, on the extracted cores. The script takes the tones and products over one 20 ns period of the spacing. The window started at 10 ns at first, then at 40 ns, and now at 120 ns, each time because a settling that moves the gain during the window reads as IM3. The bias network settles in about 10 ns, but the junction temperature of a self-heated npn13G2 settles with a pole near 16 ns (see "Model"), so a window at 40 ns still held a drifting gain. The levels are -40 and -30 dBm because at -50 dBm the products of the fast corners lay under the transient's floor of about -100 dBV.
 
-The figures below come from ``make iip3-transient`` of 2026-12-23 at tt, slow_cold and fast_cold, and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of the same day, on the cores of this release. The stage 1 figure is the IIP3 read from the tones and products at Q2's base.
+The figures below come from ``make iip3-transient`` of 2026-12-23 at tt, slow_cold and fast_cold, and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of the same day, on the cores of the margin release, before the power-down hardware and with the PTAT core as its schematic. ``make iip3-transient`` was run again at tt, slow_cold and fast_cold with the power-down hardware and all four cores extracted, beside ``make breakdown-mismatch``, ``make datasheet`` and a whole CI run on the same 8 cores. No corner had finished at the bench's 90-minute limit, so that run gave no figure. The PTAT core now simulates as 110 extracted units with 885 fF of wiring, against 72 schematic units before, at the transient's 0.25 ps step. The limit is now 240 minutes, and the run is still to be made alone. The model's IIP3 on the new cores reads within 0.1 dB of its figure on the old ones at every corner. The stage 1 figure is the IIP3 read from the tones and products at Q2's base.
 
 .. list-table::
    :header-rows: 1

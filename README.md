@@ -89,7 +89,7 @@ Three targets are not part of CI, and their results are recorded in the design n
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others) | about 30 minutes |
+| `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others) | over 90 minutes with all four cores extracted; about 30 minutes before |
 | `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C, and `powerdown` over the same samples at 1.6 V and -40 and 125 C | about 45 minutes |
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature | about 3 minutes |
 
