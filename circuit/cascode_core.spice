@@ -33,6 +33,7 @@ XMb3 feed3 enb vcc vcc sg13_hv_pmos w=20u l=0.4u ng=2
 * Q3's base hold in power-down: 13 equal rppd bars of 62 kohm, 4 above base3 and 9 below, put it at
 * 0.69 VCC for 2 uA at 1.6 V, so Vce3 = 0.31 VCC + Vbe3 and Vce2 = 0.69 VCC - Vbe3 both stay under
 * 1.15 V for any Vbe3 up to 0.65 V. MOS diode stacks moved the level from 0.74 to 1.40 V over the corners.
+* Its two switches are 1 um wide, because they carry only the 2 uA.
 XMht hold1 en vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1
 XRh1 hold1 hold2 gnd rppd w=0.5u l=120u b=0
 XRh2 hold2 hold3 gnd rppd w=0.5u l=120u b=0

@@ -24,7 +24,7 @@ XR1 lp1 drop gnd rsil w=8u l=1.58u b=0
 XRdrop drop feed1 gnd rppd w=1u l=1.48u b=0
 XRtap drop gnd gnd rppd w=1u l=7.0u b=0
 * Header of the divider, thick oxide for its gate's full swing: opens R_drop in power-down, so Q1's
-* collector falls to ground with its emitter. 1000 um give 10 ohm at tt, taken out of R_drop (0.458 kohm).
+* collector falls to ground with its emitter. 1000 um gives 10 ohm at tt, taken out of R_drop (0.458 kohm).
 XMdrop feed1 enb vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50
 * C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
