@@ -337,3 +337,18 @@ def test_powerdown_thin_oxide_outside_the_core_fails(tmp_path):
         powerdown.thin_oxide_devices(str(tmp_path))
     devices = powerdown.thin_oxide_devices(os.path.join(ROOT, "circuit"))
     assert ("XMA", "nb", "pg", "vsw") in devices
+
+
+def test_dc_replicas_match_the_mirror_emitter_resistors():
+    # dc reads each mirror input against replicas of RE1 and RE2a, so their sizes must follow the schematic
+    def geometry(path, name):
+        for line in open(path):
+            fields = line.split()
+            if fields and fields[0] == name:
+                return sorted(field for field in fields if field.startswith(("w=", "l=")))
+        raise AssertionError(f"{name} is not in {path}")
+
+    mirror = os.path.join(ROOT, "circuit", "bias_mirror.spice")
+    deck = os.path.join(ROOT, "benches", "dc.sp")
+    assert geometry(deck, "Xreplica1") == geometry(mirror, "XRE1")
+    assert geometry(deck, "Xreplica2") == geometry(mirror, "XRE2a")
