@@ -598,7 +598,7 @@ The supply current with ``en`` low is 1.79 to 2.31 uA at 1.6 V and 1.56 uA at sl
 
 The thin-oxide row takes gate-source, gate-drain and drain-source voltages. Every thin-oxide PMOS has its body on its source (``vsw``) and every thin-oxide NMOS on ground, its source, so the body pairs are the source pairs and are covered too. The thick-oxide devices are not measured by a row. Their terminals lie between the core's nodes and the supply, and over every ``powerdown`` run of the ``signoff run`` of 2026-12-23 the PTAT core's saved nets stay between -0.28 and 1.59 V, so no thick-oxide pair exceeds about 1.9 V against its 3.3 V rating.
 
-Two nets dip below ground in the transitions, which the rows do not judge. At power-down pg follows the collapsing rail through C_H and the PMOS gates and reaches -0.28 V (slow_cold, about 120 ns after ``en`` falls) before the QB collectors and M_S1 pull it back, which forward-biases their collector and drain junctions to the substrate by that much. At wake-up ``vsw`` dips to -0.11 V through C_RAMP before the header conducts. Both stay under the 0.4 V at which these junctions conduct noticeably, and neither is mended in this release.
+Two nets dip below ground in the transitions, which the rows do not judge. At power-down pg follows the collapsing rail through C_H and the PMOS gates and reaches -0.28 V (slow_cold, 120 to 160 ns after ``en`` falls) before the QB collectors and M_S1 pull it back, which forward-biases their collector and drain junctions to the substrate by that much. At wake-up ``vsw`` dips to -0.11 V through C_RAMP before the header conducts. Both stay under the 0.4 V at which these junctions conduct noticeably, and neither is mended in this release.
 
 The mode hardware costs 0.12 dB of S21 at slow_hot (11.88 dB, against 12.00 dB in the release before), within the 0.2 dB budget, and the noise figure at slow_hot is 5.78 dB, as before. The divider header's 10 ohm was taken out of R_drop at tt, and it grows to about 14 ohm at slow_hot (a trial of the device alone). Q1's collector-base voltage at 1.4 V and 125 C is 0.067 V at its worst (fast_hot), 13 mV less than in the release before, with the header in place and the PTAT core drawn. Which of the two moved it was not run apart. The gain's mean less three sigma at slow_hot is 10.47 dB. The supply power at tt is 8.19 mW.
 
