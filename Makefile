@@ -14,7 +14,7 @@ CORES := cb_core cascode_core bias_mirror ptat_core
 GDS := $(patsubst %,build/gds/%.gds,$(CORES))
 LEF := $(patsubst %,build/lef/%.lef,$(CORES))
 
-.PHONY: deps main test layout snapshots signoff sparam noise startup dc powerdown model datasheet touchstone iip3-transient breakdown-mismatch crossings clean
+.PHONY: deps main test layout snapshots signoff sparam noise startup dc powerdown model datasheet touchstone iip3-transient p1db breakdown-mismatch crossings clean
 
 deps: $(VENV)/requirements.txt
 
@@ -63,21 +63,32 @@ datasheet: deps layout
 	signoff sim $(CONFIG) sparam noise model --corner $(ALL_CORNERS) --samples 0 -j 5 --out build/datasheet
 	$(VENV)/bin/python doc/plots.py build/datasheet doc
 
-# write each corner's S-parameters as Touchstone for system simulation
+# write each corner's S-parameters in both gain modes as Touchstone for system simulation
 touchstone: deps layout
 	rm -rf build/touchstone-run build/touchstone
 	signoff sim $(CONFIG) sparam --corner $(ALL_CORNERS) --samples 0 -j 5 --out build/touchstone-run
 	mkdir -p build/touchstone
 	for corner in $$(echo $(ALL_CORNERS) | tr , ' '); do \
-		{ echo "! Truka S-parameters at $$corner, extracted cores, from make touchstone"; \
+		{ echo "! Truka S-parameters at $$corner, gain_low low, extracted cores, from make touchstone"; \
 		  cat build/touchstone-run/spec/sparam/$$corner/sparam.s2p; } > build/touchstone/truka_$$corner.s2p || exit 1; \
+		{ echo "! Truka S-parameters at $$corner, gain_low high, extracted cores, from make touchstone"; \
+		  cat build/touchstone-run/spec/sparam/$$corner/sparam_low.s2p; } > build/touchstone/truka_$${corner}_low_gain.s2p || exit 1; \
 	done
 
 # run the transistor two-tone outside CI, by default at the corners that the datasheet compares with the model
+# GAIN_MODE=1 takes the low-gain mode.
 IIP3_CORNERS ?= tt,slow_cold,fast_cold
+GAIN_MODE ?= 0
 
 iip3-transient: deps layout
-	signoff sim benches/iip3_transient.toml iip3 --corner $(IIP3_CORNERS) -j 5 --out build/iip3
+	signoff sim benches/iip3_transient.toml iip3 --corner $(IIP3_CORNERS) --at gain_mode=$(GAIN_MODE) -j 5 \
+		--out build/iip3-mode$(GAIN_MODE)
+
+# run the one-tone compression sweep outside CI, in both gain modes
+P1DB_CORNERS ?= tt,slow_cold
+
+p1db: deps layout
+	signoff sim benches/p1db.toml p1db --corner $(P1DB_CORNERS) -j 2 --out build/p1db
 
 # run dc and powerdown over 20 seeded mismatch samples at each process, outside CI
 breakdown-mismatch: deps layout

@@ -12,12 +12,16 @@ Lfeed supply vcc 200p
 * hold the amplifier on through 1 kohm from the supply
 Ren supply en 1k
 
+* hold the gain step off through 1 kohm; a bench takes the low-gain mode by raising this source to the supply
+Vgain_low gain_drive 0 dc 0
+Rgain_low gain_drive gain_low 1k
+
 * terminate both ports
 Rsource source 0 50
 Cblock source rfin 100p
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 en truka_lna
+Xdut rfin rfout vcc 0 en gain_low truka_lna
 
 * replicas of the mirror's emitter resistors RE1 and RE2a, to read the mirror inputs from their drops
 * The PMOS outputs sit in the drawn PTAT core, whose extraction renumbers them.

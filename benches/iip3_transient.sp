@@ -12,6 +12,11 @@ Lfeed supply vcc 200p
 * hold the amplifier on through 1 kohm from the supply
 Ren supply en 1k
 
+* drive gain_low through 1 kohm, low unless the run sets gain_mode to 1
+.param gain_mode=0
+Vgain_low gain_drive 0 dc {gain_mode * vdd}
+Rgain_low gain_drive gain_low 1k
+
 * drive two tones, 31.000 and 31.050 GHz, from 50 ohm
 Vtone1 source mid 0 sin(0 1m 31.000G)
 Vtone2 mid 0 0 sin(0 1m 31.050G)
@@ -19,7 +24,7 @@ Rsource source port1 50
 Cblock port1 rfin 100p
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 en truka_lna
+Xdut rfin rfout vcc 0 en gain_low truka_lna
 
 * guide the operating point to the live core
 .include $ROOT/benches/operating_point.inc

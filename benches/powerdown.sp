@@ -13,12 +13,16 @@ Lfeed supply vcc 200p
 Venable enable 0 dc {vdd} pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
 Ren enable en 1k
 
+* drive gain_low the same way: high from 4.8 to 5.4 us with en high, and from 6.5 to 7.5 us with en low
+Vgain_low gain_drive 0 dc 0 pwl(0 0 4.8u 0 4.8001u {vdd} 5.4u {vdd} 5.4001u 0 6.5u 0 6.5001u {vdd} 7.5u {vdd} 7.5001u 0)
+Rgain_low gain_drive gain_low 1k
+
 * terminate both ports
 Rsource source 0 50
 Cblock source rfin 100p
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 en truka_lna
+Xdut rfin rfout vcc 0 en gain_low truka_lna
 
 * guide the operating point to the live core, for the live run
 .include $ROOT/benches/operating_point.inc
@@ -31,8 +35,9 @@ save v(xdut.xgain.xcore.mid) v(xdut.xgain.e2) v(xdut.xgain.col3)
 save v(xdut.xmirror.e1) v(xdut.xmirror.e2a) v(xdut.xmirror.e2b)
 save v(xdut.xptat.vsw) v(xdut.xptat.pg) v(xdut.xptat.nb) v(xdut.xptat.eb) v(xdut.xptat.su) v(xdut.xptat.sd)
 save @r.xdut.xinput.xle.rseries[i] @r.xdut.xgain.xle2.rseries[i]
+save v(xdut.xinput.xcore.swd) v(xdut.xinput.xcore.swg)
 
-* power up with en low, wake at 4 us, power down at 6 us
+* power up with en low, wake at 4 us, step the gain, power down at 6 us
 tran 1n 8u 0 2n
 let isupply = -i(vsupply)
 let ic1 = @r.xdut.xinput.xle.rseries[i]
@@ -63,12 +68,17 @@ let ptat_su = v(xdut.xptat.su)
 let ptat_sd = v(xdut.xptat.sd)
 let ptat_ip1 = v(xdut.ip1)
 let ptat_ip2 = v(xdut.ip2)
-wrdata powerdown_cycle.txt isupply ic1 ic2 ip1 ip2 iptat vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_startup_clamp vce_reference1 vce_reference2a vce_reference2b vce_mirror_dummy1 vce_mirror_dummy2 ptat_vsw ptat_pg ptat_nb ptat_su ptat_sd ptat_ip1 ptat_ip2
+
+* the gain switch's nets in the input core
+let cb_swd = v(xdut.xinput.xcore.swd)
+let cb_swg = v(xdut.xinput.xcore.swg)
+wrdata powerdown_cycle.txt isupply ic1 ic2 ip1 ip2 iptat vce_q1 vce_q2 vce_q3 vce_ptat_diode vce_ptat_wide vce_startup_clamp vce_reference1 vce_reference2a vce_reference2b vce_mirror_dummy1 vce_mirror_dummy2 ptat_vsw ptat_pg ptat_nb ptat_su ptat_sd ptat_ip1 ptat_ip2 cb_swd cb_swg
 
 * start live at full supply with en high, for the final values
 let full = @vsupply[dc]
 alter @vsupply[pwl] = [ 0 $&full 9e-6 $&full ]
 alter @venable[pwl] = [ 0 $&full 9e-6 $&full ]
+alter @vgain_low[pwl] = [ 0 0 9e-6 0 ]
 tran 1n 4.6u 0 2n
 let ic1 = @r.xdut.xinput.xle.rseries[i]
 let ic2 = @r.xdut.xgain.xle2.rseries[i]

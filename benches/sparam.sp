@@ -28,5 +28,14 @@ let base_gain_31 = base_gain[5]
 let base_gain_36 = base_gain[10]
 echo "q2_base_gain_31_db = $&base_gain_31"
 echo "q2_base_gain_36_db = $&base_gain_36"
+
+* the low-gain mode: raise gain_low to the supply and sweep again
+alter vport2 ac = 1
+let full = @vsupply[dc]
+alter vgain_low dc = $&full
+sp lin 159 1G 80G
+wrs2p sparam_low.s2p
+sp lin 221 80G 300G
+wrs2p sparam_low_above.s2p
 .endc
 .end

@@ -12,12 +12,16 @@ Lfeed supply vcc 200p
 * hold the amplifier on through 1 kohm from the supply
 Ren supply en 1k
 
+* hold the gain step off through 1 kohm; a bench takes the low-gain mode by raising this source to the supply
+Vgain_low gain_drive 0 dc 0
+Rgain_low gain_drive gain_low 1k
+
 * terminate both ports
 Rsource source 0 50
 Cblock source rfin 100p
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 en truka_lna
+Xdut rfin rfout vcc 0 en gain_low truka_lna
 
 * guide the operating point to the live core
 * A nodeset only guides the operating point, so the ramp from 0 V still starts discharged, where a .ic would precharge it.

@@ -1,8 +1,8 @@
 * Truka low-noise amplifier
-.subckt truka_lna rfin rfout vcc gnd en
+.subckt truka_lna rfin rfout vcc gnd en gain_low
 
 * place the blocks
-Xinput rfin col vb1 vcc gnd enb cb_stage
+Xinput rfin col vb1 vcc gnd enb gain_low cb_stage
 Xgain col rfout vb2 vcc gnd en enb cascode_stage
 Xptat ip1 ip2 vcc gnd en enb ptat_core
 Xmirror ip1 ip2 vb1 vb2 vcc gnd bias_mirror
@@ -18,4 +18,5 @@ Xwire_ip1 ip1 gnd cparasitic c=2f
 Xwire_ip2 ip2 gnd cparasitic c=2f
 Xwire_en en gnd cparasitic c=5f
 Xwire_enb enb gnd cparasitic c=5f
+Xwire_gain_low gain_low gnd cparasitic c=5f
 .ends truka_lna

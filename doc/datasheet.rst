@@ -16,7 +16,7 @@ Each figure gives its source:
 * **model**: the real-number SystemVerilog model, ``model/truka_lna.sv``, run by the ``model`` bench on parameters that the same bench takes from the extracted blocks at the same corner.
 * **transient**: ``make iip3-transient``, the transistor-level two-tone run on the extracted cores, outside CI. Its figures below come from the cores of the margin release, before the power-down hardware and with the PTAT core as its schematic.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/truka.toml`` of 2026-12-23 (signoff 1.6c), which ended SIGNOFF PASS, with every corner on the extracted cores.
+Unless a row says otherwise, the figures come from ``signoff run signoff/truka.toml`` of 2026-12-23 (signoff 1.6c) on the sources of this release, which ended SIGNOFF OPEN with two rows in ``signoff/pending`` (``gain_three_sigma`` and ``iip3_low_gain``), with every corner on the extracted cores. The tables of the sections before "Gain step" were written from the run of the power-down release and are not yet refreshed; the gain step moved S21 at slow_hot to 10.83 dB, the noise figure there to 6.16 dB, and the largest thin-oxide voltage to 1.14 V (the gain switch, fast_cold).
 
 Specification
 -------------
@@ -153,7 +153,7 @@ The amplifier is unconditionally stable from 1 to 300 GHz at every corner. The p
 Ports
 -----
 
-The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en`` in ``circuit/truka_lna.spice``. The DC levels are at tt.
+The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en gain_low`` in ``circuit/truka_lna.spice``. The DC levels are at tt.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,9 @@ The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en`` in ``circuit
    * - ``en``
      - VCC or 0 V
      - Enable. High (at least VCC - 0.15 V) runs the amplifier, low (at most 0.15 V) powers it down. It drives only thick-oxide gates in the PTAT core and the cascode core. The testbenches drive it through 1 kohm with 100 ps edges.
+   * - ``gain_low``
+     - VCC or 0 V
+     - Gain step. High (at least VCC - 0.15 V) takes about 9 dB off the gain ahead of Q2, low (at most 0.15 V) gives the full gain. It has no effect while ``en`` is low. It drives only thick-oxide gates in the input core, and the testbenches drive it like ``en``.
 
 Operating conditions and supply current
 ---------------------------------------
@@ -243,6 +246,58 @@ With ``en`` low, a thick-oxide header opens the PTAT core's supply, weak clamps 
      - 1.06 V (MO1, slow_hot)
 
 Every figure is extracted, from ``powerdown`` in the ``signoff run`` above. The bench ramps the supply with ``en`` low, raises ``en`` at 4 us and lowers it at 6 us, through 1 kohm with 100 ps edges, and compares the currents with a run that starts live at full supply. The wake-up rows run at each corner's own supply, the others at 1.6 V. The time to 2 % at slow_cold comes from the same run's data.
+
+Gain step
+---------
+
+With ``gain_low`` high a shunt of 0.2 pF and a 12 um switch pulls down Q1's collector, so the gain falls ahead of Q2 and the input match holds. The switch's gate level is 5/7 of VCC, so its thin oxide stays under 1.2 V. Every figure below comes from ``signoff sim signoff/truka.toml sparam noise model`` at the five corners with 20 mismatch samples at each, run on 2026-12-23 on the sources of this release with all four cores extracted, except the toggle time, which comes from ``gain_toggle`` in the ``signoff run`` below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 30
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+   * - Step, high-gain less low-gain S21 at 31 GHz
+     - 8 to 12 dB
+     - 9.33 dB
+     - 8.04 dB (fast_hot), 9.52 dB (slow_cold)
+   * - S11 with ``gain_low`` high, greatest from 26 to 36 GHz
+     - ≤ -7 dB
+     - -26.2 dB
+     - -18.7 dB (fast_hot)
+   * - K and delta with ``gain_low`` high, 1 to 300 GHz
+     - K > 1, delta < 1
+     - 500, 0.74
+     - 369 (slow_hot), 0.78 (fast_cold)
+   * - IIP3 with ``gain_low`` high at 31 GHz (model)
+     - ≥ -6 dBm
+     - -5.70 dBm
+     - -8.55 dBm (slow_cold), not met
+   * - Noise figure with ``gain_low`` high, band average (not gated)
+     -
+     - 10.05 dB
+     - 11.07 dB (slow_hot)
+   * - S21 with ``gain_low`` high at 31 GHz (not gated)
+     -
+     - 7.16 dB
+     - 4.87 dB (slow_hot)
+   * - S22 with ``gain_low`` high, greatest from 26 to 36 GHz (not gated)
+     -
+     - -3.07 dB
+     - -2.81 dB (slow_cold)
+   * - Output within 1 dB of its final level after ``gain_low`` toggles, -40 dBm at 31 GHz
+     - ≤ 100 ns
+     - 6.3 ns
+     - 12.6 ns (slow_cold), tt, slow_cold and fast_hot only
+
+The IIP3 of the low-gain mode misses its row at slow_cold and fast_cold (-7.36 dBm), and the row stands in ``signoff/pending``. The model shows that Q1 and its second-order interaction with Q2 set these products, and a step at Q1's collector does not lower them. The high-gain mode pays 1.05 dB of S21 at slow_hot for the off switch (10.83 dB against 11.88 dB before the step) and 0.38 dB of noise figure, against a budget of 0.2 and 0.1 dB.
+
+The model's S21 lies within 0.16 dB of the transistors at 31 GHz in the high-gain mode and within 0.13 dB in the low-gain mode at every corner. The model's IIP3 has not been checked against the transistor two-tone on this circuit in either mode, and ``make iip3-transient GAIN_MODE=1`` has not been run.
+
+The input compression point comes from ``make p1db``, a one-tone transient at 31 GHz outside CI. It has not been run on this circuit. On an earlier circuit of the gain step, whose switch's gate came from the drop node, on the schematic cores at tt, it gave -17.2 dBm in the high-gain mode (17.3 dB of small-signal gain) and about -4.4 dBm in the low-gain mode, where the gain first rose 2.65 dB as the gate level fell. That gate drive was replaced for this reason, so the low-gain figure does not describe this circuit.
 
 S-parameters and noise
 ----------------------

@@ -687,6 +687,90 @@ Q3's base hold
 
 The hold was first a stack of MOS diodes, because a resistive divider under 1 uA needs megaohms of rppd. A thick-oxide PMOS diode above two NMOS diodes put Q3's base at 0.86 V at fast_cold and 1.6 V, and Q3 at 1.24 V. Three NMOS diodes sat at 0.74 to 0.91 V, lower still, from the body effect of the upper ones. A wide PMOS over three long NMOS diodes reached 1.00 V at slow_cold but 1.40 V at fast_hot, where Q2 then saw 1.19 V. Every such stack sets its level by subthreshold currents, which move by decades over the corners. Thirteen equal rppd bars of 62 kohm (0.5 by 120 um), four above Q3's base and nine below, hold 9/13 of VCC at every corner for 2 uA at 1.6 V, and they are drawn as one array with a dummy at each end.
 
+Gain step
+---------
+
+``gain_low`` high closes a shunt from Q1's collector to ground, so the gain falls ahead of Q2 while the input match holds, because a common-base stage's input resistance hardly depends on its load. The shunt is C_BLK (0.2 pF) in series with M_SW, a 12 um thin-oxide NMOS of two 6 um fingers, whose source returns to the core's ground.
+
+The switch's channel sits behind C_BLK, so its gate drive does not depend on Q1's collector voltage. The gate level is 5/7 of VCC from seven equal rppd bars on the divider header's output (1.00 V at 1.4 V, 1.14 V at 1.6 V). It keeps the thin oxide under 1.2 V, and it falls to ground in power-down with the header, so ``gain_low`` has no effect while ``en`` is low. Two thick-oxide inverters take ``gain_low``: I makes ``glb`` from VCC, and D drives the gate from the gate level. While the switch is off, M_B, a 2 um thick-oxide PMOS gated by ``gain_low``, holds its drain at 4/7 of VCC, where the reverse-biased drain junction takes about 0.1 dB less gain than a drain at ground. When ``gain_low`` rises, M_B lets go and the switch pulls its own channel to ground.
+
+Figures of the final circuit come from ``signoff sim signoff/truka.toml sparam noise model`` at the five corners with 20 mismatch samples, run on 2026-12-23 on the sources of this release, all four cores extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step at 31 GHz
+     - S21 at 31 GHz, low gain
+     - S11, low gain
+     - NF, low gain
+     - IIP3, low gain (model)
+     - S21, least, high gain
+   * - tt
+     - 9.33 dB
+     - 7.16 dB
+     - -26.2 dB
+     - 10.05 dB
+     - -5.70 dBm
+     - 13.01 dB
+   * - slow_cold
+     - 9.52 dB
+     - 5.86 dB
+     - -25.0 dB
+     - 9.35 dB
+     - -8.55 dBm
+     - 12.51 dB
+   * - slow_hot
+     - 9.06 dB
+     - 4.87 dB
+     - -25.0 dB
+     - 11.07 dB
+     - -3.68 dBm
+     - 10.83 dB
+   * - fast_hot
+     - 8.04 dB
+     - 9.67 dB
+     - -18.7 dB
+     - 9.82 dB
+     - -2.18 dBm
+     - 13.78 dB
+   * - fast_cold
+     - 8.68 dB
+     - 9.65 dB
+     - -21.2 dB
+     - 8.80 dB
+     - -7.36 dBm
+     - 13.95 dB
+
+K in the low-gain mode is at least 369 and delta at most 0.78 from 1 to 300 GHz. The step's drain and gate add about 10 fF at Q1's collector, and the high-gain mode pays for it: S21 at slow_hot is 10.83 dB against 11.88 dB before the step, the noise figure there is 6.16 dB against 5.78 dB, and the gain's mean less three sigma at slow_hot is 9.90 dB, under the project's 10 dB row, which stands in ``signoff/pending``. The plan's budget of 0.2 dB of S21 and 0.1 dB of noise figure is not met.
+
+Sizing
+~~~~~~
+
+Q1's collector is a peaked node of about 370 ohm at 36 GHz at slow_hot. 20 kohm across it costs 0.16 dB, and 4 fF of capacitance costs 2 dB at 36 GHz unless the coils are retuned. A step of 8 to 12 dB needs about 100 to 160 ohm of shunt there, and the switch's off capacitance is then the price in the high-gain mode. Ron x Coff was taken from the devices alone at 31 GHz. sg13_lv_nmos at L = 0.13 um with two fingers sharing one drain gave the least, 0.34 ps at tt with 1 V of drive, against 0.45 ps for one finger. A floating gate puts C_gd in series with C_gs (5.1 fF against 7.1 fF for 10 um with the gate grounded), and a reverse-biased drain takes another fifth off. sg13_hv_nmos gave 0.8 to 1.2 ps.
+
+Attempts on the high-gain cost, each run on the sign-off's own decks of the extracted cores with the step's elements added or drawn:
+
+1. Gate at the drop node, drain biased through a 104 kohm rppd resistor in two bars, a 20 kohm bar at the gate, Ls 0.90 nH. With ideal elements at Q1's collector a 14 um switch gave steps of 8.8 dB at slow_hot and 10.8 dB at fast_cold and cost 0.01 dB of S21, but 0.16 dB of noise figure. Drawn, the high-gain S21 at slow_hot fell to 7.5 dB at 36 GHz. The kit's rppd model puts each bar's body capacitance at its ends, about 5 fF at the drain. A compression sweep of the same circuit also showed the gain of the low-gain mode rising 2.65 dB before it compressed, because a strong input raises Q1's average current and pulls the drop node, and the gate with it, from 0.92 to 0.70 V.
+2. Gate level from the divider, drain held by M_B, no gate resistor, 12 um. S21 at slow_hot came back to 8.6 dB, and a retune of Lp1 and Ls reached 11.0 dB. The extraction then showed 6.9 fF from the drain to ground, most of it the switch's own drain strip beside its grounded source strips and the metal of the route, besides 2.3 fF of C_BLK's bottom plate.
+3. The drain strip lost its Metal2 over the sources and the route moved to Metal5, which brought the drain's coupling to ground to 4.9 fF. S21 at slow_hot was 9.3 dB before a retune. The best retune of Lp1 and Ls alone gave 11.2 dB, but it lowers the collector's impedance and with it the step, to 7.5 dB at fast_hot. Ls at 0.80 nH and Lp2 at 0.33 nH give 10.83 dB at slow_hot with a step of 8.04 dB at fast_hot.
+
+Trials of a smaller C_BLK (0.15 pF) with a 10 um switch gained 0.1 dB at slow_hot but lost 4 dB of step, and a 14 or 16 um switch gains step but no S21. What remains is the switch's own off capacitance and C_BLK's bottom plate. A 10 dB step from a shunt on this node needs them. The ways left are a collector node with more bandwidth (the flat-band retune of Lp1, Ls and Cc) or a step at a node of lower impedance with a larger switch.
+
+While the switch is off at a wake-up at 1.6 V, Q1's collector overshoots and carries the drain with it through C_BLK. With M_B at the gate level the drain reached 1.23 V over the switch's source at slow_hot. M_B now takes the tap at 4/7 of VCC and is 2 um wide, so it clamps the overshoot, and the largest thin-oxide voltage is the switch's gate level, 1.16 V at fast_cold (``powerdown`` on the schematic cores, 2026-12-23).
+
+IIP3 in the low-gain mode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan put the IIP3 of the low-gain mode at about -5.2 dBm at fast_cold, by cascade from Q1's own IIP3 and a step ahead of Q2. The model reads -8.55 dBm at slow_cold and -7.36 dBm at fast_cold, and the row stands in ``signoff/pending``. The model's devices were made linear one at a time on the parameters of the schematic run at slow_cold: with Q1 linear the low-gain IIP3 is -0.6 dBm, with Q2 linear -7.6 dBm, with Q3 linear -7.0 dBm. Q1 alone, with its second-order terms, gives -2.4 dBm, and its third-order terms alone with the other devices linear give -7.8 dBm, so Q1's own products partly cancel, and the cancellation does not survive the other devices' second-order terms. The step lowers the signal at Q2's base but not these products: on the schematic cores at slow_cold, switches of 18 and 24 um (steps of 10.7 and 12.4 dB) gave -8.66 and -8.74 dBm, against -8.60 dBm with 12 um. The high-gain mode at slow_cold reads -10.75 dBm, and with Q1 linear -7.5 dBm, so Q1 already sets half of the products there. Whether the transistors agree is open: ``make iip3-transient GAIN_MODE=1`` was not run in this release.
+
+The model
+~~~~~~~~~
+
+The model takes the step from a simulation of its elements alone at the amplifier's operating point, in both states, from Q1's collector to ground at every frequency of the model (``model/passives.py``, ``step.sp``). The step's nets are its labelled nets and every net that its devices reach through nets that the model does not carry, so the divider's unlabelled taps join it and wiring that floats does not. The model then runs once for each mode. Its S21 lies within 0.16 dB of the transistors at 31 GHz in the high-gain mode and within 0.13 dB in the low-gain mode at every corner. ``model/characterise.py`` was split by what it simulates, into ``netlist.py``, ``amplifier.py``, ``devices.py`` and ``passives.py``, and a run at tt gave the same figures before and after the split.
+
+Finding 30, the model's IIP3 against the transistor two-tone, is not closed. ``make iip3-transient`` takes several hours a corner on the extracted cores, and it was not run on this circuit in either mode. The comparison on the cores of the power-down release stands in "IIP3" above.
+
 Layout
 ------
 
@@ -795,4 +879,13 @@ Extracted headers unknown to the model
 
 Planted model fault stopping the model bench
    With Q2's emitter wired past its coil, the model bench's self-heated unit deck stopped on 'singular matrix' at slow_hot, inside gmin stepping, with Q2's base-collector junction forward biased by 0.18 V. A crash is no catch, so the fault was not caught. Every terminal of that deck is held by a source, so it now takes a plain operating point, which converges at every corner with and without the fault. The fault reads 2.0 to 2.4 dB of disagreement at every corner.
+
+Bias bars at the gain switch
+   See "Gain step". The kit's rppd model lumps a bar's body capacitance at its ends, so a 104 kohm drain bias and a 20 kohm gate resistor put about 7 fF on the switch. A small thick-oxide PMOS holds the drain, and the driver's channel lets the gate float.
+
+Gate drive from the drop node
+   See "Gain step". A strong input pulled the drop node down and the switch's gate with it, so the low-gain mode's gain rose 2.65 dB before compression. The gate level now comes from a divider on VCC.
+
+Drain overshoot at a wake-up
+   See "Gain step". Q1's collector carried the off switch's drain to 1.23 V through C_BLK. M_B holds the drain at a lower tap and clamps it.
 

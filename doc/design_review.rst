@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, case 26 from the model's check against the transistor two-tone, cases 27 to 32 from a review of the extracted release and of the plan for the power-down and gain-step modes, and cases 33 to 37 from the same review's findings on the power-down mode and the undrawn PTAT core. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
+The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, case 26 from the model's check against the transistor two-tone, cases 27 to 32 from a review of the extracted release and of the plan for the power-down and gain-step modes, cases 33 to 37 from the same review's findings on the power-down mode and the undrawn PTAT core, and cases 38 to 40 from its findings on the model's IIP3 and on the gain step. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,4 +197,19 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - serious
      - The row is at 500 ns and the aim stays at 200 ns. C_N is halved, which brings the PTAT current within 2 % 112 ns after ``en`` rises at slow_cold, and Ic1 within 2 % at 231 ns. C_B1 and C_B2 are neither held nor precharged, because the 500 ns row holds without it (design notes, "Power-down").
      - Now: the row ``wake_up`` at every corner, with each current's error printed at 200 and 500 ns.
+   * - 38
+     - The model judges the IIP3 row but read 3.7 dB above the transistor two-tone at fast_hot and 0.9 dB above it at slow_hot. Its second-order currents are quasi-static from DC sweeps, and it leaves out the junction charges that carry the 62 GHz products and Q2's base-collector charge near forward bias.
+     - moderate
+     - Not fixed in this release. The model now carries both gain modes, and its devices can be made linear one at a time, which showed that Q1 and its interaction with Q2 set the low-gain mode's products (design notes, "Gain step").
+     - Open: ``make iip3-transient`` and ``make iip3-transient GAIN_MODE=1`` at five corners, recorded beside the model's figures. Neither was run on this circuit, and the item stands in ``signoff/pending``.
+   * - 39
+     - An NMOS gain switch returned to the drop node has only 0.3 V of drive at slow_cold, so the step vanishes there, and a switch gated at VCC level sees the whole supply on thin oxide.
+     - serious
+     - The switch's channel sits behind C_BLK, biased at ground when on and held at 4/7 of VCC by a thick-oxide PMOS when off. Its gate level is 5/7 of VCC from a divider on the header's output, 1.14 V at 1.6 V, and ground in power-down. Every device gated from ``gain_low`` is thick-oxide. Ron and Coff of the switch are in the step and in the high-gain cost, which exceeds the 0.2 dB budget (design notes, "Gain step").
+     - Now: the row ``gain_step`` (8 to 12 dB at every corner), the row ``thin_oxide``, whose bench now toggles ``gain_low`` with ``en`` high and with ``en`` low, the core's row ``switch_gate`` at 1.6 V and -40 C, the row ``gain_toggle`` at tt, slow_cold and fast_hot, and the planted fault ``gain_switch_source_open``, which must fail ``gain_step``.
+   * - 40
+     - The yield budget has no room for the mode hardware: the modes' 0.2 dB takes the three-sigma gain from 10.0 to 9.8 dB.
+     - serious
+     - The gain step's off switch and drain cost 1.05 dB at slow_hot, more than the budget, and three recorded attempts did not bring it back.
+     - Now: the row ``gain_three_sigma`` reads 9.90 dB at slow_hot and stands in ``signoff/pending``. The locked row over every sample holds at 10.23 dB.
 

@@ -88,6 +88,8 @@ def report_contributions(folder):
 def measure(folder):
     result = figures(read_table(os.path.join(folder, "noise.txt")))
     report_contributions(folder)
+    low = figures(read_table(os.path.join(folder, "noise_low.txt")))
+    result["nf_low_avg_db"] = low["nf_avg_db"]
     return result
 
 

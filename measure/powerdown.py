@@ -20,13 +20,13 @@ WAKE_CHECKS_S = (200e-9, 500e-9)
 WAKE_SIGNALS = ("ic1", "ic2", "iptat", "ip1", "ip2")
 
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
-# the block whose nets the bench saves for the thin-oxide check, and its nets on the top level
-THIN_OXIDE_CELL = "ptat_core"
+# the blocks whose nets the bench saves for the thin-oxide check, by the prefix of their columns
+THIN_OXIDE_CELLS = {"ptat_core": "ptat", "cb_core": "cb"}
 GROUND_NETS = ("gnd", "0")
 
 
 def thin_oxide_devices(circuit_folder):
-    """Drain, gate and source nets of every thin-oxide MOS, which may sit only in the PTAT core."""
+    """Cell, drain, gate and source nets of every thin-oxide MOS, which may sit only in the blocks that the bench probes."""
     devices = []
     for name in sorted(os.listdir(circuit_folder)):
         if not name.endswith(".spice"):
@@ -43,30 +43,30 @@ def thin_oxide_devices(circuit_folder):
                 models = [field for field in fields if field.lower() in THIN_OXIDE]
                 if not models:
                     continue
-                if cell != THIN_OXIDE_CELL:
+                if cell not in THIN_OXIDE_CELLS:
                     raise MeasureError(f"{fields[0]} in {cell} is thin-oxide, but the bench saves only the nets of "
-                                       f"{THIN_OXIDE_CELL}")
+                                       f"{', '.join(THIN_OXIDE_CELLS)}")
                 drain, gate, source = (field.lower() for field in fields[1:4])
-                devices.append((fields[0], drain, gate, source))
+                devices.append((f"{fields[0]} in {cell}", cell, drain, gate, source))
     if not devices:
         raise MeasureError(f"no thin-oxide device found in {circuit_folder}")
     return devices
 
 
-def net_voltage(table, net):
+def net_voltage(table, cell, net):
     if net in GROUND_NETS:
         return np.zeros_like(table["time"])
-    column = f"ptat_{net}"
+    column = f"{THIN_OXIDE_CELLS[cell]}_{net}"
     if column not in table:
-        raise MeasureError(f"the bench saves no voltage of the PTAT core's net {net}")
+        raise MeasureError(f"the bench saves no voltage of {cell}'s net {net}")
     return table[column]
 
 
 def thin_oxide_stress(table, devices):
     """Largest gate-source, gate-drain and drain-source voltage of any thin-oxide device over the run."""
     worst, where = -1.0, None
-    for device, drain, gate, source in devices:
-        voltages = {name: net_voltage(table, net) for name, net in (("d", drain), ("g", gate), ("s", source))}
+    for device, cell, drain, gate, source in devices:
+        voltages = {name: net_voltage(table, cell, net) for name, net in (("d", drain), ("g", gate), ("s", source))}
         for pair in ("gs", "gd", "ds"):
             peak = float(np.max(np.abs(voltages[pair[0]] - voltages[pair[1]])))
             if peak > worst:

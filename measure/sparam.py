@@ -7,11 +7,12 @@ import numpy as np
 import skrf
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runfiles import MeasureError, main, window  # noqa: E402
+from runfiles import MeasureError, main, value_at, window  # noqa: E402
 
 BAND_HZ = (26e9, 36e9)
 STABILITY_HZ = (1e9, 80e9)
 ABOVE_HZ = (80e9, 300e9)
+STEP_HZ = 31e9
 
 
 def load(path):
@@ -70,9 +71,32 @@ def figures_above(network):
     }
 
 
+def figures_low(high, low, low_above):
+    """The low-gain mode: its step from the high-gain mode at 31 GHz, its match, and its stability up to 300 GHz."""
+    band = window(low.f, *BAND_HZ)
+    window(low.f, STABILITY_HZ[0], STABILITY_HZ[1])
+    window(low_above.f, *ABOVE_HZ)
+    high_db = 20 * np.log10(np.abs(high.s[:, 1, 0]))
+    low_db = 20 * np.log10(np.abs(low.s[:, 1, 0]))
+    k, delta = stability(low.s)
+    k_above, delta_above = stability(low_above.s)
+    return {
+        "gain_step_db": value_at(high.f, high_db, STEP_HZ) - value_at(low.f, low_db, STEP_HZ),
+        "s21_low_31ghz_db": value_at(low.f, low_db, STEP_HZ),
+        "s21_low_min_db": float(low_db[band].min()),
+        "s11_low_max_db": float(20 * np.log10(np.abs(low.s[band, 0, 0])).max()),
+        "s22_low_max_db": float(20 * np.log10(np.abs(low.s[band, 1, 1])).max()),
+        "k_low_min": float(min(k.min(), k_above.min())),
+        "delta_low_max": float(max(delta.max(), delta_above.max())),
+    }
+
+
 def measure(folder):
-    return {**figures(load(os.path.join(folder, "sparam.s2p"))),
-            **figures_above(load(os.path.join(folder, "sparam_above.s2p")))}
+    high = load(os.path.join(folder, "sparam.s2p"))
+    low = load(os.path.join(folder, "sparam_low.s2p"))
+    return {**figures(high),
+            **figures_above(load(os.path.join(folder, "sparam_above.s2p"))),
+            **figures_low(high, low, load(os.path.join(folder, "sparam_low_above.s2p")))}
 
 
 if __name__ == "__main__":

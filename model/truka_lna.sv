@@ -30,10 +30,12 @@ module truka_lna;
   localparam int COIL_LP2 = TEMPERATURE_K + 9;
   localparam int SCALARS = TEMPERATURE_K + 10;
 
-  // tables: each device's unit Y-matrix to ground (base, collector, emitter), the passives of the cores, the bias network
+  // tables: each device's unit Y-matrix to ground (base, collector, emitter), the passives of the cores, the bias network,
+  // the gain step
   localparam int PASSIVES = 16;
   localparam int Y_DEVICE = 0, PASSIVE = 9 * DEVICES, Z_VB1 = PASSIVE + PASSIVES, Z_VB2 = Z_VB1 + 1;
-  localparam int TABLES = Z_VB2 + 1;
+  localparam int Y_STEP = Z_VB2 + 1;
+  localparam int TABLES = Y_STEP + 1;
 
   string parameter_file, sweep_file;
   real scalar_value [0:SCALARS-1];
@@ -91,6 +93,7 @@ module truka_lna;
   function automatic int table_index(string name);
     if (name == "z_vb1") return Z_VB1;
     if (name == "z_vb2") return Z_VB2;
+    if (name == "y_step") return Y_STEP;
     if (passive_index(name) >= 0) return PASSIVE + passive_index(name);
     return -1;
   endfunction
@@ -254,6 +257,9 @@ module truka_lna;
     stamp_admittance(VB1, 0, cinv(table_value[Z_VB1][row]));
     stamp_admittance(VB2, 0, cinv(table_value[Z_VB2][row]));
 
+    // the gain step at Q1's collector, in the mode of the parameter file
+    stamp_admittance(COL, 0, table_value[Y_STEP][row]);
+
     // devices, each a group of equal units with its substrate on ground
     for (int d = 0; d < DEVICES; d++)
       for (int to = 1; to <= 3; to++)
@@ -294,6 +300,7 @@ module truka_lna;
       total += 4.0 * BOLTZMANN * ambient * re_of(table_value[PASSIVE + p][row]) * cabs2(csub(z[passive_a[p]], z[passive_b[p]]));
     total += 4.0 * BOLTZMANN * ambient * re_of(cinv(table_value[Z_VB1][row])) * cabs2(z[VB1]);
     total += 4.0 * BOLTZMANN * ambient * re_of(cinv(table_value[Z_VB2][row])) * cabs2(z[VB2]);
+    total += 4.0 * BOLTZMANN * ambient * re_of(table_value[Y_STEP][row]) * cabs2(z[COL]);
 
     // shot noise of each device and the thermal noise of its base resistance
     for (int d = 0; d < DEVICES; d++) begin

@@ -14,7 +14,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 def run_script(script, tmp_path, files, log="clean_run.log", temperature="27"):
     """Lay case files out as a run folder, run one script on it, and parse its figures."""
-    for case, name in files.items():
+    for case, name in (files.items() if isinstance(files, dict) else files):
         shutil.copy(os.path.join(CASES, case), tmp_path / name)
     if log:
         shutil.copy(os.path.join(CASES, log), tmp_path / "run.log")
@@ -40,8 +40,19 @@ def run_deck(tmp_path, name, deck):
 
 
 # sparam
+LOW_MODE = {"step_of_10db_two_port.s2p": "sparam_low.s2p", "stable_above_80ghz.s2p": "sparam_low_above.s2p"}
+
+
+def sparam_files(high, above="stable_above_80ghz.s2p", low=None):
+    """Case files for both gain modes, as (case, name) pairs: the high-gain sweeps and, unless given, a low-gain mode 10 dB down."""
+    files = list((low if low is not None else LOW_MODE).items()) + [(high, "sparam.s2p")]
+    if above:
+        files.append((above, "sparam_above.s2p"))
+    return files
+
+
 def test_sparam_known_two_port(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p"))
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(9.5424, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-13.979, abs=1e-3)
@@ -54,9 +65,36 @@ def test_sparam_known_two_port(tmp_path):
     assert figures["s22_max_above_80ghz_db"] == pytest.approx(-10.458, abs=1e-3)
 
 
+def test_sparam_low_gain_mode(tmp_path):
+    code, figures = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p"))
+    assert code == 0
+    assert figures["gain_step_db"] == pytest.approx(10.0, abs=1e-4)
+    assert figures["s21_low_31ghz_db"] == pytest.approx(-0.4576, abs=1e-3)
+    assert figures["s11_low_max_db"] == pytest.approx(-13.979, abs=1e-3)
+    assert figures["s22_low_max_db"] == pytest.approx(-10.458, abs=1e-3)
+    # the low-gain mode's K takes the 300 GHz sweep as well as the 80 GHz one
+    assert figures["k_low_min"] == pytest.approx(2.927, abs=1e-3)
+    assert figures["delta_low_max"] == pytest.approx(0.09, abs=1e-6)
+
+
+def test_sparam_low_gain_stability_above_80ghz(tmp_path):
+    low = {"step_of_10db_two_port.s2p": "sparam_low.s2p", "unstable_at_300ghz.s2p": "sparam_low_above.s2p"}
+    code, figures = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p", low=low))
+    assert code == 0
+    assert figures["k_low_min"] == pytest.approx(-0.024667, abs=1e-5)
+    assert figures["k_min_above_80ghz"] == pytest.approx(2.927, abs=1e-3)
+
+
+def test_sparam_low_gain_mode_alone(tmp_path):
+    low = {"stable_two_port.s2p": "sparam_low.s2p", "stable_above_80ghz.s2p": "sparam_low_above.s2p"}
+    code, figures = run_script("sparam.py", tmp_path, sparam_files("step_of_10db_two_port.s2p", low=low))
+    assert code == 0
+    assert figures["gain_step_db"] == pytest.approx(-10.0, abs=1e-4)
+    assert figures["k_low_min"] == pytest.approx(2.927, abs=1e-3)
+
+
 def test_sparam_k_above_80ghz_at_the_last_point(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p",
-                                                       "unstable_at_300ghz.s2p": "sparam_above.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p", "unstable_at_300ghz.s2p"))
     assert code == 0
     assert figures["k_min"] == pytest.approx(2.927, abs=1e-3)
     assert figures["s22_max_above_80ghz_db"] == pytest.approx(1.5836, abs=1e-3)
@@ -64,7 +102,7 @@ def test_sparam_k_above_80ghz_at_the_last_point(tmp_path):
 
 
 def test_sparam_swapped_ports_are_seen(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, {"swapped_ports.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, sparam_files("swapped_ports.s2p"))
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(-26.021, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-10.458, abs=1e-3)
@@ -73,7 +111,7 @@ def test_sparam_swapped_ports_are_seen(tmp_path):
 
 @pytest.mark.parametrize("case", ["gain_low_at_band_start.s2p", "gain_low_at_band_end.s2p"])
 def test_sparam_worst_in_band_either_order(tmp_path, case):
-    code, figures = run_script("sparam.py", tmp_path, {case: "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, sparam_files(case))
     assert code == 0
     assert figures["s21_min_db"] == pytest.approx(6.0206, abs=1e-3)
     assert figures["s21_max_db"] == pytest.approx(12.0412, abs=1e-3)
@@ -84,7 +122,7 @@ def test_sparam_worst_in_band_either_order(tmp_path, case):
 
 
 def test_sparam_k_at_the_last_point(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, {"unstable_at_80ghz.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"})
+    code, figures = run_script("sparam.py", tmp_path, sparam_files("unstable_at_80ghz.s2p"))
     assert code == 0
     assert figures["k_min"] == pytest.approx(0.87533, abs=1e-4)
     assert figures["delta_max"] == pytest.approx(0.84, abs=1e-6)
@@ -92,7 +130,13 @@ def test_sparam_k_at_the_last_point(tmp_path):
 
 @pytest.mark.parametrize("files", [{}, {"garbled.s2p": "sparam.s2p"}, {"short_sweep.s2p": "sparam.s2p"},
                                    {"stable_two_port.s2p": "sparam.s2p"},
-                                   {"stable_two_port.s2p": "sparam.s2p", "garbled.s2p": "sparam_above.s2p"}])
+                                   {"stable_two_port.s2p": "sparam.s2p", "garbled.s2p": "sparam_above.s2p"},
+                                   {"stable_two_port.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"},
+                                   sparam_files("stable_two_port.s2p", low={"garbled.s2p": "sparam_low.s2p",
+                                                                            "stable_above_80ghz.s2p": "sparam_low_above.s2p"}),
+                                   sparam_files("stable_two_port.s2p", low={"step_of_10db_two_port.s2p": "sparam_low.s2p"}),
+                                   sparam_files("stable_two_port.s2p", low={"short_sweep.s2p": "sparam_low.s2p",
+                                                                            "stable_above_80ghz.s2p": "sparam_low_above.s2p"})])
 def test_sparam_fails_without_good_data(tmp_path, files):
     code, figures = run_script("sparam.py", tmp_path, files)
     assert code != 0
@@ -100,24 +144,31 @@ def test_sparam_fails_without_good_data(tmp_path, files):
 
 
 def test_sparam_fails_on_stalled_log(tmp_path):
-    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"}, log="stalled_run.log")
+    code, _ = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p"), log="stalled_run.log")
     assert code != 0
 
 
 def test_sparam_fails_without_log(tmp_path):
-    code, _ = run_script("sparam.py", tmp_path, {"stable_two_port.s2p": "sparam.s2p", "stable_above_80ghz.s2p": "sparam_above.s2p"}, log=None)
+    code, _ = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p"), log=None)
     assert code != 0
 
 
 # noise
-def noise_files(case):
-    return {case: "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"}
+def noise_files(case, low="noise_factor_two.txt"):
+    return [(case, "noise.txt"), ("noise_devices_rawfile.txt", "noise_devices.raw"), (low, "noise_low.txt")]
 
 
 def test_noise_flat_factor_two(tmp_path):
     code, figures = run_script("noise.py", tmp_path, noise_files("noise_factor_two.txt"))
     assert code == 0
     assert figures["nf_avg_db"] == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_low_gain_mode_apart(tmp_path):
+    code, figures = run_script("noise.py", tmp_path, noise_files("noise_factor_two.txt", low="noise_factor_ramp.txt"))
+    assert code == 0
+    assert figures["nf_avg_db"] == pytest.approx(3.0103, abs=1e-3)
+    assert figures["nf_low_avg_db"] == pytest.approx(4.7712, abs=1e-3)
 
 
 def test_noise_averages_the_factor_in_band(tmp_path):
@@ -143,6 +194,9 @@ def test_noise_names_the_largest_device(tmp_path):
     {"noise_factor_two.txt": "noise.txt"},
     {"garbled.s2p": "noise.txt", "noise_devices_rawfile.txt": "noise_devices.raw"},
     {"noise_factor_two.txt": "noise.txt", "garbled.s2p": "noise_devices.raw"},
+    noise_files("noise_factor_two.txt", low="garbled.s2p"),
+    noise_files("noise_factor_two.txt", low="noise_silent.txt"),
+    noise_files("noise_factor_two.txt")[:2],
 ])
 def test_noise_fails_without_good_data(tmp_path, files):
     code, figures = run_script("noise.py", tmp_path, files)
@@ -150,17 +204,18 @@ def test_noise_fails_without_good_data(tmp_path, files):
     assert "nf_avg_db" not in figures
 
 
-@pytest.mark.parametrize("temperature, expected_db", [
-    ("16.85", 10 * np.log10(4)),
-    ("125", 10 * np.log10(1 + 3 * 398.15 / 290)),
+@pytest.mark.parametrize("temperature, expected_db, expected_low_db", [
+    ("16.85", 10 * np.log10(4), 10.0),
+    ("125", 10 * np.log10(1 + 3 * 398.15 / 290), 10 * np.log10(1 + 9 * 398.15 / 290)),
 ])
-def test_noise_of_a_pad_through_ngspice(tmp_path, temperature, expected_db):
+def test_noise_of_a_pad_through_ngspice(tmp_path, temperature, expected_db, expected_low_db):
     # A matched pad of loss L at T has F = 1 + (L - 1) T / 290 K, whatever the source's own temperature.
     deck = open(os.path.join(CASES, "pad_noise.sp")).read().replace(".temp 16.85", f".temp {temperature}")
     run_deck(tmp_path, "pad_noise.sp", deck)
     code, figures = run_script("noise.py", tmp_path, {}, log=None)
     assert code == 0
     assert figures["nf_avg_db"] == pytest.approx(expected_db, abs=1e-3)
+    assert figures["nf_low_avg_db"] == pytest.approx(expected_low_db, abs=1e-3)
 
 
 # startup
@@ -322,11 +377,19 @@ def test_powerdown_rc_through_ngspice(tmp_path, taus):
     [("let ic1 = 1 + 0 * time", "let ic1 = 0 * time")],
     [("wrdata powerdown_live.txt", "wrdata elsewhere.txt")],
     [("let ptat_sd = 0 * time\n", ""), (" ptat_sd ", " ")],
-], ids=["cut run", "dead live run", "no live run", "core net missing"])
+    [("let cb_swg = v(gate)\n", ""), (" cb_swg\n", "\n")],
+], ids=["cut run", "dead live run", "no live run", "core net missing", "switch net missing"])
 def test_powerdown_fails_without_good_data(tmp_path, replace):
     code, figures = run_powerdown_deck(tmp_path, replace)
     assert code != 0
     assert "wake_error_500ns_pct" not in figures
+
+
+def test_powerdown_thin_oxide_in_the_input_core(tmp_path):
+    code, figures = run_powerdown_deck(tmp_path, [("gate_peak=1.1", "gate_peak=1.45")])
+    assert code == 0
+    assert figures["thin_oxide_max_v"] == pytest.approx(1.45, abs=1e-9)
+    assert "XMsw in cb_core vgs" in run_script.output or "XMsw in cb_core vgd" in run_script.output
 
 
 def test_powerdown_thin_oxide_outside_the_core_fails(tmp_path):
@@ -336,7 +399,8 @@ def test_powerdown_thin_oxide_outside_the_core_fails(tmp_path):
     with pytest.raises(powerdown.MeasureError, match="thin-oxide"):
         powerdown.thin_oxide_devices(str(tmp_path))
     devices = powerdown.thin_oxide_devices(os.path.join(ROOT, "circuit"))
-    assert ("XMA", "nb", "pg", "vsw") in devices
+    assert ("XMA in ptat_core", "ptat_core", "nb", "pg", "vsw") in devices
+    assert ("XMsw in cb_core", "cb_core", "swd", "swg", "gnd") in devices
 
 
 def test_dc_replicas_match_the_mirror_emitter_resistors():
@@ -352,3 +416,150 @@ def test_dc_replicas_match_the_mirror_emitter_resistors():
     deck = os.path.join(ROOT, "benches", "dc.sp")
     assert geometry(deck, "Xreplica1") == geometry(mirror, "XRE1")
     assert geometry(deck, "Xreplica2") == geometry(mirror, "XRE2a")
+
+
+# gain_toggle
+def run_toggle_deck(tmp_path, replace=()):
+    deck = open(os.path.join(CASES, "gain_toggle_tone.sp")).read()
+    for old, new in replace:
+        assert old in deck
+        deck = deck.replace(old, new)
+    run_deck(tmp_path, "gain_toggle_tone.sp", deck)
+    return run_script("gain_toggle.py", tmp_path, {}, log=None)
+
+
+def test_gain_toggle_known_envelope_through_ngspice(tmp_path):
+    code, figures = run_toggle_deck(tmp_path)
+    assert code == 0
+    # closed-form settling plus half of the 10-period envelope window
+    lag_ns = 0.5 * 10 / 31
+    assert figures["toggle_to_low_ns"] == pytest.approx(10 * np.log(17.721) + lag_ns, abs=0.05)
+    assert figures["toggle_to_high_ns"] == pytest.approx(5 * np.log(6.2877) + lag_ns, abs=0.05)
+    assert figures["toggle_settle_ns"] == figures["toggle_to_low_ns"]
+    assert figures["toggle_step_db"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_gain_toggle_slowest_return(tmp_path):
+    code, figures = run_toggle_deck(tmp_path, [("tau_low=10n tau_high=5n", "tau_low=5n tau_high=12n")])
+    assert code == 0
+    assert figures["toggle_settle_ns"] == figures["toggle_to_high_ns"]
+    assert figures["toggle_to_high_ns"] == pytest.approx(12 * np.log(6.2877) + 0.5 * 10 / 31, abs=0.05)
+
+
+@pytest.mark.parametrize("replace", [
+    [("tau_low=10n", "tau_low=60n")],
+    [("1.5 135n 1.5 135.1n 0", "0 135n 0 135.1n 0")],
+    [("Bout out 0 v = 0.1 *", "Bout out 0 v = 0 *")],
+    [("low=0.316228", "low=0.9")],
+    [("wrdata gain_toggle.txt", "wrdata elsewhere.txt")],
+    [("tran 1.00806p 260n 0 1.00806p", "tran 1.00806p 240n 0 1.00806p")],
+], ids=["not settled", "no toggle", "no tone", "no step", "no data", "cut run"])
+def test_gain_toggle_fails_without_good_data(tmp_path, replace):
+    code, figures = run_toggle_deck(tmp_path, replace)
+    assert code != 0
+    assert "toggle_settle_ns" not in figures
+
+
+# p1db
+def run_p1db_deck(tmp_path, replace=()):
+    """Put the cubic under the bench's own sweep and run it through ngspice and the script."""
+    bench = open(os.path.join(ROOT, "benches", "p1db.sp")).read()
+    control = bench[bench.index(".control"):bench.index(".endc") + len(".endc")]
+    deck = open(os.path.join(CASES, "p1db_cubic.sp")).read()
+    for old, new in replace:
+        assert old in deck
+        deck = deck.replace(old, new)
+    assert deck.endswith("\n.end\n")
+    run_deck(tmp_path, "p1db_cubic.sp", deck[:-len(".end\n")] + control + "\n.end\n")
+    return run_script("p1db.py", tmp_path, {}, log=None)
+
+
+def cubic_p1db_dbm(a1, a3):
+    return 10 * np.log10(4 / 3 * a1 / a3 * (1 - 10 ** (-1 / 20)) / (8 * 50) / 1e-3)
+
+
+def test_p1db_of_a_known_cubic_through_ngspice(tmp_path):
+    code, figures = run_p1db_deck(tmp_path)
+    assert code == 0
+    assert figures["p1db_dbm"] == pytest.approx(cubic_p1db_dbm(3, 100), abs=0.02)
+    assert figures["p1db_low_dbm"] == pytest.approx(cubic_p1db_dbm(1, 10), abs=0.02)
+    assert figures["small_signal_gain_db"] == pytest.approx(20 * np.log10(6), abs=0.005)
+    assert figures["small_signal_gain_low_db"] == pytest.approx(20 * np.log10(2), abs=0.005)
+    assert figures["expansion_db"] == pytest.approx(0, abs=0.005)
+    assert figures["expansion_low_db"] == pytest.approx(0, abs=0.005)
+
+
+@pytest.mark.parametrize("replace", [
+    [("(v(gain_low) > 0.75 ? 10 : 100)", "0")],
+    [("(v(gain_low) > 0.75 ? 10 : 100)", "(v(gain_low) > 0.75 ? 0 : 100)")],
+], ids=["linear", "low gain linear"])
+def test_p1db_fails_without_compression(tmp_path, capsys, replace):
+    code, figures = run_p1db_deck(tmp_path, replace)
+    assert code != 0
+    assert "p1db_dbm" not in figures and "p1db_low_dbm" not in figures
+    assert "never by 1 dB" in capsys.readouterr().out
+
+
+def write_sweep(path, gains_db, pins=(-50, -45, -40, -35, -30, -25, -20, -15), drift_db=0.0):
+    """Write a sweep of both modes with the given gains at each input power."""
+    rows = []
+    for mode in (0, 1):
+        for pin, gain in zip(pins, gains_db):
+            source = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
+            out = source / 2 * 10 ** (gain / 20)
+            rows.append((mode, pin, source, out, out * 10 ** (-drift_db / 20)))
+    np.savetxt(path, rows, header="gain_low pin_dbm source_v out_v out_before_v", comments="", fmt="%.9g")
+
+
+def crossing_from_20_to_15_dbm():
+    # 0.5 and 1.5 dB of compression at -20 and -15 dBm: a ratio of 0.94406 and 0.84140 against 10 and 31.623 uW
+    ratio_20, ratio_15, target = 10 ** (-0.5 / 20), 10 ** (-1.5 / 20), 10 ** (-1 / 20)
+    crossing_mw = 10 ** -2 + (ratio_20 - target) * (10 ** -1.5 - 10 ** -2) / (ratio_20 - ratio_15)
+    return 10 * np.log10(crossing_mw)
+
+
+def test_p1db_interpolates_between_points(tmp_path):
+    write_sweep(tmp_path / "p1db.txt", (12, 12, 12, 12, 11.9, 11.7, 11.5, 10.5))
+    code, figures = run_script("p1db.py", tmp_path, {})
+    assert code == 0
+    assert figures["p1db_dbm"] == pytest.approx(crossing_from_20_to_15_dbm(), abs=1e-4)
+    assert figures["small_signal_gain_db"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["expansion_db"] == 0
+
+
+def test_p1db_measures_from_the_small_signal_gain_past_expansion(tmp_path):
+    # 1 dB of expansion at -30 dBm, then the same fall through 11.5 and 10.5 dB as above
+    write_sweep(tmp_path / "p1db.txt", (12, 12, 12, 12.5, 13, 12.5, 11.5, 10.5))
+    code, figures = run_script("p1db.py", tmp_path, {})
+    assert code == 0
+    assert figures["expansion_db"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["expansion_low_db"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["p1db_dbm"] == pytest.approx(crossing_from_20_to_15_dbm(), abs=1e-4)
+
+
+@pytest.mark.parametrize("gains_db, drift_db, message", [
+    ((12, 12.1, 12.2, 12.2, 12, 11.5, 11, 10), 0.0, "no flat small-signal gain"),
+    ((12, 12, 12, 11.9, 11.7, 11.5, 11.3, 11.2), 0.0, "never by 1 dB"),
+    ((12, 12, 12, 12, 11.9, 11.7, 11.5, 10.5), 0.05, "still moves"),
+], ids=["expanding", "short of 1 dB", "unsettled"])
+def test_p1db_fails_on_a_bad_sweep(tmp_path, capsys, gains_db, drift_db, message):
+    write_sweep(tmp_path / "p1db.txt", gains_db, drift_db=drift_db)
+    code, figures = run_script("p1db.py", tmp_path, {})
+    assert code != 0
+    assert not figures
+    assert message in capsys.readouterr().out
+
+
+def test_p1db_fails_on_too_few_points(tmp_path, capsys):
+    write_sweep(tmp_path / "p1db.txt", (12, 12, 10), pins=(-50, -45, -40))
+    code, figures = run_script("p1db.py", tmp_path, {})
+    assert code != 0
+    assert not figures
+    assert "too few" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("files", [{}, {"garbled.s2p": "p1db.txt"}], ids=["missing", "garbled"])
+def test_p1db_fails_without_good_data(tmp_path, files):
+    code, figures = run_script("p1db.py", tmp_path, files)
+    assert code != 0
+    assert not figures

@@ -11,7 +11,9 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-import characterise  # noqa: E402
+import devices  # noqa: E402
+import netlist  # noqa: E402
+import passives  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 NETWORK = os.path.join(ROOT, "model", "network.sv")
@@ -91,14 +93,14 @@ def test_fit_returns_known_polynomial():
     vbe = np.arange(centre - 0.02, centre + 0.02 + 1e-9, 0.5e-3)
     offset = vbe - centre
     current = 1e-4 + 3e-3 * offset + 0.05 * offset ** 2 + 0.4 * offset ** 3 - 2.0 * offset ** 4
-    coefficients = characterise.fit_polynomial(vbe, current, centre)
+    coefficients = devices.fit_polynomial(vbe, current, centre)
     assert coefficients == pytest.approx((1e-4, 3e-3, 0.05, 0.4), rel=1e-6)
 
 
 def test_fit_fails_on_too_few_points():
     vbe = np.array([0.79, 0.80, 0.81])
-    with pytest.raises(characterise.ModelError):
-        characterise.fit_polynomial(vbe, vbe ** 2, 0.8)
+    with pytest.raises(netlist.ModelError):
+        devices.fit_polynomial(vbe, vbe ** 2, 0.8)
 
 
 @pytest.fixture(scope="module")
@@ -134,43 +136,44 @@ def test_model_fails_on_bad_parameters(model_program, tmp_path, text):
 
 
 def test_core_contents_fails_on_unknown_element(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1\n"
-                       "X1 col base rfin gnd npn13g2 nx=1\nL1 col gnd 1n\n.ends\n"
-                       ".subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2\n.ends\n")
-    with pytest.raises(characterise.ModelError, match="does not know"):
-        characterise.core_contents(characterise.read_subcircuits(str(netlist)))
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1\n"
+                    "X1 col base rfin gnd npn13g2 nx=1\nL1 col gnd 1n\n.ends\n"
+                    ".subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2\n.ends\n")
+    with pytest.raises(netlist.ModelError, match="does not know"):
+        netlist.core_contents(netlist.read_subcircuits(str(path)))
 
 
 def test_core_contents_fails_on_missing_passive(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1\n"
-                       "X1 col base rfin gnd npn13g2 nx=1\n.ends\n"
-                       ".subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2\n"
-                       "X2 mid base2 e2 gnd npn13g2 nx=1\nX3 col3 base3 mid gnd npn13g2 nx=1\n.ends\n")
-    with pytest.raises(characterise.ModelError, match="lacks the passives"):
-        characterise.core_contents(characterise.read_subcircuits(str(netlist)))
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1\n"
+                    "X1 col base rfin gnd npn13g2 nx=1\n.ends\n"
+                    ".subckt cascode_core ls2 e2 col3 lp2 rfout vb2 vcc gnd gnd_b3 gnd_dec2\n"
+                    "X2 mid base2 e2 gnd npn13g2 nx=1\nX3 col3 base3 mid gnd npn13g2 nx=1\n.ends\n")
+    with pytest.raises(netlist.ModelError, match="lacks the passives"):
+        netlist.core_contents(netlist.read_subcircuits(str(path)))
 
 
 def test_core_contents_counts_units_and_wiring():
-    netlist = os.path.join(ROOT, "circuit")
+    circuit = os.path.join(ROOT, "circuit")
     cells = {}
     for core in ("cb_core", "cascode_core"):
-        cells.update(characterise.read_subcircuits(os.path.join(netlist, f"{core}.spice")))
-    units, passives, headers, wires = characterise.core_contents(cells)
+        cells.update(netlist.read_subcircuits(os.path.join(circuit, f"{core}.spice")))
+    units, passives, headers, wires, step = netlist.core_contents(cells)
     assert units == {"q1": 6, "q2": 8, "q3": 8}
-    assert len(passives) == len(characterise.PASSIVES)
+    assert len(step) == 14
+    assert len(passives) == len(netlist.PASSIVES)
     assert {name: len(parts) for name, parts in headers.items()} == {"r_drop": 1, "r_b3": 1}
     assert wires == []
 
 
 def test_spice_numbers():
-    assert characterise.spice_number("4.17438e-15") == pytest.approx(4.17438e-15)
-    assert characterise.spice_number("20p") == pytest.approx(20e-12)
-    assert characterise.spice_number("1.2e-09") == pytest.approx(1.2e-9)
-    assert characterise.spice_number("2meg") == pytest.approx(2e6)
-    with pytest.raises(characterise.ModelError):
-        characterise.spice_number("abc")
+    assert netlist.spice_number("4.17438e-15") == pytest.approx(4.17438e-15)
+    assert netlist.spice_number("20p") == pytest.approx(20e-12)
+    assert netlist.spice_number("1.2e-09") == pytest.approx(1.2e-9)
+    assert netlist.spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(netlist.ModelError):
+        netlist.spice_number("abc")
 
 
 def extracted_cores(tmp_path, extra_cb="", extra_cascode=""):
@@ -183,13 +186,13 @@ def extracted_cores(tmp_path, extra_cb="", extra_cascode=""):
     text = text.replace("XMdrop feed1 enb vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50",
                         f"X0 feed1 enb vcc vcc {finger}\nX1 vcc enb feed1 vcc {finger}\n{extra_cb}")
     text = text.replace("XRh1 ", f"XRdummy gnd gnd gnd rppd w=0.5u l=120u b=0\n{extra_cascode}XRh1 ")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(text)
-    return characterise.read_subcircuits(str(netlist))
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return netlist.read_subcircuits(str(path))
 
 
 def test_core_contents_takes_extracted_fingers(tmp_path):
-    units, passives, headers, wires = characterise.core_contents(extracted_cores(tmp_path))
+    units, passives, headers, wires, step = netlist.core_contents(extracted_cores(tmp_path))
     assert [nets for _, nets, _ in headers["r_drop"]] == [["feed1", "enb", "vcc", "vcc"], ["vcc", "enb", "feed1", "vcc"]]
     assert len(headers["r_b3"]) == 1
 
@@ -198,15 +201,26 @@ def test_core_contents_takes_extracted_fingers(tmp_path):
     ("X2 drop enb vcc vcc sg13_hv_pmos w=1u l=0.4u\n", "", "does not place"),
     ("", "XRextra base3 hold13 gnd rppd w=0.5u l=120u b=0\n", "14 bars"),
     ("", "XMextra hold13 en gnd gnd sg13_hv_nmos w=1u l=0.45u\n", "3 switches"),
-], ids=["header on the wrong net", "extra hold bar", "extra hold switch"])
+    ("XMturned swg swd gnd gnd sg13_lv_nmos w=1u l=0.13u\n", "", "not on its switch's nets"),
+    ("XCextra col swd cap_cmim w=11.5u l=11.5u\n", "", "2 DC blocks"),
+    ("XMthin drop col gnd gnd sg13_lv_nmos w=1u l=0.13u\n", "", "does not know"),
+], ids=["header on the wrong net", "extra hold bar", "extra hold switch", "switch turned", "second block",
+        "thin-oxide device off the step"])
 def test_core_contents_fails_on_unplaced_switch_parts(tmp_path, extra_cb, extra_cascode, message):
-    with pytest.raises(characterise.ModelError, match=message):
-        characterise.core_contents(extracted_cores(tmp_path, extra_cb, extra_cascode))
+    with pytest.raises(netlist.ModelError, match=message):
+        netlist.core_contents(extracted_cores(tmp_path, extra_cb, extra_cascode))
+
+
+def test_core_contents_fails_without_the_step_switch(tmp_path):
+    cells = extracted_cores(tmp_path)
+    cells["cb_core"]["lines"] = [fields for fields in cells["cb_core"]["lines"] if fields[0] != "XMsw"]
+    with pytest.raises(netlist.ModelError, match="0 switch fingers"):
+        netlist.core_contents(cells)
 
 
 def test_wire_loads_fold_control_and_hold_nets():
     wires = [("cb_core", "feed1", "gnd", 1e-15), ("cascode_core", "hold4", "base3", 2e-15),
              ("cascode_core", "feed3", "vcc", 3e-15), ("cascode_core", "enb", "base3", 4e-15)]
     loads = [("ip1", 2e-15), ("col", 5e-15), ("en", 5e-15)]
-    assert characterise.wire_loads(wires, loads) == [("vcc", "gnd", 1e-15), ("gnd", "base3", 4e-15),
-                                                    ("col", "gnd", 5e-15)]
+    assert passives.wire_loads(wires, loads) == [("vcc", "gnd", 1e-15), ("gnd", "base3", 4e-15),
+                                                 ("col", "gnd", 5e-15)]

@@ -3,8 +3,8 @@ Power-down script on RC waveforms
 * 13.534 % at 200 ns and 0.6738 % at 500 ns for 100 ns, 1.8316 % and 4.54e-3 % for 50 ns.
 * The supply draws 1.6 V / 200 kohm = 8 uA with en low.
 * vsw steps to 1.3 V at 4 us while every other PTAT core net stays at ground, so the largest thin-oxide
-* voltage is 1.3 V.
-.param tau_ic1=100n tau_ic2=50n tau_ptat=50n
+* voltage is 1.3 V. The input core's switch gate steps to GATE_PEAK at 5 us over its grounded drain.
+.param tau_ic1=100n tau_ic2=50n tau_ptat=50n gate_peak=1.1
 
 * supply and its off current
 Vsupply vcc 0 1.6
@@ -21,6 +21,9 @@ Cptat n_ptat 0 {tau_ptat/1k}
 
 * the switched rail
 Vrail rail 0 pwl(0 0 4u 0 4.0001u 1.3)
+
+* the gain switch's gate
+Vgate gate 0 pwl(0 0 5u 0 5.0001u {gate_peak} 5.5u {gate_peak} 5.5001u 0)
 
 .control
 set num_threads=1
@@ -42,7 +45,9 @@ let ptat_su = 0 * time
 let ptat_sd = 0 * time
 let ptat_ip1 = 0 * time
 let ptat_ip2 = 0 * time
-wrdata powerdown_cycle.txt isupply ic1 ic2 ip1 ip2 iptat vce_q1 vce_q3 ptat_vsw ptat_pg ptat_nb ptat_su ptat_sd ptat_ip1 ptat_ip2
+let cb_swd = 0 * time
+let cb_swg = v(gate)
+wrdata powerdown_cycle.txt isupply ic1 ic2 ip1 ip2 iptat vce_q1 vce_q3 ptat_vsw ptat_pg ptat_nb ptat_su ptat_sd ptat_ip1 ptat_ip2 cb_swd cb_swg
 let ic1 = 1 + 0 * time
 let ic2 = 1 + 0 * time
 let iptat = 1 + 0 * time

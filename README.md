@@ -1,6 +1,6 @@
 # Truka
 
-Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets an input resistance of about 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges. An enable input, `en`, powers the amplifier down to about 2 µA and wakes it to within 2 % of its bias in 500 ns.
+Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets an input resistance of about 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges. An enable input, `en`, powers the amplifier down to about 2 µA and wakes it to within 2 % of its bias in 500 ns, and a second input, `gain_low`, takes 8 to 9.5 dB off the gain ahead of Q2 for strong signals.
 
 ```
           VCC ─────┬──────────────────────────┬─────────────┬──────────────┐
@@ -9,8 +9,9 @@ Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transce
                    │                          │          (R_b3, C_b3)   │ ip1  │ ip2
                Lp1 + R1                       Q3 ─────────┘             │      │
                    │                          │                       bias_mirror
-RFIN ──┬─ Q1 (CB) ─┴─ col ── Ls ── Cc ── Q2 (CE)    Cout ── RFOUT      │ vb1  │ vb2
-       │    │                             │                            │      │
+RFIN ──┬─ Q1 (CB) ─┼─ col ── Ls ── Cc ── Q2 (CE)    Cout ── RFOUT      │ vb1  │ vb2
+       │    │      │                      │                            │      │
+       │    │ C_BLK, M_SW ◄── GAIN_LOW    │                            │      │
        Le   vb1 (R_iso1, C_b1) ◄──────────┼────────────────────────────┘      │
        │                                 L_E2, vb2 (R_iso2) ◄─────────────────┘
       GND
@@ -22,12 +23,13 @@ RFIN ──┬─ Q1 (CB) ─┴─ col ── Ls ── Cc ── Q2 (CE)    Co
 | `rfout` | output through Cout, AC-coupled inside the amplifier |
 | `vcc`, `gnd` | supply, 1.4 to 1.6 V, and ground |
 | `en` | high (at least VCC − 0.15 V) runs the amplifier, low (at most 0.15 V) powers it down; thick-oxide gates only |
+| `gain_low` | high (at least VCC − 0.15 V) takes about 10 dB off the gain ahead of Q2, low (at most 0.15 V) gives the full gain; no effect while `en` is low; thick-oxide gates only |
 
-The subcircuit is `truka_lna rfin rfout vcc gnd en` in `circuit/truka_lna.spice`. The testbenches drive `en` through 1 kΩ from the supply's own level, with 100 ps edges where it switches.
+The subcircuit is `truka_lna rfin rfout vcc gnd en gain_low` in `circuit/truka_lna.spice`. The testbenches drive `en` and `gain_low` through 1 kΩ from the supply's own level or from ground, with 100 ps edges where they switch.
 
 ## Results
 
-The table gives the run `signoff run signoff/truka.toml` of 2026-12-23 (signoff 1.6c) on the sources of this release, which ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure with its source, the ports, the power-down figures, the two-tone figures, the mismatch spreads and the curves at every corner. In that run all four cores are simulated from their drawn layouts after capacitance-only extraction, and the coils, the 20 pH ground returns and the wire loads between the blocks are schematics. The worst corner is the one of the five (tt, slow_cold, slow_hot, fast_hot, fast_cold) that gives the worst figure.
+This release adds the gain step. `signoff run signoff/truka.toml` of 2026-12-23 on its sources ended SIGNOFF OPEN: every locked and project row is met on the extracted cores but two, which stand in `signoff/pending`. The mean less three sigma of S21 at slow_hot reads 9.90 dB against 10 dB, because the gain step's off switch costs 1.05 dB of S21 there, and the low-gain mode's IIP3 in the model reads -8.55 dBm at slow_cold against -6 dBm. The table below still gives the power-down release's run, before the gain step; the gain step's own figures and its cost are in the datasheet's "Gain step" section and in the design notes. In the run of this release S21 is 13.0 dB at tt and 10.83 dB at slow_hot, the noise figure 6.16 dB at slow_hot, the worst sample over 20 at slow_hot 10.23 dB, the step 8.04 to 9.52 dB, the largest thin-oxide voltage 1.14 V and the toggle time at most 12.6 ns. The previous text follows.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Met |
 |---|---|---|---|---|
@@ -59,9 +61,9 @@ Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff
 
 The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) is the model's held-out check. On the cores of the margin release, before the power-down hardware, it gave -8.2 dBm at tt and -10.9 dBm at its worst (slow_cold), within 0.6 dB of the model at tt, slow_cold and fast_cold. At fast_hot the model read 4.0 dB over the transistors, for a reason not found yet, and the datasheet and the design notes say so.
 
-This release adds the power-down mode. `en` high runs the amplifier, and `en` low stops every current but the 2 µA that holds Q3's base, with every HBT at or under 1.08 V and every thin-oxide device at or under 1.06 V, in power-down and through both transitions at 1.6 V. The PTAT core is switched from the supply side by a thick-oxide header whose slow turn-on ramps the core's rail over about 70 ns, so a wake-up looks to the core like a supply ramp. Ic1, Ic2 and the PTAT current are within 2 % of their final values 231 ns after `en` rises at slow_cold and within 0.51 % at 500 ns at every corner. The plan's aim of 200 ns is not met, because a faster rail puts the whole supply on thin-oxide drains while the 10 pF mirror filters are still empty. The mode hardware costs 0.12 dB of S21 at slow_hot and no measurable noise figure. With the PTAT core drawn, every block of the amplifier is simulated from its layout. The design notes record every attempt and every design failure, and `doc/design_review.rst` gives the findings of the reviews and the test that covers each. `signoff/pending` is empty: every row of the specification and of the project is built and met, except the two stretch rows, which gate nothing.
+This release adds the power-down mode. `en` high runs the amplifier, and `en` low stops every current but the 2 µA that holds Q3's base, with every HBT at or under 1.08 V and every thin-oxide device at or under 1.06 V, in power-down and through both transitions at 1.6 V. The PTAT core is switched from the supply side by a thick-oxide header whose slow turn-on ramps the core's rail over about 70 ns, so a wake-up looks to the core like a supply ramp. Ic1, Ic2 and the PTAT current are within 2 % of their final values 231 ns after `en` rises at slow_cold and within 0.51 % at 500 ns at every corner. The plan's aim of 200 ns is not met, because a faster rail puts the whole supply on thin-oxide drains while the 10 pF mirror filters are still empty. The mode hardware costs 0.12 dB of S21 at slow_hot and no measurable noise figure. With the PTAT core drawn, every block of the amplifier is simulated from its layout. The design notes record every attempt and every design failure, and `doc/design_review.rst` gives the findings of the reviews and the test that covers each. In that release `signoff/pending` was empty.
 
-Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. `en` and the gain-step control that will follow are static inputs at supply level.
+Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. `en` and `gain_low` are static inputs at supply level.
 
 ## Layout
 
@@ -69,7 +71,7 @@ The four cores are drawn by `layout/cb_core.tcl`, `layout/cascode_core.tcl`, `la
 
 | Core | Area | LEF size | Picture |
 |---|---|---|---|
-| `cb_core` | 5859 µm² | 101.5 by 57.7 µm | `doc/layout_cb_core.png` |
+| `cb_core` | 6621 µm² | 101.5 by 65.2 µm | `doc/layout_cb_core.png` |
 | `cascode_core` | 24849 µm² | 146.0 by 170.5 µm | `doc/layout_cascode_core.png` |
 | `bias_mirror` | 17694 µm² | 122.1 by 145.0 µm | `doc/layout_bias_mirror.png` |
 | `ptat_core` | 15129 µm² | 138.7 by 109.0 µm | `doc/layout_ptat_core.png` |
@@ -83,13 +85,14 @@ make main     # draw the cores, then S-parameters and noise figure at tt
 make test     # tests of the measurement scripts
 ```
 
-Both first install the Python packages of `requirements.txt` (numpy, scikit-rf, pytest, klayout and matplotlib) into a virtual environment, `build/venv`, made by the `python3` on your path or by `PYTHON=`. That works with an operating system's own Python, which refuses packages outside such an environment (on Debian you need its `python3-venv` package). Every target that runs a bench puts `build/venv/bin` first on the path, so the benches' scripts run there too. Magic, Netgen and KLayout must be on the path. `make layout` draws the four cores with Magic into `build/gds` and writes their LEF abstracts into `build/lef`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup`, `make dc`, `make powerdown` and `make model` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make datasheet` runs `sparam`, `noise` and `model` at the five corners and redraws the datasheet's plots with `doc/plots.py`, and `make touchstone` writes each corner's S-parameters to `build/touchstone/truka_CORNER.s2p`. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the two commands above once with the operating system's `/usr/bin/python3` first on the path, then the sign-off, as CI does.
+Both first install the Python packages of `requirements.txt` (numpy, scikit-rf, pytest, klayout and matplotlib) into a virtual environment, `build/venv`, made by the `python3` on your path or by `PYTHON=`. That works with an operating system's own Python, which refuses packages outside such an environment (on Debian you need its `python3-venv` package). Every target that runs a bench puts `build/venv/bin` first on the path, so the benches' scripts run there too. Magic, Netgen and KLayout must be on the path. `make layout` draws the four cores with Magic into `build/gds` and writes their LEF abstracts into `build/lef`, and `make snapshots` writes the pictures `doc/layout_*.png` from them. `make sparam`, `make noise`, `make startup`, `make dc`, `make powerdown` and `make model` run one bench on the extracted cores, at `CORNER=tt` unless you give another corner. `make datasheet` runs `sparam`, `noise` and `model` at the five corners and redraws the datasheet's plots with `doc/plots.py`, and `make touchstone` writes each corner's S-parameters to `build/touchstone/truka_CORNER.s2p`, and with `gain_low` high to `truka_CORNER_low_gain.s2p`. `make signoff` runs every configuration in `signoff/`, and `.ci/run` runs the two commands above once with the operating system's `/usr/bin/python3` first on the path, then the sign-off, as CI does.
 
-Three targets are not part of CI, and their results are recorded in the design notes:
+Four targets are not part of CI, and their results are recorded in the design notes:
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others) | over 90 minutes with all four cores extracted; about 30 minutes before |
+| `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others, `GAIN_MODE=1` the low-gain mode) | over 90 minutes with all four cores extracted; about 30 minutes before |
+| `make p1db` | a one-tone transient at 31 GHz stepped in power until the gain has fallen 1 dB, in both gain modes, at tt and slow_cold | one to two hours a corner on the schematic cores, longer extracted |
 | `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C, and `powerdown` over the same samples at 1.6 V and -40 and 125 C | about 45 minutes |
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature | about 3 minutes |
 
@@ -101,12 +104,13 @@ The `model` bench compiles `model/network.sv` and `model/truka_lna.sv` with `ive
 
 | Bench | Figures | Method |
 |---|---|---|
-| `sparam` | s21_min_db, s11_max_db, s12_max_db, s22_max_db, flatness_db, k_min, delta_max, k_min_above_80ghz, s22_max_above_80ghz_db, q2_base_gain_31_db, q2_base_gain_36_db | `.sp` from 1 to 80 GHz and from 80 to 300 GHz, written as Touchstone and read with scikit-rf |
-| `noise` | nf_avg_db, and the largest device shares at 31 GHz | `.noise` from 26 to 36 GHz with a silent source and load, and the source's 290 K noise added in the script |
+| `sparam` | s21_min_db, s11_max_db, s12_max_db, s22_max_db, flatness_db, k_min, delta_max, k_min_above_80ghz, s22_max_above_80ghz_db, q2_base_gain_31_db, q2_base_gain_36_db, and with `gain_low` high gain_step_db, s21_low_31ghz_db, s21_low_min_db, s11_low_max_db, s22_low_max_db, k_low_min and delta_low_max (1 to 300 GHz) | `.sp` from 1 to 80 GHz and from 80 to 300 GHz in each gain mode, written as Touchstone and read with scikit-rf |
+| `noise` | nf_avg_db, nf_low_avg_db, and the largest device shares at 31 GHz | `.noise` from 26 to 36 GHz with a silent source and load, and the source's 290 K noise added in the script |
 | `startup` | settle_error_pct, ip1_settle_us, ip2_settle_us, core_start_max_v | supply ramp from 0 V over 1 µs, held at 1.2 µs against a second transient started live at full supply |
 | `dc` | vce_max_v, power_mw, ic1_ma, ic2_ma, mirror1_error_pct, mirror2_error_pct, vcb_q1_v, vcb_q2_v, vcb_q3_v, vref_ip1, vref_ip2, vsd_min_v | end of a 3 µs transient that starts with the supply ramp. Each mirror input is its references' emitter current, read against replicas of their emitter resistors, plus its stage's base current |
-| `model` | s21_model_db, s21_transistor_db, s21_error_db, iip3_dbm, iip3_cubic_dbm, iip3_stage1_dbm | command bench `model/characterise.py`: the amplifier's operating point and S21 at 31 GHz in the ports of `sparam`, each RF device, passive and the bias network simulated alone at that point, then the model in Icarus Verilog |
+| `model` | s21_model_db, s21_transistor_db, s21_error_db, iip3_dbm, iip3_cubic_dbm, iip3_stage1_dbm, s11_model_max_db, nf_model_db, and each of them with `_low` for `gain_low` high | command bench `model/characterise.py`: the amplifier's operating point and S21 at 31 GHz in both modes in the ports of `sparam`, each RF device, passive, the gain step and the bias network simulated alone at that point, then the model in Icarus Verilog once for each mode |
+| `gain_toggle` | toggle_to_low_ns, toggle_to_high_ns, toggle_settle_ns, toggle_step_db | a -40 dBm tone at 31 GHz through a 260 ns transient, `gain_low` up at 10 ns and down at 135 ns; the script demodulates the output over 10 periods and finds when it stays within 1 dB of the level of the last 20 ns before the next edge |
 | `powerdown` | ioff_ua, ioff_after_1us_ua, vce_off_max_v, thin_oxide_max_v, wake_error_200ns_pct, wake_error_500ns_pct, and each current's error at 200 and 500 ns | one 8 µs transient: a supply ramp with `en` low, `en` up at 4 µs and down at 6 µs through 1 kΩ with 100 ps edges, against a second transient started live at full supply |
 | `cb_core_dc`, `cascode_core_dc`, `bias_mirror_dc`, `ptat_core_dc` | one figure each on its core alone | operating point of the core with its coils' DC resistance or its loads, in the core's own configuration |
 
-Every bench of the whole amplifier feeds the supply through 0.2 nH, holds `en` at the supply through 1 kΩ unless it switches it, and takes currents from elements outside the drawn cores, because the extraction renumbers the devices. `powerdown` takes the voltages across every thin-oxide MOS of `circuit/ptat_core.spice` from the core's labelled nets, and fails if a thin-oxide device sits in another block. Each one starts its operating point in gmin stepping from a guess at the PTAT core's live state (`benches/operating_point.inc`). The measurement scripts in `measure/` fail when ngspice failed, when the log says 'timestep too small' or 'singular matrix', when the data ends before the window that they measure, or when a figure is not finite.
+Every bench of the whole amplifier feeds the supply through 0.2 nH, holds `en` at the supply through 1 kΩ unless it switches it, and takes currents from elements outside the drawn cores, because the extraction renumbers the devices. `powerdown` takes the voltages across every thin-oxide MOS of `circuit/ptat_core.spice` and `circuit/cb_core.spice` from the cores' labelled nets, and fails if a thin-oxide device sits in another block. It also raises `gain_low` from 4.8 to 5.4 µs with `en` high and from 6.5 to 7.5 µs with `en` low. Each one starts its operating point in gmin stepping from a guess at the PTAT core's live state (`benches/operating_point.inc`). The measurement scripts in `measure/` fail when ngspice failed, when the log says 'timestep too small' or 'singular matrix', when the data ends before the window that they measure, or when a figure is not finite.
