@@ -2,7 +2,7 @@
 .subckt bias_mirror ip1 ip2 vb1 vb2 vcc gnd
 
 * DC resistance of each emitter coil, l x 1.9478e11 / 20 (coil_q10):
-* Le = 1.2 nH gives 11.687 ohm, L_E2 = 0.06 nH gives 0.5843 ohm.
+* Le = 1.2 nH gives 11.687 ohm, L_E2 = 0.055 nH gives 0.5356 ohm.
 * rppd lengths: 78 ohm + 256.9 ohm/um at w = 1 um; 1.75 ohm of contacts + 6.5 ohm/um at w = 40 um
 
 * Q1 reference, 2 units for 6: N = 3, 0.17 mA from ip1
@@ -24,8 +24,8 @@ XQR2a ip2 b2 e2a gnd npn13G2 Nx=1
 XQR2b ip2 b2 e2b gnd npn13G2 Nx=1
 * 6.12 kohm = 4 x (R_iso2 0.53 kohm + R_S2 1.0 kohm)
 XRB2 ip2 b2 gnd rppd w=1u l=23.52u b=0
-* 8 x 0.5843 ohm is 4.67 ohm a unit, under the kit's shortest rppd (0.5 um, 5.0 ohm)
-* The extra 0.33 ohm puts Ic2 about 0.5 % low.
+* 8 x 0.5356 ohm is 4.28 ohm a unit, under the kit's shortest rppd at this width (0.5 um, 5.0 ohm)
+* The extra 0.72 ohm puts Ic2 about 1 % low. A wider bar does not fit between RE1 and RE2a.
 XRE2a e2a gnd gnd rppd w=40u l=0.5u b=0
 XRE2b e2b gnd gnd rppd w=40u l=0.5u b=0
 * R_S2 1.0 kohm with C_B2 10 pF, as for Q1

@@ -58,8 +58,8 @@ XRstop cb3 gnd_b3 gnd rppd w=20u l=1.42u b=0
 
 * R2, 5 ohm rsil: load loss with a 15 mV DC drop at 3 mA
 XR2 lp2 vcc gnd rsil w=4u l=1.58u b=0
-* Cout, 47 fF: output coupling, sized with Lp2 for the most S21 at slow_hot
-XCout col3 rfout cap_cmim w=5.5u l=5.5u
+* Cout, 56 fF: output coupling, sized with Lp2 for the most S21 at slow_hot
+XCout col3 rfout cap_cmim w=6.1u l=6.1u
 
 * Supply bypass beside R2, so the load returns to ground at RF whatever the feed
 * C_dec2, 2.0 pF: -j2.6 ohm at 31 GHz

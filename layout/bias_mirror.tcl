@@ -7,7 +7,11 @@ gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set rb1 [magic::gencell_makecell sg13g2::rppd w 1.0 l 34.75 bar 0]
 set rb2 [magic::gencell_makecell sg13g2::rppd w 1.0 l 23.52 bar 0]
-set re1 [magic::gencell_makecell sg13g2::rppd w 20.0 l 2.43 bar 0]
+# RE1's length follows Le's DC resistance; its terminals sit 0.055 um beyond the body on either side of y = 6.0.
+set re1_length 2.43
+set re1 [magic::gencell_makecell sg13g2::rppd w 20.0 l $re1_length bar 0]
+set re1_top [expr {6.0 + $re1_length / 2.0 + 0.055}]
+set re1_bottom [expr {6.0 - $re1_length / 2.0 - 0.055}]
 set re2 [magic::gencell_makecell sg13g2::rppd w 40.0 l 0.5 bar 0]
 set rs [magic::gencell_makecell sg13g2::rppd w 1.0 l 3.62 bar 0]
 set cb [magic::gencell_makecell sg13g2::cap_cmim w 57.73 l 57.73]
@@ -79,14 +83,14 @@ foreach x [concat $q1 $q2a $q2b] {
 
 # cover each emitter resistor's top terminal with a Metal2 and Metal3 bar
 # Fed at one end, a bare 40 um terminal would add about 2 ohm to the 5.0 ohm of RE2a or RE2b.
-foreach {x half top} {16.7 9.93 7.27 49.6 19.93 6.305 92.5 19.93 6.305} {
+foreach {x half top} [list 16.7 9.93 $re1_top 49.6 19.93 6.305 92.5 19.93 6.305] {
     stack 2 3 [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + 2.0}]
 }
 
 # join the Q1 emitters and run them over to RE1
 rect metal3 51.275 [expr {$row - 1.2}] 60.325 [expr {$row + 1.2}]
 rect metal3 52.0 13.27 56.0 [expr {$row - 1.2}]
-rect metal3 6.77 9.27 56.0 13.27
+rect metal3 6.77 [expr {$re1_top + 2.0}] 56.0 13.27
 mark e1 metal3 51.5 [expr {$row - 1.0}] 53.0 [expr {$row + 1.0}]
 
 # drop the QR2a emitter to RE2a
@@ -99,7 +103,7 @@ mark e2b metal3 73.5 10.0 75.5 12.0
 
 # take the emitter resistors' lower terminals and guard rings to ground
 # The Metal2 sheets span whole terminals, for the same reason as the bars above.
-foreach {x half bottom ring} {16.7 9.93 4.73 8.0 49.6 19.93 5.695 35.0 92.5 19.93 5.695 75.0} {
+foreach {x half bottom ring} [list 16.7 9.93 $re1_bottom 8.0 49.6 19.93 5.695 35.0 92.5 19.93 5.695 75.0] {
     rect metal2 [expr {$x - $half}] 1.0 [expr {$x + $half}] $bottom
     rect metal1 $ring 1.5 [expr {$ring + 1.0}] [expr {$bottom - 0.8}]
 }

@@ -13,7 +13,7 @@ set rstop [magic::gencell_makecell sg13g2::rppd w 20.0 l 1.42 bar 0]
 # Widen the ring's clearance from 0.48 to 0.6 um on every side.
 set r2 [magic::gencell_makecell sg13g2::rsil w 4.0 l 1.58 bar 0 res_diff_spacing 0.6 end_spacing 0.6]
 set cc [magic::gencell_makecell sg13g2::cap_cmim w 15.0 l 15.0]
-set cout [magic::gencell_makecell sg13g2::cap_cmim w 5.5 l 5.5]
+set cout [magic::gencell_makecell sg13g2::cap_cmim w 6.1 l 6.1]
 set cb3 [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
 set cdec2 [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
 set cdamp [magic::gencell_makecell sg13g2::cap_cmim w 63.2 l 63.2]

@@ -27,19 +27,31 @@ def geometry(parameters):
     return " ".join(f"{key}={value}" for key, value in parameters.items())
 
 
+def sweep_tables(folder, tag, lines, quantities, states=(("", ()),)):
+    """Run a deck's elements through the model's frequencies once in each state, after that state's alter lines,
+    and return each quantity (an ngspice expression) as a complex table, by state and by name."""
+    lines = lines + [".control", "set wr_singlescale", "set wr_vecnames"]
+    for state, alters in states:
+        lines += list(alters)
+        for sweep, label in GRID_SWEEPS:
+            lines.append(f"ac {sweep}")
+            for name, expression in quantities.items():
+                lines += [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})"]
+            lines.append(f"wrdata {tag}{state}_{label}.txt " + " ".join(f"{name}_re {name}_im" for name in quantities))
+    lines.append(".endc")
+    run_ngspice(folder, tag, "\n".join(lines))
+    tables = {}
+    for state, _ in states:
+        data = read_grid(folder, f"{tag}{state}", 1 + 2 * len(quantities), f"the {tag}{state}")
+        tables[state] = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+                         for index, name in enumerate(quantities)}
+    return tables
+
+
 def sweep_admittances(folder, tag, lines, probes):
     """Run a deck's elements through the model's frequencies and return the admittance that each probe source
     drives, by probe name."""
-    lines = lines + [".control", "set wr_singlescale", "set wr_vecnames"]
-    for sweep, label in GRID_SWEEPS:
-        lines.append(f"ac {sweep}")
-        for name, source in probes.items():
-            lines += [f"let {name}_re = real(-i({source}))", f"let {name}_im = imag(-i({source}))"]
-        lines.append(f"wrdata {tag}_{label}.txt " + " ".join(f"{name}_re {name}_im" for name in probes))
-    lines.append(".endc")
-    run_ngspice(folder, tag, "\n".join(lines))
-    data = read_grid(folder, tag, 1 + 2 * len(probes), f"the {tag}")
-    return {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(probes)}
+    return sweep_tables(folder, tag, lines, {name: f"-i({source})" for name, source in probes.items()})[""]
 
 
 def passive_admittances(folder, passives):
@@ -94,19 +106,10 @@ def step_admittances(folder, step, voltages):
         nets = [field for field in fields[1:] if "=" not in field]
         parameters = [field for field in fields[1:] if "=" in field]
         lines.append(" ".join([f"{fields[0]}_step"] + [node(net.lower()) for net in nets[:-1]] + [nets[-1]] + parameters))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for mode, level in (("high", 0.0), ("low", voltages["vcc"])):
-        lines.append(f"alter vstep_gain_low dc = {level:.9g}")
-        for sweep, label in GRID_SWEEPS:
-            lines += [f"ac {sweep}", "let y_re = real(-i(vstep_col))", "let y_im = imag(-i(vstep_col))",
-                      f"wrdata step_{mode}_{label}.txt y_re y_im"]
-    lines.append(".endc")
-    run_ngspice(folder, "step", "\n".join(lines))
-    table = {}
-    for mode in ("high", "low"):
-        data = read_grid(folder, f"step_{mode}", 3, f"the gain step with gain_low {'high' if mode == 'low' else 'low'}")
-        table[mode] = data[:, 1] + 1j * data[:, 2]
-    return table
+    states = [(f"_{mode}", [f"alter vstep_gain_low dc = {level:.9g}"])
+              for mode, level in (("high", 0.0), ("low", voltages["vcc"]))]
+    tables = sweep_tables(folder, "step", lines, {"y": "-i(vstep_col)"}, states)
+    return {mode: tables[f"_{mode}"]["y"] for mode in ("high", "low")}
 
 
 def bias_impedances(folder, feed_henry, base_currents, loads):
@@ -118,21 +121,11 @@ def bias_impedances(folder, feed_henry, base_currents, loads):
              *[f"Xwire_{net} {net} 0 cparasitic c={farad:g}" for net, farad in loads if net in ("ip1", "ip2")],
              UNIT_OPTIONS,
              ".nodeset v(xptat.nb)=0.85 v(xptat.pg)=0.8 v(xptat.eb)=0.06 v(ip1)=0.78 v(ip2)=0.84",
-             "+ v(vb1)=0.78 v(vb2)=0.84 v(xmirror.b1)=0.75 v(xmirror.b2)=0.8",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
-    for probe in ("1", "2"):
-        other = "2" if probe == "1" else "1"
-        lines += [f"alter iprobe{probe} ac = 1", f"alter iprobe{other} ac = 0"]
-        for sweep, label in GRID_SWEEPS:
-            lines += [f"ac {sweep}", f"let z_re = real(v(vb{probe}))", f"let z_im = imag(v(vb{probe}))",
-                      f"wrdata bias{probe}_{label}.txt z_re z_im"]
-    lines.append(".endc")
-    run_ngspice(folder, "bias", "\n".join(lines))
-    table = {}
-    for probe in ("1", "2"):
-        data = read_grid(folder, f"bias{probe}", 3, f"the bias network at vb{probe}")
-        table[f"z_vb{probe}"] = data[:, 1] + 1j * data[:, 2]
-    return table
+             "+ v(vb1)=0.78 v(vb2)=0.84 v(xmirror.b1)=0.75 v(xmirror.b2)=0.8"]
+    states = [(probe, [f"alter iprobe{probe} ac = 1", f"alter iprobe{other} ac = 0"])
+              for probe, other in (("1", "2"), ("2", "1"))]
+    tables = sweep_tables(folder, "bias", lines, {"z1": "v(vb1)", "z2": "v(vb2)"}, states)
+    return {f"z_vb{probe}": tables[probe][f"z{probe}"] for probe in ("1", "2")}
 
 
 def passive_tables(folder, passives, headers, voltages, feed_henry, base_currents, loads):

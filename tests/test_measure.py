@@ -65,32 +65,28 @@ def test_sparam_known_two_port(tmp_path):
     assert figures["s22_max_above_80ghz_db"] == pytest.approx(-10.458, abs=1e-3)
 
 
-def test_sparam_low_gain_mode(tmp_path):
-    code, figures = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p"))
+# the low-gain mode's K takes the 300 GHz sweep as well as the 80 GHz one
+LOW_GAIN_CASES = {
+    "both modes": ("stable_two_port.s2p", None,
+                   {"gain_step_db": (10.0, 1e-4), "s21_low_31ghz_db": (-0.4576, 1e-3), "s11_low_max_db": (-13.979, 1e-3),
+                    "s22_low_max_db": (-10.458, 1e-3), "k_low_min": (2.927, 1e-3), "delta_low_max": (0.09, 1e-6)}),
+    "low mode unstable above 80 GHz": ("stable_two_port.s2p",
+                                       {"step_of_10db_two_port.s2p": "sparam_low.s2p",
+                                        "unstable_at_300ghz.s2p": "sparam_low_above.s2p"},
+                                       {"k_low_min": (-0.024667, 1e-5), "k_min_above_80ghz": (2.927, 1e-3)}),
+    "low mode alone stable": ("step_of_10db_two_port.s2p",
+                              {"stable_two_port.s2p": "sparam_low.s2p", "stable_above_80ghz.s2p": "sparam_low_above.s2p"},
+                              {"gain_step_db": (-10.0, 1e-4), "k_low_min": (2.927, 1e-3)}),
+}
+
+
+@pytest.mark.parametrize("case", LOW_GAIN_CASES)
+def test_sparam_low_gain_mode(tmp_path, case):
+    high, low, expected = LOW_GAIN_CASES[case]
+    code, figures = run_script("sparam.py", tmp_path, sparam_files(high, low=low))
     assert code == 0
-    assert figures["gain_step_db"] == pytest.approx(10.0, abs=1e-4)
-    assert figures["s21_low_31ghz_db"] == pytest.approx(-0.4576, abs=1e-3)
-    assert figures["s11_low_max_db"] == pytest.approx(-13.979, abs=1e-3)
-    assert figures["s22_low_max_db"] == pytest.approx(-10.458, abs=1e-3)
-    # the low-gain mode's K takes the 300 GHz sweep as well as the 80 GHz one
-    assert figures["k_low_min"] == pytest.approx(2.927, abs=1e-3)
-    assert figures["delta_low_max"] == pytest.approx(0.09, abs=1e-6)
-
-
-def test_sparam_low_gain_stability_above_80ghz(tmp_path):
-    low = {"step_of_10db_two_port.s2p": "sparam_low.s2p", "unstable_at_300ghz.s2p": "sparam_low_above.s2p"}
-    code, figures = run_script("sparam.py", tmp_path, sparam_files("stable_two_port.s2p", low=low))
-    assert code == 0
-    assert figures["k_low_min"] == pytest.approx(-0.024667, abs=1e-5)
-    assert figures["k_min_above_80ghz"] == pytest.approx(2.927, abs=1e-3)
-
-
-def test_sparam_low_gain_mode_alone(tmp_path):
-    low = {"stable_two_port.s2p": "sparam_low.s2p", "stable_above_80ghz.s2p": "sparam_low_above.s2p"}
-    code, figures = run_script("sparam.py", tmp_path, sparam_files("step_of_10db_two_port.s2p", low=low))
-    assert code == 0
-    assert figures["gain_step_db"] == pytest.approx(-10.0, abs=1e-4)
-    assert figures["k_low_min"] == pytest.approx(2.927, abs=1e-3)
+    for name, (value, tolerance) in expected.items():
+        assert figures[name] == pytest.approx(value, abs=tolerance), name
 
 
 def test_sparam_k_above_80ghz_at_the_last_point(tmp_path):
