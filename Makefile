@@ -60,7 +60,9 @@ ALL_CORNERS := tt,slow_cold,slow_hot,fast_hot,fast_cold
 
 datasheet: deps layout
 	rm -rf build/datasheet
-	signoff sim $(CONFIG) sparam noise model --corner $(ALL_CORNERS) --samples 0 -j 5 --out build/datasheet
+	# signoff sim exits 1 on a missed row as well as on a failed run, and the plots read every file that they draw
+	signoff sim $(CONFIG) sparam noise model --corner $(ALL_CORNERS) --samples 0 -j 5 --out build/datasheet \
+		|| echo "datasheet: signoff sim reported a missed row or a failed run; see its output above"
 	$(VENV)/bin/python doc/plots.py build/datasheet doc
 
 # write each corner's S-parameters in both gain modes as Touchstone for system simulation

@@ -30,7 +30,7 @@ XMdrop feed1 enb vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 
 * Gain step: a shunt from Q1's collector to ground, on with gain_low high, takes about 10 dB ahead of Q2
-* M_SW, 12 um thin oxide: with C_BLK's reactance a step of 8.0 to 9.5 dB over the corners, extracted, after the coil retune.
+* M_SW, 12 um thin oxide: with C_BLK's reactance a step of 8.5 to 10.0 dB over the corners, extracted, after the coil retune.
 * Two fingers share one drain, which gives the least Ron x Coff (0.34 ps at tt).
 * Its gate has no resistor of its own: the driver's channel lets it float at RF, and an rppd bar would hang
 * its end capacitance there.

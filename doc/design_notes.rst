@@ -17,20 +17,20 @@ Sizes
      - 1.2 nH
      - Tunes out Q1's emitter capacitance in the band, and feeds Q1's DC to ground
    * - Lp1, R1
-     - 1.6 nH, 2.5 ohm
-     - Peaks stage 1 near the top of the band. R1 is kept small, because the coil's own loss sets most of the damping.
+     - 1.35 nH, 2.5 ohm
+     - Peaks stage 1 near the top of the band. R1 is kept small, because the coil's own loss sets most of the damping. Lp1 was 1.6 nH until the gain step loaded Q1's collector (see "Gain step").
    * - Ls, Cc
-     - 1.15 nH, 0.34 pF
-     - Series network between the stages, centred on the extracted cores so that slow_hot keeps 11 dB at both band edges
+     - 0.85 nH, 0.34 pF
+     - Series network between the stages, centred on the extracted cores so that slow_hot keeps 11 dB at both band edges. With Lp1 it also sets the gain step. Ls was 1.15 nH before the gain step.
    * - L_E2
-     - 0.06 nH
-     - gm2·ω·L_E2 = 1.5 at 31 GHz. It was 0.18 nH in the first circuit, 0.15 nH on the first schematic and 0.09 nH on the first extracted cores. It was lowered each time to win back gain at slow_hot, last from R_stop.
+     - 0.055 nH
+     - gm2·ω·L_E2 = 1.3 at 31 GHz. It was 0.18 nH in the first circuit, 0.15 nH on the first schematic, 0.09 nH on the first extracted cores and 0.06 nH before the gain step. It was lowered each time to win back gain at slow_hot, last from the gain step's off switch.
    * - R_stop
      - 22 ohm, rppd w = 20 um
      - In series with C_b3. It damps Q3's base against C_b3's 20 pH ground return, which made the output resistance negative from 110 to 150 GHz at the fast corners (see "Stability above 80 GHz").
    * - Lp2, Cout
-     - 0.35 nH, 47 fF
-     - Output network, set for the most S21 at slow_hot with the extracted collector capacitance
+     - 0.31 nH, 56 fF
+     - Output network, set for the most S21 at slow_hot with the extracted collector capacitance. It was 0.35 nH and 47 fF before the gain step.
    * - R_iso2
      - 0.53 kohm
      - Holds Q2's base to about 0.6 kohm at the 50 MHz two-tone difference (review finding 14)
@@ -39,7 +39,7 @@ Sizes
      - Two units halve one unit's share of Ic2's spread (finding 18). RB2 is N (R_iso2 + R_S2) (finding 25).
    * - RE2a, RE2b
      - 5.0 ohm each, rppd w = 40 um, l = 0.5 um
-     - 8 times L_E2's DC resistance (4.67 ohm) for each reference unit, rounded up to the kit's shortest rppd, which puts Ic2 about 0.5 % low. The rppd body is flat over temperature, as the coil model is.
+     - 8 times L_E2's DC resistance (4.28 ohm) for each reference unit, rounded up to the kit's shortest rppd, which puts Ic2 about 1 % low (``dc`` of 2026-12-23 on the sources of commit 7ba50b2 reads mirror2_error_pct = -1.5 % at tt). A wider bar does not fit between RE1 and RE2a. The rppd body is flat over temperature, as the coil model is.
    * - Q2 mirror input
      - 33 PMOS units, 0.81 mA
      - Ic2 = 3.23 mA at tt, 8 % above the plan, for IIP3 and gain within the 8 mW power target
@@ -694,7 +694,7 @@ Gain step
 
 The switch's channel sits behind C_BLK, so its gate drive does not depend on Q1's collector voltage. The gate level is 5/7 of VCC from seven equal rppd bars on the divider header's output (1.00 V at 1.4 V, 1.14 V at 1.6 V). It keeps the thin oxide under 1.2 V, and it falls to ground in power-down with the header, so ``gain_low`` has no effect while ``en`` is low. Two thick-oxide inverters take ``gain_low``: I makes ``glb`` from VCC, and D drives the gate from the gate level. While the switch is off, M_B, a 2 um thick-oxide PMOS gated by ``gain_low``, holds its drain at 4/7 of VCC, where the reverse-biased drain junction takes about 0.1 dB less gain than a drain at ground. When ``gain_low`` rises, M_B lets go and the switch pulls its own channel to ground.
 
-Figures of the final circuit come from ``signoff sim signoff/truka.toml sparam noise model`` at the five corners with 20 mismatch samples, run on 2026-12-23 on the sources of this release, all four cores extracted:
+Figures of the final circuit come from ``signoff sim signoff/truka.toml sparam noise dc model startup powerdown`` at the five corners with 20 mismatch samples, run on 2026-12-23 on the sources of commit 7ba50b2, all four cores extracted:
 
 .. list-table::
    :header-rows: 1
@@ -707,42 +707,42 @@ Figures of the final circuit come from ``signoff sim signoff/truka.toml sparam n
      - IIP3, low gain (model)
      - S21, least, high gain
    * - tt
-     - 9.33 dB
-     - 7.16 dB
-     - -26.2 dB
-     - 10.05 dB
-     - -5.70 dBm
-     - 13.01 dB
+     - 9.79 dB
+     - 6.56 dB
+     - -26.3 dB
+     - 10.26 dB
+     - -5.81 dBm
+     - 13.23 dB
    * - slow_cold
-     - 9.52 dB
-     - 5.86 dB
-     - -25.0 dB
-     - 9.35 dB
-     - -8.55 dBm
-     - 12.51 dB
+     - 9.97 dB
+     - 5.29 dB
+     - -25.1 dB
+     - 9.54 dB
+     - -8.65 dBm
+     - 12.48 dB
    * - slow_hot
-     - 9.06 dB
-     - 4.87 dB
+     - 9.50 dB
+     - 4.43 dB
      - -25.0 dB
-     - 11.07 dB
-     - -3.68 dBm
-     - 10.83 dB
+     - 11.28 dB
+     - -3.72 dBm
+     - 11.20 dB
    * - fast_hot
-     - 8.04 dB
-     - 9.67 dB
-     - -18.7 dB
-     - 9.82 dB
-     - -2.18 dBm
-     - 13.78 dB
+     - 8.50 dB
+     - 9.17 dB
+     - -18.6 dB
+     - 10.01 dB
+     - -2.30 dBm
+     - 14.26 dB
    * - fast_cold
-     - 8.68 dB
-     - 9.65 dB
+     - 9.20 dB
+     - 9.00 dB
      - -21.2 dB
-     - 8.80 dB
-     - -7.36 dBm
-     - 13.95 dB
+     - 9.00 dB
+     - -7.51 dBm
+     - 14.55 dB
 
-K in the low-gain mode is at least 369 and delta at most 0.78 from 1 to 300 GHz. The step's drain and gate add about 10 fF at Q1's collector, and the high-gain mode pays for it: S21 at slow_hot is 10.83 dB against 11.88 dB before the step, the noise figure there is 6.16 dB against 5.78 dB, and the gain's mean less three sigma at slow_hot is 9.90 dB, under the project's 10 dB row, which stands in ``signoff/pending``. The plan's budget of 0.2 dB of S21 and 0.1 dB of noise figure is not met.
+K in the low-gain mode is at least 445 and delta at most 0.78 from 1 to 300 GHz. The step's drain and gate add about 10 fF at Q1's collector, and the high-gain mode pays for it. Before the step S21 at slow_hot was 11.88 dB and the noise figure there 5.78 dB. With the step and the old coils S21 fell to 9.3 dB. After the retune below it is 11.20 dB, and the noise figure 6.15 dB, so the plan's budget of 0.2 dB of S21 and 0.1 dB of noise figure is not met. The gain's mean less three sigma at slow_hot is 10.17 dB, which meets the project's 10 dB row, and the worst of the 20 samples is 10.54 dB.
 
 Sizing
 ~~~~~~
@@ -755,14 +755,16 @@ Attempts on the high-gain cost, each run on the sign-off's own decks of the extr
 2. Gate level from the divider, drain held by M_B, no gate resistor, 12 um. S21 at slow_hot came back to 8.6 dB, and a retune of Lp1 and Ls reached 11.0 dB. The extraction then showed 6.9 fF from the drain to ground, most of it the switch's own drain strip beside its grounded source strips and the metal of the route, besides 2.3 fF of C_BLK's bottom plate.
 3. The drain strip lost its Metal2 over the sources and the route moved to Metal5, which brought the drain's coupling to ground to 4.9 fF. S21 at slow_hot was 9.3 dB before a retune. The best retune of Lp1 and Ls alone gave 11.2 dB, but it lowers the collector's impedance and with it the step, to 7.5 dB at fast_hot. Ls at 0.80 nH and Lp2 at 0.33 nH give 10.83 dB at slow_hot with a step of 8.04 dB at fast_hot.
 
-Trials of a smaller C_BLK (0.15 pF) with a 10 um switch gained 0.1 dB at slow_hot but lost 4 dB of step, and a 14 or 16 um switch gains step but no S21. What remains is the switch's own off capacitance and C_BLK's bottom plate. A 10 dB step from a shunt on this node needs them. The ways left are a collector node with more bandwidth (the flat-band retune of Lp1, Ls and Cc) or a step at a node of lower impedance with a larger switch.
+4. The retune of the whole chain, with the step hardware fixed. Attempt 3 shipped in commit fd30475 with S21 at 10.83 dB at slow_hot and a mean less three sigma of 9.90 dB, under the 10 dB row. The sign-off's own decks of the extracted cores were rerun with Lp1, Ls, Lp2, Cc, Cout, R1, Le and L_E2 changed, by a coordinate search that kept the step at 8.4 dB or more at every corner and S11 at -14 dB or less. With the coils and capacitors alone the best figure at slow_hot was 10.84 dB with a step of 8.6 dB, no better than attempt 3, so these elements only trade the step for S21. Lp1 at 1.35 nH, Ls at 0.85 nH, Lp2 at 0.31 nH and Cout at 56 fF give 11.01 dB with a step of 8.42 dB or more. Le at 0.9 nH looked 0.1 dB better, but only because the trial kept RE1 at the old Le's DC resistance, which runs Q1 about 7 % hot by calculation. With RE1 moved by the mirror rule, Le at 1.2 nH reads 0.05 dB better, so Le stays. The last lever is L_E2: 0.05 nH gave 10.31 dB of mean less three sigma, but the model's IIP3 at slow_cold fell from -10.56 to -11.11 dBm. L_E2 at 0.055 nH gives 11.20 dB at slow_hot, a mean less three sigma of 10.17 dB, a step of 8.50 to 9.97 dB and a model IIP3 of -10.91 dBm at slow_cold (``signoff sim`` of 2026-12-23 on commit 7ba50b2).
+
+Trials of a smaller C_BLK (0.15 pF) with a 10 um switch gained 0.1 dB at slow_hot but lost 4 dB of step, and a 14 or 16 um switch gains step but no S21. The retune's search modelled a switch of 10 to 15 um and a C_BLK of 0.15 to 0.38 pF by scaling the extracted devices and C_BLK's bottom plate, and every case lay on the same line, about 0.3 dB of S21 at slow_hot for 0.9 dB of step. What remains is the switch's own off capacitance and C_BLK's bottom plate. A 10 dB step from a shunt on this node needs them. The ways left are a collector node with more bandwidth (the flat-band retune of Lp1, Ls and Cc) or a step at a node of lower impedance with a larger switch.
 
 While the switch is off at a wake-up at 1.6 V, Q1's collector overshoots and carries the drain with it through C_BLK. With M_B at the gate level the drain reached 1.23 V over the switch's source at slow_hot. M_B now takes the tap at 4/7 of VCC and is 2 um wide, so it clamps the overshoot, and the largest thin-oxide voltage is the switch's gate level, 1.16 V at fast_cold (``powerdown`` on the schematic cores, 2026-12-23).
 
 IIP3 in the low-gain mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan put the IIP3 of the low-gain mode at about -5.2 dBm at fast_cold, by cascade from Q1's own IIP3 and a step ahead of Q2. The model reads -8.55 dBm at slow_cold and -7.36 dBm at fast_cold, and the row stands in ``signoff/pending``. The model's devices were made linear one at a time on the parameters of the schematic run at slow_cold: with Q1 linear the low-gain IIP3 is -0.6 dBm, with Q2 linear -7.6 dBm, with Q3 linear -7.0 dBm. Q1 alone, with its second-order terms, gives -2.4 dBm, and its third-order terms alone with the other devices linear give -7.8 dBm, so Q1's own products partly cancel, and the cancellation does not survive the other devices' second-order terms. The step lowers the signal at Q2's base but not these products: on the schematic cores at slow_cold, switches of 18 and 24 um (steps of 10.7 and 12.4 dB) gave -8.66 and -8.74 dBm, against -8.60 dBm with 12 um. The high-gain mode at slow_cold reads -10.75 dBm, and with Q1 linear -7.5 dBm, so Q1 already sets half of the products there. Whether the transistors agree is open: ``make iip3-transient GAIN_MODE=1`` was not run in this release.
+The plan put the IIP3 of the low-gain mode at about -5.2 dBm at fast_cold, by cascade from Q1's own IIP3 and a step ahead of Q2. The model reads -8.65 dBm at slow_cold and -7.51 dBm at fast_cold after the retune (-8.55 and -7.36 dBm before it), and the row stands in ``signoff/pending``. The model's devices were made linear one at a time on the parameters of the schematic run at slow_cold: with Q1 linear the low-gain IIP3 is -0.6 dBm, with Q2 linear -7.6 dBm, with Q3 linear -7.0 dBm. Q1 alone, with its second-order terms, gives -2.4 dBm, and its third-order terms alone with the other devices linear give -7.8 dBm, so Q1's own products partly cancel, and the cancellation does not survive the other devices' second-order terms. The step lowers the signal at Q2's base but not these products: on the schematic cores at slow_cold, switches of 18 and 24 um (steps of 10.7 and 12.4 dB) gave -8.66 and -8.74 dBm, against -8.60 dBm with 12 um. The high-gain mode at slow_cold reads -10.75 dBm, and with Q1 linear -7.5 dBm, so Q1 already sets half of the products there. Whether the transistors agree is open: ``make iip3-transient GAIN_MODE=1`` was not run in this release.
 
 The model
 ~~~~~~~~~
@@ -831,6 +833,9 @@ Q2's base gain not printed
 
 Mirror left at the old coil
    When Le moved from 1.0 to 1.2 nH, the mirror kept the DC resistance of a 1.0 nH coil, and Ic1 read 2.2 % low. Each reference emitter resistor is now stated against its coil, and moved with L_E2 in this release.
+
+A coil moved without its mirror resistor
+   See "Gain step", attempt 4. A trial on the extracted decks moved Le from 1.2 to 0.9 nH and left RE1 at the old coil's DC resistance. Q1's emitter then had 2.9 ohm less resistance than its mirror assumed, about 1.8 mV of Vbe or 7 % of Ic1 by calculation, and S21 at slow_hot read 0.15 dB over the run with RE1 moved. The trials now move RE1 with Le, and Le stays at 1.2 nH.
 
 Emitter current read as collector current
    ``dc`` took Ic1 and Ic2 from the emitter coils, which carry the base current too. Ic1 is the current in Lp1. Ic2 is the geometric mean of the currents in L_E2 (Ic2 (1 + 1/beta)) and Lp2 (Ic2 beta/(beta + 1)), both outside the drawn cores, because the extraction renumbers Q2's units.

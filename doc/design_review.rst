@@ -210,6 +210,6 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
    * - 40
      - The yield budget has no room for the mode hardware: the modes' 0.2 dB takes the three-sigma gain from 10.0 to 9.8 dB.
      - serious
-     - The gain step's off switch and drain cost 1.05 dB at slow_hot, more than the budget, and three recorded attempts did not bring it back.
-     - Now: the row ``gain_three_sigma`` reads 9.90 dB at slow_hot and stands in ``signoff/pending``. The locked row over every sample holds at 10.23 dB.
+     - The gain step's off switch and drain cost 1.05 dB at slow_hot with the old coils, more than the budget. A retune of Lp1, Ls, Lp2, Cout and L_E2 around the switch won back 0.37 dB, for 0.2 dB of the model's IIP3 at slow_cold (design notes, "Gain step", attempt 4). The 0.2 dB budget is still exceeded (S21 at slow_hot 11.20 dB against 11.88 dB before the step).
+     - Now: the row ``gain_three_sigma`` reads 10.17 dB at slow_hot, and the locked row over every sample 10.54 dB (``signoff sim`` of 2026-12-23 on commit 7ba50b2).
 

@@ -1,6 +1,6 @@
 # Truka
 
-Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets an input resistance of about 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges. An enable input, `en`, powers the amplifier down to about 2 µA and wakes it to within 2 % of its bias in 500 ns, and a second input, `gain_low`, takes 8 to 9.5 dB off the gain ahead of Q2 for strong signals.
+Truka is a 26 to 36 GHz low-noise amplifier for the receive channel of a transceiver on IHP SG13G2. A common-base npn13G2 input stage sets an input resistance of about 1/gm, and a cascode with an emitter coil gives the gain. Both stages have shunt peaking at the collector, and one series coil joins them. A PTAT current core sets every collector current through a base-bias mirror, so gm, the match and the gain hold from -40 to 125 C. The supply is one rail from 1.4 to 1.6 V. Q1's collector load hangs on a divider from VCC, so Q1 keeps its headroom at both ends of the supply and temperature ranges. An enable input, `en`, powers the amplifier down to about 2 µA and wakes it to within 2 % of its bias in 500 ns, and a second input, `gain_low`, takes 8.5 to 10 dB off the gain ahead of Q2 for strong signals.
 
 ```
           VCC ─────┬──────────────────────────┬─────────────┬──────────────┐
@@ -29,39 +29,46 @@ The subcircuit is `truka_lna rfin rfout vcc gnd en gain_low` in `circuit/truka_l
 
 ## Results
 
-This release adds the gain step. `signoff run signoff/truka.toml` of 2026-12-23 on its sources ended SIGNOFF OPEN: every locked and project row is met on the extracted cores but two, which stand in `signoff/pending`. The mean less three sigma of S21 at slow_hot reads 9.90 dB against 10 dB, because the gain step's off switch costs 1.05 dB of S21 there, and the low-gain mode's IIP3 in the model reads -8.55 dBm at slow_cold against -6 dBm. The table below still gives the power-down release's run, before the gain step; the gain step's own figures and its cost are in the datasheet's "Gain step" section and in the design notes. In the run of this release S21 is 13.0 dB at tt and 10.83 dB at slow_hot, the noise figure 6.16 dB at slow_hot, the worst sample over 20 at slow_hot 10.23 dB, the step 8.04 to 9.52 dB, the largest thin-oxide voltage 1.14 V and the toggle time at most 12.6 ns. The previous text follows.
+This release adds the gain step and retunes the coils around it. The figures below come from `signoff sim signoff/truka.toml sparam noise dc model startup powerdown` of 2026-12-23 on the sources of commit 7ba50b2 (the circuits of this release), with all four cores extracted and 20 mismatch samples at tt and slow_hot. Every locked and project row is met but one. The low-gain mode's IIP3 in the model reads -8.65 dBm at slow_cold against -6 dBm, and that row stands in `signoff/pending` with two items that are not built yet (the model's IIP3 against the transistors and the compression point on the final circuit).
 
 | Row | Limit | Extracted, tt | Extracted, worst | Met |
 |---|---|---|---|---|
-| S21, least from 26 to 36 GHz | ≥ 10 dB | 14.0 dB | 11.9 dB (slow_hot) | yes |
-| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -19.0 dB | -14.3 dB (fast_hot) | yes |
-| Noise figure, band average | ≤ 6.5 dB | 4.25 dB | 5.78 dB (slow_hot) | yes |
-| K, least from 1 to 80 GHz | > 1 | 14 | 11 (fast_cold) | yes |
+| S21, least from 26 to 36 GHz | ≥ 10 dB | 13.2 dB | 11.2 dB (slow_hot) | yes |
+| S11, greatest from 26 to 36 GHz | ≤ -7 dB | -24.4 dB | -16.7 dB (fast_hot) | yes |
+| Noise figure, band average | ≤ 6.5 dB | 4.49 dB | 6.15 dB (slow_hot) | yes |
+| K, least from 1 to 80 GHz | > 1 | 22 | 19 (fast_cold) | yes |
 | Delta, greatest from 1 to 80 GHz | < 1 | 0.66 | 0.67 (fast_hot) | yes |
 | Bias error 200 ns after a 1 µs ramp | ≤ 2 % | 0.41 % | 0.41 % (tt) | yes |
-| Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.94 V | 0.95 V (slow) | yes |
-| Supply power at 1.5 V and 27 C | ≤ 9 mW | 8.19 mW | | yes |
-| IIP3 at 31 GHz (model) | ≥ -12 dBm | -8.5 dBm | -11.4 dBm (slow_cold) | yes |
-| Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | 0.06 dB | 0.23 dB (fast_hot) | yes |
-| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 12.82 dB | 10.87 dB (slow_hot, sample 11) | yes |
-| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -16.6 dB | -15.2 dB (slow_hot, sample 11) | yes |
-| S21 over 20 mismatch samples, mean less three sigma (project row) | ≥ 10 dB | 12.35 dB | 10.47 dB (slow_hot) | yes |
-| K, least from 80 to 300 GHz (project row) | ≥ 1 | 2166 | 1471 (fast_cold) | yes |
+| Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.94 V | 0.96 V (slow) | yes |
+| Supply power at 1.5 V and 27 C | ≤ 9 mW | 8.22 mW | | yes |
+| IIP3 at 31 GHz (model) | ≥ -12 dBm | -8.0 dBm | -10.9 dBm (slow_cold) | yes |
+| Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | 0.10 dB | 0.18 dB (fast_hot) | yes |
+| S21 over 20 mismatch samples at tt and slow_hot | ≥ 10 dB | 12.39 dB | 10.54 dB (slow_hot, sample 7) | yes |
+| S11 over 20 mismatch samples at tt and slow_hot | ≤ -7 dB | -19.7 dB | -16.5 dB (slow_hot, sample 7) | yes |
+| S21 over 20 mismatch samples, mean less three sigma (project row) | ≥ 10 dB | 12.06 dB | 10.17 dB (slow_hot) | yes |
+| K, least from 80 to 300 GHz (project row) | ≥ 1 | 2164 | 1552 (fast_cold) | yes |
 | Vce of any HBT at 1.6 V and -40 C (project row) | ≤ 1.15 V | 1.09 V | 1.09 V (slow) | yes |
-| Vcb of Q1 at 1.4 V and 125 C (project row) | ≥ 0 V | 0.08 V | 0.07 V (fast) | yes |
+| Vcb of Q1 at 1.4 V and 125 C (project row) | ≥ 0 V | 0.085 V | 0.070 V (fast) | yes |
 | Supply current with `en` low, 1.6 V (project row) | ≤ 10 µA | 1.99 µA | 2.31 µA (fast_hot) | yes |
 | Supply current 1 µs after `en` falls, 1.6 V (project row) | ≤ 10 µA | 1.85 µA | 2.22 µA (fast_hot) | yes |
 | Vce of any HBT with `en` low, 1.6 V, -40 and 125 C (project row) | ≤ 1.2 V | 1.07 V | 1.08 V (slow, -40 C) | yes |
-| Any thin-oxide terminal pair, both modes and transitions, 1.6 V (project row) | ≤ 1.2 V | 0.91 V | 1.06 V (slow_hot) | yes |
+| Any thin-oxide terminal pair, both modes and all transitions, 1.6 V (project row) | ≤ 1.2 V | 1.14 V | 1.14 V (fast_cold) | yes |
 | Bias error 500 ns after `en` rises (project row) | ≤ 2 % | 0.05 % | 0.51 % (slow_hot) | yes |
-| Noise figure, stretch | ≤ 5 dB | 4.25 dB | 5.78 dB (slow_hot) | at every corner but slow_hot |
-| Gain flatness, stretch | ≤ 1.5 dB | 3.75 dB | 4.53 dB (fast_cold) | no |
+| Gain step at 31 GHz (project row) | 8 to 12 dB | 9.79 dB | 8.50 dB (fast_hot) | yes |
+| S11 with `gain_low` high (project row) | ≤ -7 dB | -26.3 dB | -18.6 dB (fast_hot) | yes |
+| K and delta with `gain_low` high, 1 to 300 GHz (project rows) | K > 1, delta < 1 | 605, 0.73 | 445 (slow_hot), 0.78 (fast_cold) | yes |
+| IIP3 with `gain_low` high (model, project row) | ≥ -6 dBm | -5.8 dBm | -8.65 dBm (slow_cold) | no, pending |
+| Model S21 less transistor S21 with `gain_low` high (project row) | ≤ 1 dB | 0.10 dB | 0.12 dB (fast_hot) | yes |
+| Noise figure, stretch | ≤ 5 dB | 4.49 dB | 6.15 dB (slow_hot) | at every corner but slow_hot |
+| Gain flatness, stretch | ≤ 1.5 dB | 3.54 dB | 4.24 dB (fast_cold) | no |
 
-Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml`, `signoff/bias_mirror.toml` and `signoff/ptat_core.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the extraction, the LEF check of its abstract, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the three planted circuit faults, a start-up device off its gates in the PTAT core's layout fails the start-up row, Q2's emitter wired past its coil (which the model still places) fails the model's agreement row, and the hold's upper switch gated from `enb` in the cascode core's layout fails the power-down breakdown row.
+The toggle row (the output within 1 dB of its final level at most 100 ns after `gain_low` moves) is not in that run. In `signoff run signoff/truka.toml` of 2026-12-23 on commit fd30475, whose step hardware is the same and whose coils were those before the retune, it settled within 12.6 ns at worst (slow_cold). CI runs it on every commit.
 
-The IIP3 row is judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`, extracted cores) is the model's held-out check. On the cores of the margin release, before the power-down hardware, it gave -8.2 dBm at tt and -10.9 dBm at its worst (slow_cold), within 0.6 dB of the model at tt, slow_cold and fast_cold. At fast_hot the model read 4.0 dB over the transistors, for a reason not found yet, and the datasheet and the design notes say so.
+Each drawn core also has its own configuration, `signoff/cb_core.toml`, `signoff/cascode_core.toml`, `signoff/bias_mirror.toml` and `signoff/ptat_core.toml`, which ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, the LEF check of its abstract, and one row on the core alone. The planted layout fault (a missing via under two Q2 emitters) fails the cascode core's LVS. Of the four planted circuit faults, a start-up device off its gates in the PTAT core's layout fails the start-up row, Q2's emitter wired past its coil (which the model still places) fails the model's agreement row, the hold's upper switch gated from `enb` in the cascode core's layout fails the power-down breakdown row, and the gain switch's sources left unjoined in the input core's layout fail the gain-step row.
 
-This release adds the power-down mode. `en` high runs the amplifier, and `en` low stops every current but the 2 µA that holds Q3's base, with every HBT at or under 1.08 V and every thin-oxide device at or under 1.06 V, in power-down and through both transitions at 1.6 V. The PTAT core is switched from the supply side by a thick-oxide header whose slow turn-on ramps the core's rail over about 70 ns, so a wake-up looks to the core like a supply ramp. Ic1, Ic2 and the PTAT current are within 2 % of their final values 231 ns after `en` rises at slow_cold and within 0.51 % at 500 ns at every corner. The plan's aim of 200 ns is not met, because a faster rail puts the whole supply on thin-oxide drains while the 10 pF mirror filters are still empty. The mode hardware costs 0.12 dB of S21 at slow_hot and no measurable noise figure. With the PTAT core drawn, every block of the amplifier is simulated from its layout. The design notes record every attempt and every design failure, and `doc/design_review.rst` gives the findings of the reviews and the test that covers each. In that release `signoff/pending` was empty.
+The IIP3 rows are judged on the real-number model, `model/truka_lna.sv`, which the `model` bench runs in Icarus Verilog on parameters that it takes from the extracted blocks at each corner. The transistor two-tone outside CI (`make iip3-transient`) is the model's held-out check. The design notes ("IIP3" and "Gain step") give both side by side, with the run of each.
+
+`en` high runs the amplifier, and `en` low stops every current but the 2 µA that holds Q3's base. The PTAT core is switched from the supply side by a thick-oxide header whose slow turn-on ramps the core's rail over about 70 ns, so a wake-up looks to the core like a supply ramp. `gain_low` high closes a thin-oxide switch in series with 0.2 pF from Q1's collector to ground, which takes 8.5 to 10 dB off the gain ahead of Q2 while the input match holds. Its gate level is 5/7 of VCC from a divider on the header, so it is off in power-down and its oxide stays under 1.2 V. The step's off switch loads Q1's collector with about 10 fF, and the coils were retuned around it (Lp1 1.35 nH, Ls 0.85 nH, Lp2 0.31 nH, L_E2 0.055 nH, Cout 56 fF). The design notes record every attempt and every design failure, and `doc/design_review.rst` gives the findings of the reviews and the test that covers each.
 
 Truka has no logic in this release, so there is no logic testbench and no OpenROAD flow. `en` and `gain_low` are static inputs at supply level.
 
