@@ -1,11 +1,11 @@
 Truka datasheet
 ===============
 
-Truka is a low-noise amplifier IP for the receive channel of a 26 to 36 GHz transceiver on IHP SG13G2. A common-base npn13G2 stage presents an input resistance of about 1/gm, so the match holds over the whole band and does not depend on the load. A cascode with an emitter coil gives the rest of the gain. Both stages have shunt peaking, one series coil joins them, and a PTAT core sets every collector current through a base-bias mirror, so gm and the match hold from -40 to 125 C. The amplifier runs from one supply of 1.4 to 1.6 V and draws 5.46 mA at 1.5 V and 27 C. An enable input, ``en``, powers it down to about 2 uA and wakes it within 500 ns.
+Truka is a low-noise amplifier IP for the receive channel of a 26 to 36 GHz transceiver on IHP SG13G2. A common-base npn13G2 stage presents an input resistance of about 1/gm, so the match holds over the whole band and does not depend on the load. A cascode with an emitter coil gives the rest of the gain. Both stages have shunt peaking, one series coil joins them, and a PTAT core sets every collector current through a base-bias mirror, so gm and the match hold from -40 to 125 C. The amplifier runs from one supply of 1.4 to 1.6 V and draws 5.48 mA at 1.5 V and 27 C. An enable input, ``en``, powers it down to about 2 uA and wakes it within 500 ns.
 
 The coils are lumped models with a Q of 10 and sit outside the drawn cores. You must place them, and the 20 pH ground returns that the stages assume, in your own floor plan.
 
-There is no logic in this release, so there is no logic testbench and no OpenROAD flow. ``en`` is a static input at supply level, and so is the gain-step control that will follow.
+There is no logic in this release, so there is no logic testbench and no OpenROAD flow. ``en`` and the gain-step control, ``gain_low``, are static inputs at supply level with no logic behind them.
 
 Sources of the figures
 ----------------------
@@ -16,7 +16,7 @@ Each figure gives its source:
 * **model**: the real-number SystemVerilog model, ``model/truka_lna.sv``, run by the ``model`` bench on parameters that the same bench takes from the extracted blocks at the same corner.
 * **transient**: ``make iip3-transient``, the transistor-level two-tone run on the extracted cores, outside CI. Its figures below come from the cores of the margin release, before the power-down hardware and with the PTAT core as its schematic.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/truka.toml`` of 2026-12-23 (signoff 1.6c) on the sources of this release, which ended SIGNOFF OPEN with two rows in ``signoff/pending`` (``gain_three_sigma`` and ``iip3_low_gain``), with every corner on the extracted cores. The tables of the sections before "Gain step" were written from the run of the power-down release and are not yet refreshed; the gain step moved S21 at slow_hot to 10.83 dB, the noise figure there to 6.16 dB, and the largest thin-oxide voltage to 1.14 V (the gain switch, fast_cold).
+Unless a row says otherwise, the figures come from ``signoff sim signoff/truka.toml sparam noise dc model startup powerdown`` of 2026-12-23 on the sources of commit 7ba50b2, with all four cores extracted at every corner and 20 mismatch samples at tt and at slow_hot. ``signoff sim`` judges every row but is not a sign-off. Every row of that run is met except ``iip3_low_gain`` and the two stretch rows. The run covers the circuit after the coils and Cout were retuned for the gain switch's load (Lp1 1.35 nH, Ls 0.85 nH, Lp2 0.31 nH, L_E2 0.055 nH and Cout 56 fF, with Le at 1.2 nH and Cc at 0.34 pF). It does not include the toggle of ``gain_low``, whose figures come from ``signoff run signoff/truka.toml`` of 2026-12-23 on commit fd30475, with the same step hardware and the coils before the retune. Figures that this run does not give name their own run where they appear.
 
 Specification
 -------------
@@ -34,23 +34,23 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - Source
    * - S21, least from 26 to 36 GHz
      - ≥ 10 dB
-     - 14.0 dB
-     - 11.9 dB (slow_hot)
+     - 13.2 dB
+     - 11.2 dB (slow_hot)
      - extracted
    * - S11, greatest from 26 to 36 GHz
      - ≤ -7 dB
-     - -19.0 dB
-     - -14.3 dB (fast_hot)
+     - -24.4 dB
+     - -16.7 dB (fast_hot)
      - extracted
    * - Noise figure, band average, source at 290 K
      - ≤ 6.5 dB
-     - 4.25 dB
-     - 5.78 dB (slow_hot)
+     - 4.49 dB
+     - 6.15 dB (slow_hot)
      - extracted
    * - Rollett K, least from 1 to 80 GHz
      - > 1
-     - 14
-     - 11 (fast_cold)
+     - 22
+     - 19 (fast_cold)
      - extracted
    * - abs(delta), greatest from 1 to 80 GHz
      - < 1
@@ -65,37 +65,37 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
    * - Vce of any HBT at 1.6 V and 125 C
      - ≤ 1.2 V
      - 0.94 V
-     - 0.95 V (slow corners)
+     - 0.96 V (slow corners)
      - extracted
    * - Supply power at 1.5 V and 27 C
      - ≤ 9 mW
-     - 8.19 mW
+     - 8.22 mW
      -
      - extracted
    * - IIP3 at 31 GHz, tones 50 MHz apart
      - ≥ -12 dBm
-     - -8.5 dBm
-     - -11.4 dBm (slow_cold)
+     - -8.0 dBm
+     - -10.9 dBm (slow_cold)
      - model
    * - Model S21 less transistor S21 at 31 GHz
      - ≤ 1 dB
-     - 0.06 dB
-     - 0.23 dB (fast_hot)
+     - 0.10 dB
+     - 0.18 dB (fast_hot)
      - model and extracted
    * - S21 over 20 mismatch samples at tt and slow_hot
      - ≥ 10 dB
-     - 12.82 dB
-     - 10.87 dB (slow_hot, sample 11)
+     - 12.39 dB
+     - 10.54 dB (slow_hot, sample 7)
      - extracted
    * - S11 over 20 mismatch samples at tt and slow_hot
      - ≤ -7 dB
-     - -16.6 dB
-     - -15.2 dB (slow_hot, sample 11)
+     - -19.7 dB
+     - -16.5 dB (slow_hot, sample 7)
      - extracted
    * - S21 over 20 mismatch samples, mean less three sigma (project row)
      - ≥ 10 dB
-     - 12.35 dB
-     - 10.47 dB (slow_hot)
+     - 12.06 dB
+     - 10.17 dB (slow_hot)
      - extracted
    * - Vce of any HBT at 1.6 V and -40 C (project row)
      - ≤ 1.15 V
@@ -104,13 +104,13 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - extracted
    * - Q1's collector-base voltage at 1.4 V and 125 C (project row)
      - ≥ 0 V
-     - 0.08 V
+     - 0.09 V
      - 0.07 V (fast corners)
      - extracted
    * - Rollett K, least from 80 to 300 GHz (project row)
      - ≥ 1
-     - 2166
-     - 1471 (fast_cold)
+     - 2164
+     - 1552 (fast_cold)
      - extracted
    * - Supply current with ``en`` low, 1.6 V (project row)
      - ≤ 10 uA
@@ -129,8 +129,8 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - extracted
    * - Any thin-oxide terminal pair, both modes and transitions, 1.6 V (project row)
      - ≤ 1.2 V
-     - 0.91 V
-     - 1.06 V (slow_hot)
+     - 1.14 V
+     - 1.14 V (fast_cold)
      - extracted
    * - Bias error 500 ns after ``en`` rises (project row)
      - ≤ 2 %
@@ -139,21 +139,21 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - extracted
    * - Noise figure, stretch
      - ≤ 5 dB
-     - 4.25 dB
-     - 5.78 dB (slow_hot), missed
+     - 4.49 dB
+     - 6.15 dB (slow_hot), missed
      - extracted
    * - Gain flatness from 26 to 36 GHz, stretch
      - ≤ 1.5 dB
-     - 3.75 dB
-     - 4.53 dB (fast_cold), missed
+     - 3.54 dB
+     - 4.24 dB (fast_cold), missed
      - extracted
 
-The amplifier is unconditionally stable from 1 to 300 GHz at every corner. The project's row above 80 GHz guards a cascode instability that R_stop, 22 ohm in series with Q3's base capacitor, mends. The two stretch rows are not met. The noise figure exceeds 5 dB only at slow_hot, where every internal source scales with temperature and the base resistances are at their wcs values. The gain peaks near 31 GHz and falls towards both band edges, so the flatness is set by the slope of the inter-stage resonance.
+The amplifier is unconditionally stable from 1 to 300 GHz at every corner. The project's row above 80 GHz guards a cascode instability that R_stop, 22 ohm in series with Q3's base capacitor, mends. The two stretch rows are not met. The noise figure exceeds 5 dB only at slow_hot, where every internal source scales with temperature and the base resistances are at their wcs values. The gain is least at 26 GHz at every corner and peaks between 32 and 34 GHz, so the flatness is set by the slope of the inter-stage resonance.
 
 Ports
 -----
 
-The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en gain_low`` in ``circuit/truka_lna.spice``. The DC levels are at tt.
+The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en gain_low`` in ``circuit/truka_lna.spice``. The DC levels are at tt. The run does not record ``rfin``'s level, so its 7 mV comes from the run of the power-down release, which had the same Le and Q1 current.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en gain_low`` in 
      - 50 ohm input at Q1's emitter. Le returns it to ground, so you must couple the source through a capacitor (the testbenches use 100 pF).
    * - ``rfout``
      - none
-     - Output through Cout (47 fF). It is AC coupled inside the amplifier and is characterised into 50 ohm.
+     - Output through Cout (56 fF). It is AC coupled inside the amplifier and is characterised into 50 ohm.
    * - ``vcc``
      - 1.4 to 1.6 V
      - Supply. The testbenches feed it through 0.2 nH, and the amplifier bypasses it on its own ``C_dec2``.
@@ -179,7 +179,7 @@ The amplifier is the subcircuit ``truka_lna rfin rfout vcc gnd en gain_low`` in 
      - Enable. High (at least VCC - 0.15 V) runs the amplifier, low (at most 0.15 V) powers it down. It drives only thick-oxide gates in the PTAT core and the cascode core. The testbenches drive it through 1 kohm with 100 ps edges.
    * - ``gain_low``
      - VCC or 0 V
-     - Gain step. High (at least VCC - 0.15 V) takes about 9 dB off the gain ahead of Q2, low (at most 0.15 V) gives the full gain. It has no effect while ``en`` is low. It drives only thick-oxide gates in the input core, and the testbenches drive it like ``en``.
+     - Gain step. High (at least VCC - 0.15 V) takes 8.5 to 10 dB off the gain ahead of Q2, low (at most 0.15 V) gives the full gain. It has no effect while ``en`` is low. It drives only thick-oxide gates in the input core, and the testbenches drive it like ``en``.
 
 Operating conditions and supply current
 ---------------------------------------
@@ -195,13 +195,13 @@ Operating conditions and supply current
    * - Temperature
      - -40 to 125 C
    * - Supply current
-     - 5.46 mA at 1.5 V and 27 C (8.19 mW). From 4.06 mA (slow, 1.6 V, -40 C) to 8.77 mA (fast, 1.6 V, 125 C), because the PTAT currents track the absolute temperature.
+     - 5.48 mA at 1.5 V and 27 C (8.22 mW). From 4.07 mA (slow, 1.6 V, -40 C) to 8.80 mA (fast, 1.6 V, 125 C), because the PTAT currents track the absolute temperature.
    * - Supply current in power-down
      - 1.56 to 2.31 uA (see "Power-down")
    * - Collector currents at tt
-     - Q1 0.62 mA, Q2 and Q3 3.22 mA
+     - Q1 0.62 mA, Q2 and Q3 3.23 mA
 
-The supply currents at the other conditions come from ``dc`` in the same run, at 1.6 V and -40 C and at 1.6 V and 125 C.
+The supply currents at the other conditions come from ``dc`` in the run above, at 1.6 V and -40 C and at 1.6 V and 125 C.
 
 Power-down
 ----------
@@ -235,22 +235,22 @@ With ``en`` low, a thick-oxide header opens the PTAT core's supply, weak clamps 
    * - Time for Ic1 to come within 2 % after ``en`` rises, slow_cold
      -
      -
-     - 231 ns
+     - 230 ns
    * - Largest Vce of any HBT with ``en`` low, 1.6 V, -40 and 125 C
      - ≤ 1.2 V
      - 1.07 V
      - 1.08 V (Q3, slow corners, -40 C)
    * - Largest gate-source, gate-drain or drain-source voltage of any thin-oxide MOS, both modes and transitions, 1.6 V
      - ≤ 1.2 V
-     - 0.91 V
-     - 1.06 V (MO1, slow_hot)
+     - 1.14 V
+     - 1.14 V (M_SW, fast_cold)
 
-Every figure is extracted, from ``powerdown`` in the ``signoff run`` above. The bench ramps the supply with ``en`` low, raises ``en`` at 4 us and lowers it at 6 us, through 1 kohm with 100 ps edges, and compares the currents with a run that starts live at full supply. The wake-up rows run at each corner's own supply, the others at 1.6 V. The time to 2 % at slow_cold comes from the same run's data.
+Every figure is extracted, from ``powerdown`` in the run above. The bench ramps the supply with ``en`` low, raises ``en`` at 4 us and lowers it at 6 us, through 1 kohm with 100 ps edges, and compares the currents with a run that starts live at full supply. It also raises ``gain_low`` from 4.8 to 5.4 us with ``en`` high and from 6.5 to 7.5 us with ``en`` low, so the thin-oxide row covers the gain switch (M_SW) in both states. The wake-up rows run at each corner's own supply, the others at 1.6 V. The time to 2 % at slow_cold comes from the same run's data.
 
 Gain step
 ---------
 
-With ``gain_low`` high a shunt of 0.2 pF and a 12 um switch pulls down Q1's collector, so the gain falls ahead of Q2 and the input match holds. The switch's gate level is 5/7 of VCC, so its thin oxide stays under 1.2 V. Every figure below comes from ``signoff sim signoff/truka.toml sparam noise model`` at the five corners with 20 mismatch samples at each, run on 2026-12-23 on the sources of this release with all four cores extracted, except the toggle time, which comes from ``gain_toggle`` in the ``signoff run`` below.
+With ``gain_low`` high a shunt of 0.2 pF and a 12 um switch pulls down Q1's collector, so the gain falls ahead of Q2 and the input match holds. The switch's gate level is 5/7 of VCC, so its thin oxide stays under 1.2 V. Every figure below comes from the run above, except the toggle time. That comes from ``gain_toggle`` in ``signoff run signoff/truka.toml`` of 2026-12-23 on commit fd30475, whose step hardware is the same and whose coils are those before the retune. There the output settled in 3.9 to 12.6 ns.
 
 .. list-table::
    :header-rows: 1
@@ -262,42 +262,42 @@ With ``gain_low`` high a shunt of 0.2 pF and a 12 um switch pulls down Q1's coll
      - Worst
    * - Step, high-gain less low-gain S21 at 31 GHz
      - 8 to 12 dB
-     - 9.33 dB
-     - 8.04 dB (fast_hot), 9.52 dB (slow_cold)
+     - 9.79 dB
+     - 8.50 dB (fast_hot), 9.97 dB (slow_cold)
    * - S11 with ``gain_low`` high, greatest from 26 to 36 GHz
      - ≤ -7 dB
-     - -26.2 dB
-     - -18.7 dB (fast_hot)
+     - -26.3 dB
+     - -18.6 dB (fast_hot)
    * - K and delta with ``gain_low`` high, 1 to 300 GHz
      - K > 1, delta < 1
-     - 500, 0.74
-     - 369 (slow_hot), 0.78 (fast_cold)
+     - 605, 0.73
+     - 445 (slow_hot), 0.78 (fast_cold)
    * - IIP3 with ``gain_low`` high at 31 GHz (model)
      - ≥ -6 dBm
-     - -5.70 dBm
-     - -8.55 dBm (slow_cold), not met
+     - -5.81 dBm
+     - -8.65 dBm (slow_cold), not met
    * - Noise figure with ``gain_low`` high, band average (not gated)
      -
-     - 10.05 dB
-     - 11.07 dB (slow_hot)
+     - 10.26 dB
+     - 11.28 dB (slow_hot)
    * - S21 with ``gain_low`` high at 31 GHz (not gated)
      -
-     - 7.16 dB
-     - 4.87 dB (slow_hot)
+     - 6.56 dB
+     - 4.43 dB (slow_hot)
    * - S22 with ``gain_low`` high, greatest from 26 to 36 GHz (not gated)
      -
-     - -3.07 dB
-     - -2.81 dB (slow_cold)
-   * - Output within 1 dB of its final level after ``gain_low`` toggles, -40 dBm at 31 GHz
+     - -3.62 dB
+     - -3.32 dB (slow_cold)
+   * - Output within 1 dB of its final level after ``gain_low`` toggles, -40 dBm at 31 GHz (commit fd30475, coils before the retune)
      - ≤ 100 ns
      - 6.3 ns
      - 12.6 ns (slow_cold), tt, slow_cold and fast_hot only
 
-The IIP3 of the low-gain mode misses its row at slow_cold and fast_cold (-7.36 dBm), and the row stands in ``signoff/pending``. The model shows that Q1 and its second-order interaction with Q2 set these products, and a step at Q1's collector does not lower them. The high-gain mode pays 1.05 dB of S21 at slow_hot for the off switch (10.83 dB against 11.88 dB before the step) and 0.38 dB of noise figure, against a budget of 0.2 and 0.1 dB.
+The IIP3 of the low-gain mode misses its row at slow_cold and fast_cold (-7.51 dBm), and the row stands in ``signoff/pending``. The model shows that Q1 and its second-order interaction with Q2 set these products, and a step at Q1's collector does not lower them. In the high-gain mode S21 at slow_hot is 11.20 dB and the noise figure there is 6.15 dB, against 11.88 dB and 5.78 dB in the run of the power-down release, before the step. That is 0.68 dB of S21 and 0.37 dB of noise figure, against a budget of 0.2 and 0.1 dB. Before the retune, the ``signoff run`` on commit fd30475 gave 10.83 dB and 6.16 dB there.
 
-The model's S21 lies within 0.16 dB of the transistors at 31 GHz in the high-gain mode and within 0.13 dB in the low-gain mode at every corner. The model's IIP3 has not been checked against the transistor two-tone on this circuit in either mode, and ``make iip3-transient GAIN_MODE=1`` has not been run.
+The model's S21 lies within 0.18 dB of the transistors at 31 GHz in the high-gain mode and within 0.12 dB in the low-gain mode at every corner. The model's IIP3 has not been checked against the transistor two-tone on this circuit in either mode, and ``make iip3-transient GAIN_MODE=1`` has not been run.
 
-The input compression point comes from ``make p1db``, a one-tone transient at 31 GHz outside CI. It has not been run on this circuit. On an earlier circuit of the gain step, whose switch's gate came from the drop node, on the schematic cores at tt, it gave -17.2 dBm in the high-gain mode (17.3 dB of small-signal gain) and about -4.4 dBm in the low-gain mode, where the gain first rose 2.65 dB as the gate level fell. That gate drive was replaced for this reason, so the low-gain figure does not describe this circuit.
+The input compression point comes from ``make p1db``, a one-tone transient at 31 GHz outside CI. It has not been run on this circuit. On an earlier circuit of the gain step, whose switch's gate came from the drop node, on the schematic cores at tt, it gave -17.2 dBm in the high-gain mode (17.3 dB of small-signal gain) and about -4.4 dBm in the low-gain mode, where the gain first rose 2.65 dB as the gate level fell. That gate drive was replaced for this reason and the coils have been retuned since, so neither figure describes this circuit.
 
 S-parameters and noise
 ----------------------
@@ -313,37 +313,37 @@ S-parameters and noise
      - S22, greatest
      - Noise figure
    * - tt
-     - 13.99 dB
-     - -19.03 dB
-     - -54.8 dB
-     - -2.12 dB
-     - 4.25 dB
+     - 13.23 dB
+     - -24.40 dB
+     - -55.1 dB
+     - -2.84 dB
+     - 4.49 dB
    * - slow_cold
-     - 13.40 dB
-     - -19.21 dB
-     - -53.8 dB
-     - -1.91 dB
-     - 4.09 dB
+     - 12.48 dB
+     - -23.40 dB
+     - -53.7 dB
+     - -2.48 dB
+     - 4.37 dB
    * - slow_hot
-     - 11.88 dB
-     - -17.70 dB
+     - 11.20 dB
+     - -20.99 dB
      - -53.0 dB
-     - -2.22 dB
-     - 5.78 dB
+     - -2.94 dB
+     - 6.15 dB
    * - fast_hot
-     - 14.82 dB
-     - -14.28 dB
-     - -56.3 dB
-     - -2.64 dB
-     - 4.47 dB
+     - 14.26 dB
+     - -16.70 dB
+     - -56.7 dB
+     - -3.56 dB
+     - 4.66 dB
    * - fast_cold
-     - 15.12 dB
-     - -16.18 dB
+     - 14.55 dB
+     - -19.11 dB
      - -57.5 dB
-     - -2.64 dB
-     - 3.13 dB
+     - -3.38 dB
+     - 3.28 dB
 
-Each figure is the worst from 26 to 36 GHz (extracted, the ``signoff run`` above), and the noise figure is the band average. The output is poorly matched, so the gain you see depends on the input of the next stage. Use the Touchstone files below in your system simulation.
+Each figure is the worst from 26 to 36 GHz (extracted, the run above), and the noise figure is the band average. The output is poorly matched, so the gain you see depends on the input of the next stage. Use the Touchstone files below in your system simulation.
 
 .. image:: datasheet_s21.png
 
@@ -353,7 +353,7 @@ Each figure is the worst from 26 to 36 GHz (extracted, the ``signoff run`` above
 
 .. image:: datasheet_k.png
 
-The curves come from ``make datasheet`` of 2026-12-23, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. The dashed curves are the model's, and K runs from 1 to 300 GHz. Its S21 lies within 0.25 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.3 to 0.55 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
+The curves come from ``make datasheet`` of 2026-12-23, which runs ``sparam``, ``noise`` and ``model`` at the five corners on the extracted cores into ``build/datasheet`` and plots them with ``doc/plots.py``. Its S-parameters, noise figures and model figures are the same as those of the run above. The dashed curves are the model's, and K runs from 1 to 300 GHz. The model's S21 lies within 0.18 dB of the transistors at 31 GHz at every corner. Its noise figure reads 0.35 to 0.57 dB under ``.noise``, because it carries the shot noise of each device and its base resistance but not the thermal noise of the emitter and collector resistances. The model's noise is printed for comparison only, and no row is judged on it.
 
 To simulate Truka in a system, run ``make touchstone``. It writes each corner's S-parameters from 1 to 80 GHz, on the extracted cores, to ``build/touchstone/truka_CORNER.s2p``. These files are not kept in the repository.
 
@@ -362,7 +362,32 @@ Two-tone intercept
 
 The IIP3 row is judged on the model. It drives two tones of -40 dBm each at 31.000 and 31.050 GHz and carries the second-order products at 50 MHz and 62 GHz through the network, with the junction temperature in the loop at 50 MHz, before it forms the third-order products. ``iip3_cubic_dbm`` keeps only the third-order terms of each device.
 
-The transistor two-tone of ``make iip3-transient`` is the model's held-out check. It reads the products over 120 to 140 ns at -40 and -30 dBm a tone. The model's figure is the small-signal limit, so the difference is taken against the -40 dBm level.
+On the circuit of this datasheet the model gives these figures in the high-gain mode:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Corner
+     - Model
+     - Cubic terms only
+   * - tt
+     - -8.0 dBm
+     - -5.2 dBm
+   * - slow_cold
+     - -10.9 dBm
+     - -6.9 dBm
+   * - fast_cold
+     - -9.5 dBm
+     - -7.5 dBm
+   * - slow_hot
+     - -6.4 dBm
+     - -3.2 dBm
+   * - fast_hot
+     - -4.2 dBm
+     - -1.9 dBm
+
+The transistor two-tone of ``make iip3-transient`` is the model's held-out check. It reads the products over 120 to 140 ns at -40 and -30 dBm a tone. The model's figure is the small-signal limit, so the difference is taken against the -40 dBm level. The check has not been run on this circuit, so the table below compares the model and the transistors on older circuits.
 
 .. list-table::
    :header-rows: 1
@@ -411,9 +436,9 @@ The transistor two-tone of ``make iip3-transient`` is the model's held-out check
      - +4.1 dB
      - -3.5 dBm
 
-The model figures come from the ``signoff run`` above, whose model reads within 0.1 dB of the margin release's at every corner. The transient figures come from ``make iip3-transient`` (tt, slow_cold and fast_cold) and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of 2026-12-23 on the cores of the margin release, before the power-down hardware. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
+Every figure in this table describes an older circuit, before the gain step. The model figures come from the run of the power-down release, whose model read within 0.1 dB of the margin release's at every corner. The transient figures come from ``make iip3-transient`` (tt, slow_cold and fast_cold) and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of 2026-12-23 on the cores of the margin release, before the power-down hardware. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
 
-At tt, slow_cold and fast_cold, where the model is checked, it reads 0.3 to 0.5 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.1 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone also clears the -12 dBm limit, by 1.0 dB at its worst (slow_cold at -30 dBm).
+On those cores, at tt, slow_cold and fast_cold, where the model is checked, it reads 0.3 to 0.5 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.1 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone on those cores also clears the -12 dBm limit, by 1.0 dB at its worst (slow_cold at -30 dBm).
 
 Mismatch
 --------
@@ -434,38 +459,38 @@ The mismatch rows draw 20 seeded samples at tt and at slow_hot. Each sample draw
      - Limit
    * - S21, least from 26 to 36 GHz
      - tt
-     - 12.82 dB
-     - 14.51 dB
-     - 13.89 dB
-     - 0.52 dB
-     - 12.35 dB
+     - 12.39 dB
+     - 13.88 dB
+     - 13.10 dB
+     - 0.35 dB
+     - 12.06 dB
      - ≥ 10 dB
    * - S21, least from 26 to 36 GHz
      - slow_hot
-     - 10.87 dB
-     - 12.30 dB
-     - 11.55 dB
-     - 0.36 dB
-     - 10.47 dB
+     - 10.54 dB
+     - 11.52 dB
+     - 11.01 dB
+     - 0.28 dB
+     - 10.17 dB
      - ≥ 10 dB
    * - S11, greatest from 26 to 36 GHz
      - tt
-     - -20.5 dB
-     - -16.6 dB
-     - -18.9 dB
-     - 1.3 dB
+     - -27.7 dB
+     - -19.7 dB
+     - -24.3 dB
+     - 2.3 dB
      -
      - ≤ -7 dB
    * - S11, greatest from 26 to 36 GHz
      - slow_hot
-     - -20.0 dB
-     - -15.2 dB
-     - -17.5 dB
-     - 1.3 dB
+     - -24.2 dB
+     - -16.5 dB
+     - -20.8 dB
+     - 1.9 dB
      -
      - ≤ -7 dB
 
-Every sample holds both limits, and the gain's mean less three sigma is held at 10 dB or more by a row of the project's own (``gain_three_sigma``). At slow_hot it has 0.47 dB of margin with the power-down hardware in place, and the plan keeps part of it for the gain step. The kit's 10 % area sigma on each HBT sets almost all of the spread. The design notes break it down by source.
+Every sample holds both limits, and the gain's mean less three sigma is held at 10 dB or more by a row of the project's own (``gain_three_sigma``). At slow_hot it has 0.17 dB of margin with the gain step in place. The kit's 10 % area sigma on each HBT sets almost all of the spread. The design notes break it down by source.
 
 Layout
 ------
@@ -479,8 +504,8 @@ Layout
      - LEF size
      - Picture
    * - ``cb_core``
-     - 5859 µm²
-     - 101.5 by 57.7 µm
+     - 6621 µm²
+     - 101.5 by 65.2 µm
      - ``doc/layout_cb_core.png``
    * - ``cascode_core``
      - 24849 µm²
@@ -495,7 +520,7 @@ Layout
      - 138.7 by 109.0 µm
      - ``doc/layout_ptat_core.png``
 
-Each core is clean in DRC and matches its schematic in LVS in the same run, and its LEF abstract, written by ``make layout`` into ``build/lef``, passes signoff's lef check: the core's size, every pin on its own net's metal, and obstructions over everything else. The coils are not part of any core.
+The run above does not check layout. Each core's own configuration does: ``signoff run signoff/cascode_core.toml`` and ``signoff run signoff/bias_mirror.toml`` of 2026-12-23 on this release's layout (Cout at 6.1 um a side), and the same for ``cb_core`` and ``ptat_core`` in the sign-off of commit fd30475, whose layouts are unchanged, ended SIGNOFF PASS. Each core is clean in DRC and matches its schematic in LVS, and its LEF abstract, written by ``make layout`` into ``build/lef``, passes signoff's lef check: the core's size, every pin on its own net's metal, and obstructions over everything else. The coils are not part of any core.
 
 .. image:: layout_cb_core.png
 
