@@ -120,7 +120,8 @@ def bias_impedances(folder, feed_henry, base_currents, loads):
              "Iprobe1 0 vb1 dc 0 ac 0", "Iprobe2 0 vb2 dc 0 ac 0",
              *[f"Xwire_{net} {net} 0 cparasitic c={farad:g}" for net, farad in loads if net in ("ip1", "ip2")],
              UNIT_OPTIONS,
-             ".nodeset v(xptat.nb)=0.85 v(xptat.pg)=0.8 v(xptat.eb)=0.06 v(ip1)=0.78 v(ip2)=0.84",
+             # guess pg from the supply as the benches' guide does; a fixed 0.8 V failed at slow_hot on the schematic
+             ".nodeset v(xptat.nb)=0.85 v(xptat.pg)={vdd-0.7} v(xptat.eb)=0.06 v(ip1)=0.78 v(ip2)=0.84",
              "+ v(vb1)=0.78 v(vb2)=0.84 v(xmirror.b1)=0.75 v(xmirror.b2)=0.8"]
     states = [(probe, [f"alter iprobe{probe} ac = 1", f"alter iprobe{other} ac = 0"])
               for probe, other in (("1", "2"), ("2", "1"))]
