@@ -45,10 +45,6 @@ let vbase2 = v(xdut.xgain.xcore.base2)
 wrdata iip3_low.txt vout vsource vbase2
 
 * drive -30 dBm available a tone (20 mV peak), still 10 dB under compression
-* Reset first: without it the second run stopped at 11 fs with 'timestep too small' at vcc in the low-gain
-* mode at fast_cold, though its operating point was that of the first.
-reset
-save v(rfout) v(source) v(xdut.xgain.xcore.base2)
 alter vtone1 sin = [ 0 20e-3 31.000e9 ]
 alter vtone2 sin = [ 0 20e-3 31.050e9 ]
 tran 0.25p 140n 0 0.25p
