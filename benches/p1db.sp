@@ -56,7 +56,9 @@ foreach mode 0 1
     alter vgain_low dc = $&full
     let settle = 16e-9
   end
-  let stop = settle + 2 * points * step
+  * run two steps past the two windows: with no margin one run held 1023 rows, and the earlier window's index
+  * fell to -1, which ngspice clamps with a warning, so that window slipped by one point
+  let stop = settle + (2 * points + 2) * step
 
   * step 5 dB through the small-signal powers, 2 dB up to 0.4 dB of compression, then 1 dB
   * Each mode stops 1.5 dB into compression, or at 0 dBm.

@@ -14,7 +14,7 @@ Each figure gives its source:
 
 * **extracted**: the transistors of all four cores (``cb_core``, ``cascode_core``, ``bias_mirror`` and ``ptat_core``) from their drawn layouts after capacitance-only extraction, with the coils, the ground returns and the wire loads between the blocks as schematics.
 * **model**: the real-number SystemVerilog model, ``model/truka_lna.sv``, run by the ``model`` bench on parameters that the same bench takes from the extracted blocks at the same corner.
-* **transient**: ``make iip3-transient``, the transistor-level two-tone run on the extracted cores, outside CI. Its figures below come from the cores of the margin release, before the power-down hardware and with the PTAT core as its schematic.
+* **transient**: ``make iip3-transient`` and ``make p1db``, transistor-level transients outside CI. On this circuit they ran on the schematic cores. The older two-tone table names its own cores.
 
 Unless a row says otherwise, the figures come from ``signoff sim signoff/truka.toml sparam noise dc model startup powerdown`` of 2026-12-23 on the sources of commit 7ba50b2, with all four cores extracted at every corner and 20 mismatch samples at tt and at slow_hot. ``signoff sim`` judges every row but is not a sign-off. Every row of that run is met except ``iip3_low_gain`` and the two stretch rows. The run covers the circuit after the coils and Cout were retuned for the gain switch's load (Lp1 1.35 nH, Ls 0.85 nH, Lp2 0.31 nH, L_E2 0.055 nH and Cout 56 fF, with Le at 1.2 nH and Cc at 0.34 pF). It does not include the toggle of ``gain_low``, whose figures come from ``signoff run signoff/truka.toml`` of 2026-12-23 on commit fd30475, with the same step hardware and the coils before the retune. Figures that this run does not give name their own run where they appear.
 
@@ -295,9 +295,30 @@ With ``gain_low`` high a shunt of 0.2 pF and a 12 um switch pulls down Q1's coll
 
 The IIP3 of the low-gain mode misses its row at slow_cold and fast_cold (-7.51 dBm), and the row stands in ``signoff/pending``. The model shows that Q1 and its second-order interaction with Q2 set these products, and a step at Q1's collector does not lower them. In the high-gain mode S21 at slow_hot is 11.20 dB and the noise figure there is 6.15 dB, against 11.88 dB and 5.78 dB in the run of the power-down release, before the step. That is 0.68 dB of S21 and 0.37 dB of noise figure, against a budget of 0.2 and 0.1 dB. Before the retune, the ``signoff run`` on commit fd30475 gave 10.83 dB and 6.16 dB there.
 
-The model's S21 lies within 0.18 dB of the transistors at 31 GHz in the high-gain mode and within 0.12 dB in the low-gain mode at every corner. The model's IIP3 has not been checked against the transistor two-tone on this circuit in either mode, and ``make iip3-transient GAIN_MODE=1`` has not been run.
+The model's S21 lies within 0.18 dB of the transistors at 31 GHz in the high-gain mode and within 0.12 dB in the low-gain mode at every corner. In both modes the model's IIP3 lies within 1.5 dB of the transistor two-tone at -40 dBm on the schematic cores ("Two-tone intercept" below).
 
-The input compression point comes from ``make p1db``, a one-tone transient at 31 GHz outside CI. It has not been run on this circuit. On an earlier circuit of the gain step, whose switch's gate came from the drop node, on the schematic cores at tt, it gave -17.2 dBm in the high-gain mode (17.3 dB of small-signal gain) and about -4.4 dBm in the low-gain mode, where the gain first rose 2.65 dB as the gate level fell. That gate drive was replaced for this reason and the coils have been retuned since, so neither figure describes this circuit.
+The input compression point comes from ``make p1db``, a one-tone transient at 31 GHz stepped in power outside CI. It ran as ``signoff sim benches/p1db.toml p1db --schematic`` of 2026-12-23 on the circuits of commit 7ba50b2, on the schematic cores, at tt and slow_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB, high gain
+     - Small-signal gain, high gain
+     - P1dB, low gain
+     - Small-signal gain, low gain
+   * - tt
+     - -16.1 dBm
+     - 15.6 dB
+     - -7.3 dBm
+     - 8.1 dB
+   * - slow_cold
+     - -18.5 dBm
+     - 14.4 dB
+     - -9.1 dBm
+     - 7.3 dB
+
+Neither mode expands before it compresses. The sweep's windows came one point short in one tran of each run, and ngspice warned of it, so signoff counted both runs as failed. At slow_cold that slip put one low-gain point over the script's drift bound, and its low-gain figure was read with the bound at 0.05 dB (design notes, "Gain step"). The bench has since been mended and has not run again.
 
 S-parameters and noise
 ----------------------
@@ -387,7 +408,79 @@ On the circuit of this datasheet the model gives these figures in the high-gain 
      - -4.2 dBm
      - -1.9 dBm
 
-The transistor two-tone of ``make iip3-transient`` is the model's held-out check. It reads the products over 120 to 140 ns at -40 and -30 dBm a tone. The model's figure is the small-signal limit, so the difference is taken against the -40 dBm level. The check has not been run on this circuit, so the table below compares the model and the transistors on older circuits.
+The transistor two-tone of ``make iip3-transient`` is the model's held-out check. It reads the products over 120 to 140 ns at -40 and -30 dBm a tone. The model's figure is the small-signal limit, so the difference is taken against the -40 dBm level. On this circuit both ran on the schematic cores, ``signoff sim benches/iip3_transient.toml iip3 --schematic`` and ``signoff sim signoff/truka.toml model --schematic`` of 2026-12-23 on the circuits of commit 7ba50b2. The two-tone has not run on the extracted cores of this circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 14 14 20
+
+   * - Corner
+     - Mode
+     - Model
+     - Transient, -40 dBm
+     - Transient, -30 dBm
+     - Model less transient (-40 dBm)
+     - Stage 1 alone, transient (-30 dBm)
+   * - tt
+     - high gain
+     - -8.15 dBm
+     - -8.02 dBm
+     - -7.97 dBm
+     - -0.13 dB
+     - -3.57 dBm
+   * - slow_cold
+     - high gain
+     - -10.72 dBm
+     - -10.45 dBm
+     - -10.30 dBm
+     - -0.27 dB
+     - -5.86 dBm
+   * - fast_cold
+     - high gain
+     - -10.42 dBm
+     - -10.33 dBm
+     - -10.18 dBm
+     - -0.09 dB
+     - -6.28 dBm
+   * - slow_hot
+     - high gain
+     - -5.69 dBm
+     - -6.29 dBm
+     - -6.34 dBm
+     - +0.60 dB
+     - -2.14 dBm
+   * - fast_hot
+     - high gain
+     - -4.87 dBm
+     - -6.11 dBm
+     - -7.17 dBm
+     - +1.24 dB
+     - -3.77 dBm
+   * - tt
+     - low gain
+     - -5.67 dBm
+     - -4.58 dBm
+     - -4.41 dBm
+     - -1.09 dB
+     - -1.64 dBm
+   * - slow_cold
+     - low gain
+     - -8.61 dBm
+     - -7.81 dBm
+     - -7.54 dBm
+     - -0.80 dB
+     - -3.69 dBm
+   * - fast_cold
+     - low gain
+     - -7.09 dBm
+     - -6.40 dBm
+     - no figure
+     - -0.69 dB
+     - -4.34 dBm (at -40 dBm)
+
+At -40 dBm the model lies within 1.5 dB of the transistors at every corner in both modes. At fast_hot the transistors' two levels differ by 1.06 dB, and at -30 dBm the model reads 2.30 dB over them there. The design notes trace that difference to Q3's base-collector charge, which the model leaves out. In the low-gain mode the model reads 0.7 to 1.1 dB under the transistors. The -30 dBm level of the low-gain mode at fast_cold stopped with a convergence failure at its start and gave no figure.
+
+The table below compares the model and the transistors on older circuits, with the cores extracted.
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +531,7 @@ The transistor two-tone of ``make iip3-transient`` is the model's held-out check
 
 Every figure in this table describes an older circuit, before the gain step. The model figures come from the run of the power-down release, whose model read within 0.1 dB of the margin release's at every corner. The transient figures come from ``make iip3-transient`` (tt, slow_cold and fast_cold) and ``make iip3-transient IIP3_CORNERS=slow_hot,fast_hot`` of 2026-12-23 on the cores of the margin release, before the power-down hardware. The stage 1 figure is read from the tones and products at Q2's base at -30 dBm.
 
-On those cores, at tt, slow_cold and fast_cold, where the model is checked, it reads 0.3 to 0.5 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.1 dB over them. The model's second-order currents are quasi-static, and the 62 GHz products at fast_hot, where the currents are highest, carry nonlinear junction charge that the model leaves out. The design notes give what was run to find the cause. At every corner the transistor two-tone on those cores also clears the -12 dBm limit, by 1.0 dB at its worst (slow_cold at -30 dBm).
+On those cores, at tt, slow_cold and fast_cold, the model reads 0.3 to 0.5 dB under the transistors. At slow_hot it reads 0.8 dB over them, and at fast_hot 4.1 dB over them, against 1.24 dB on the schematic cores of this circuit. Which of the extraction and the retune moved that difference has not been run apart. At every corner the transistor two-tone on those cores also clears the -12 dBm limit, by 1.0 dB at its worst (slow_cold at -30 dBm).
 
 Mismatch
 --------

@@ -168,7 +168,7 @@ S21 at slow_hot falls at the top of the band as the HBTs slow down and the MIM c
      - 10.90 dB
      - ``signoff run`` of 2026-12-23, extracted
 
-Attempt 2 lost 6 dB and made the output resistance negative above 65 GHz. The first cascode layout ran the mid net (Q2's collectors and Q3's emitters) as a 54 by 10 um Metal3 plate over both rows, which added 20 fF to ground at Q3's emitter. With Q3's base returned through C_b3 and 20 pH, that capacitance made |S22| exceed 1 from 67 GHz up. Each Q2 collector now rises straight to the Q3 emitter above it on Metal2, with one narrow link, and K is above 54 at every corner. The Q3 collector strap was a full stack from Metal1 to TopMetal2 along the whole row, 37.5 fF on the output node. It is now Metal1 and Metal2 with the stack at its end only (21.0 fF), and Q1's collector pin stack was narrowed from 12 to 3 um (14.9 to 10.7 fF). The remaining loss was tuned out with the coils. Attempt 3 met the row but not the mismatch row, because the band moved up and slow_hot then missed at 26 GHz. Attempt 4 moved it back down.
+Attempt 2 lost 6 dB and made the output resistance negative above 65 GHz. The first cascode layout ran the mid net (Q2's collectors and Q3's emitters) as a 54 by 10 um Metal3 plate over both rows, which added 20 fF to ground at Q3's emitter. With Q3's base returned through C_b3 and 20 pH, that capacitance made \|S22\| exceed 1 from 67 GHz up. Each Q2 collector now rises straight to the Q3 emitter above it on Metal2, with one narrow link, and K is above 54 at every corner. The Q3 collector strap was a full stack from Metal1 to TopMetal2 along the whole row, 37.5 fF on the output node. It is now Metal1 and Metal2 with the stack at its end only (21.0 fF), and Q1's collector pin stack was narrowed from 12 to 3 um (14.9 to 10.7 fF). The remaining loss was tuned out with the coils. Attempt 3 met the row but not the mismatch row, because the band moved up and slow_hot then missed at 26 GHz. Attempt 4 moved it back down.
 
 Attempt 6 leaves S21 flat within 3.1 to 4.6 dB over the corners, against the stretch row's 1.5 dB, because the fast corners keep their gain at the top of the band. The noise figure at slow_hot was then 6.14 dB, inside the 6.5 dB row but above the plan's 6.0 dB target, because the lower L_E2 gives stage 2 less feedback (see "Noise figure" for the fix). Lp1, Ls and Lp2 were stepped by 2 to 15 % around their values on the extracted cores of attempt 6, and none gave more than 0.02 dB at slow_hot, so they were kept.
 
@@ -422,6 +422,65 @@ Three findings came out of building the model:
 
 The bench compiles the model with ``iverilog -g2012`` and runs it with ``vvp`` in about 35 s a corner. Icarus Verilog 13 has no unpacked structs and no associative arrays, and its ``case`` on strings inside a function returns wrong matches, so complex numbers are the bits of two reals in one vector, and names are looked up by a loop over arrays of strings.
 
+Two-tone error by term
+~~~~~~~~~~~~~~~~~~~~~~
+
+The difference was taken apart on decks far smaller than ``make iip3-transient``, each a few minutes long at one thread, on the schematic cores. The RF-path deck is the two-tone bench with the PTAT core replaced by ideal currents into ``ip1`` and ``ip2`` at its operating point, so both stages and the bias mirror are the kit's devices. It runs 140 ns in 6.5 minutes and is read over 120 to 140 ns, as ``measure/iip3.py`` reads the bench. Each variant below changes every npn13G2 in the deck and in the model's own characterisation alike, so the model is compared with transistors of the same kind. The tones are -40 dBm a tone, in the high-gain mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - Devices
+     - Corner
+     - Transistors
+     - Model
+     - Model less transistors
+   * - Kit
+     - tt
+     - -7.99 dBm
+     - -8.15 dBm
+     - -0.16 dB
+   * - Kit
+     - fast_hot
+     - -6.07 dBm
+     - -4.87 dBm
+     - +1.20 dB
+   * - No self-heating
+     - tt
+     - -7.96 dBm
+     - -8.14 dBm
+     - -0.18 dB
+   * - No self-heating
+     - fast_hot
+     - -6.16 dBm
+     - -4.86 dBm
+     - +1.30 dB
+   * - ``cje`` and ``cbeo`` at 0
+     - fast_hot
+     - -6.67 dBm
+     - -5.42 dBm
+     - +1.25 dB
+   * - ``tf`` at 0
+     - fast_hot
+     - -8.01 dBm
+     - -5.76 dBm
+     - +2.25 dB
+   * - ``cjc`` and ``cbco`` at 0
+     - fast_hot
+     - -4.65 dBm
+     - -5.98 dBm
+     - -1.33 dB
+
+"No self-heating" holds every RF unit at its junction rise with ``selft=0`` in the transistors and sets the thermal impedance to 0 in the model. Neither moves by more than 0.1 dB, so the thermal network does not set the difference. The base-emitter depletion charge moves both sides alike. The base-collector charge is the term that the model misses: without it the transistors gain 1.4 dB of IIP3, the model loses 1.1 dB, and the difference turns from +1.2 to -1.3 dB. The diffusion charge moves the transistors by 1.9 dB and the model by 0.9 dB. In the transistors alone, ``cjc`` and ``cbco`` at 0 in Q3 only give -4.59 dBm and in Q2 only -6.65 dBm at fast_hot, so the charge that matters is Q3's. Its base-collector junction is forward biased by 0.04 V there, with the output swing on its collector. The model was not run with one device changed.
+
+Single units show where the model's method breaks. Each deck is one unit at its operating point with its network scaled by the unit count, against the model's Volterra method on the same circuit, with ``selft=0`` unless stated:
+
+* Q2 with a 1.2 kohm source through 1 pF, a 4.8 kohm bias feed, 0.64 nH at the emitter and its collector held, 3 mV at its base: -10.38 dBm from the transient against -10.47 dBm from the model at tt, and -6.20 dBm (-6.09 dBm self-heated) against -6.35 dBm at fast_hot. The common-emitter stage alone is modelled well.
+* Q1 as a common-base stage with its base held, a 300 ohm source, Le scaled to one unit and 2.2 kohm at its collector: -4.68 dBm from the transient against -8.68 dBm at tt, and -3.37 against -4.15 dBm at fast_hot. With every junction charge and transit time at 0 the two agree (-7.91 against -7.96 dBm at tt). With ``cje`` at 0 the error falls to 1.1 dB, with the base resistances near 0 to 1.5 dB, and with ``tf`` at 0 it stays at 3.5 dB.
+
+Fitting the collector's Vce dependence as well (a two-variable quintic over 60 mV of Vce) moved the Q1 unit by 0.03 dB. Taking the nonlinear coefficients from the bias derivatives of the Y-matrix at each product's frequency, which holds exactly for a charge at the terminals, moved it the wrong way (-9.19 dBm at tt). The junction charges sit behind the base and emitter resistances, where the terminal Vbe does not control them, so the model needs each device's intrinsic junctions and their charges as nodes of its own. Q1's error in this deck does not show in the whole RF path at tt, where the model agrees within 0.2 dB, so Q1's source and load in the amplifier change it, or other terms cancel it there. This was not run apart. That is not built, and the model's IIP3 is unchanged. The RF-path deck ran at tt and fast_hot only, and it reads within 0.04 dB of the whole two-tone bench at both ("Gain step", "The model").
+
 Noise figure
 ------------
 
@@ -437,9 +496,9 @@ S22 is not a gate. It is -2.2 to -3.2 dB at its worst in the band over the corne
 Stability above 80 GHz
 ----------------------
 
-The transistor two-tone at fast_cold read 3.5 dB under the model, and its spectrum held a tone at 148.15 GHz at -27 dBV, above the two tones. A sweep of the extracted amplifier from 1 to 300 GHz showed |S22| above 0 dB from 110 to 152 GHz at fast_cold, up to +8.8 dB at 149 GHz, and K far below 1 there. The stability rows stop at 80 GHz, so no row saw it. The cause is the cascode's base: C_b3 returns through 20 pH, so above its series resonance near 25 GHz Q3's base looks inductive, and a common-base device with an inductive base has a negative output resistance. The same mechanism made the first cascode layout unstable above 65 GHz (attempt 2 above).
+The transistor two-tone at fast_cold read 3.5 dB under the model, and its spectrum held a tone at 148.15 GHz at -27 dBV, above the two tones. A sweep of the extracted amplifier from 1 to 300 GHz showed \|S22\| above 0 dB from 110 to 152 GHz at fast_cold, up to +8.8 dB at 149 GHz, and K far below 1 there. The stability rows stop at 80 GHz, so no row saw it. The cause is the cascode's base: C_b3 returns through 20 pH, so above its series resonance near 25 GHz Q3's base looks inductive, and a common-base device with an inductive base has a negative output resistance. The same mechanism made the first cascode layout unstable above 65 GHz (attempt 2 above).
 
-With the C_b3 return at 1 pH the amplifier was stable to 300 GHz, which confirms the cause. Resistance in series with C_b3 damps it. At fast_cold 10 ohm left |S22| at +0.5 dB, 15 ohm at +0.2 dB, and 22 ohm made K at least 11 from 1 to 300 GHz at every corner. An RC snubber from the output to VCC (25 to 100 ohm with 40 fF) cost 3 to 5 dB of S21 at slow_hot and did not cure it. R_stop is 22 ohm, a 20 um wide rppd drawn between C_b3's bottom plate and the ``gnd_b3`` pin. It took 0.5 dB of S21 at slow_hot, and L_E2 at 0.06 nH wins that back.
+With the C_b3 return at 1 pH the amplifier was stable to 300 GHz, which confirms the cause. Resistance in series with C_b3 damps it. At fast_cold 10 ohm left \|S22\| at +0.5 dB, 15 ohm at +0.2 dB, and 22 ohm made K at least 11 from 1 to 300 GHz at every corner. An RC snubber from the output to VCC (25 to 100 ohm with 40 fF) cost 3 to 5 dB of S21 at slow_hot and did not cure it. R_stop is 22 ohm, a 20 um wide rppd drawn between C_b3's bottom plate and the ``gnd_b3`` pin. It took 0.5 dB of S21 at slow_hot, and L_E2 at 0.06 nH wins that back.
 
 ``sparam`` now also sweeps from 80 to 300 GHz, and the project's row ``stability_above_80ghz`` holds K at 1 or more there at every corner. In the ``signoff run`` of 2026-12-22 the least K above 80 GHz was 1338 (fast_cold), and in that of 2026-12-23 it is 1321 (fast_cold).
 
@@ -769,9 +828,111 @@ The plan put the IIP3 of the low-gain mode at about -5.2 dBm at fast_cold, by ca
 The model
 ~~~~~~~~~
 
-The model takes the step from a simulation of its elements alone at the amplifier's operating point, in both states, from Q1's collector to ground at every frequency of the model (``model/passives.py``, ``step.sp``). The step's nets are its labelled nets and every net that its devices reach through nets that the model does not carry, so the divider's unlabelled taps join it and wiring that floats does not. The model then runs once for each mode. Its S21 lies within 0.16 dB of the transistors at 31 GHz in the high-gain mode and within 0.13 dB in the low-gain mode at every corner. ``model/characterise.py`` was split by what it simulates, into ``netlist.py``, ``amplifier.py``, ``devices.py`` and ``passives.py``, and a run at tt gave the same figures before and after the split.
+The model takes the step from a simulation of its elements alone at the amplifier's operating point, in both states, from Q1's collector to ground at every frequency of the model (``model/passives.py``, ``step.sp``). The step's nets are its labelled nets and every net that its devices reach through nets that the model does not carry, so the divider's unlabelled taps join it and wiring that floats does not. The model then runs once for each mode. Its S21 lies within 0.18 dB of the transistors at 31 GHz in the high-gain mode and within 0.12 dB in the low-gain mode at every corner (``signoff sim`` of 2026-12-23 on commit 7ba50b2, extracted). ``model/characterise.py`` was split by what it simulates, into ``netlist.py``, ``amplifier.py``, ``devices.py`` and ``passives.py``, and a run at tt gave the same figures before and after the split.
 
-Finding 30, the model's IIP3 against the transistor two-tone, is not closed. ``make iip3-transient`` takes several hours a corner on the extracted cores, and it was not run on this circuit in either mode. The comparison on the cores of the power-down release stands in "IIP3" above.
+Finding 30 is the model's IIP3 against the transistor two-tone. ``make iip3-transient`` takes several hours a corner on the extracted cores, so the check on this circuit ran on the schematic cores, where the model was run as well: ``signoff sim benches/iip3_transient.toml iip3 --schematic`` at the five corners with ``gain_mode=0`` and at tt, slow_cold and fast_cold with ``gain_mode=1``, and ``signoff sim signoff/truka.toml model --schematic`` at the five corners, all on 2026-12-23 on the circuits of commit 7ba50b2. The two-tone did not run on the extracted cores in this release.
+
+In the high-gain mode:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Model
+     - Transistors, -40 dBm
+     - Model less transistors
+     - Transistors, -30 dBm
+     - Model less transistors
+   * - tt
+     - -8.15 dBm
+     - -8.02 dBm
+     - -0.13 dB
+     - -7.97 dBm
+     - -0.18 dB
+   * - slow_cold
+     - -10.72 dBm
+     - -10.45 dBm
+     - -0.27 dB
+     - -10.30 dBm
+     - -0.42 dB
+   * - slow_hot
+     - -5.69 dBm
+     - -6.29 dBm
+     - +0.60 dB
+     - -6.34 dBm
+     - +0.65 dB
+   * - fast_hot
+     - -4.87 dBm
+     - -6.11 dBm
+     - +1.24 dB
+     - -7.17 dBm
+     - +2.30 dB
+   * - fast_cold
+     - -10.42 dBm
+     - -10.33 dBm
+     - -0.09 dB
+     - -10.18 dBm
+     - -0.24 dB
+
+In the low-gain mode:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Model
+     - Transistors, -40 dBm
+     - Model less transistors
+     - Transistors, -30 dBm
+     - Model less transistors
+   * - tt
+     - -5.67 dBm
+     - -4.58 dBm
+     - -1.09 dB
+     - -4.41 dBm
+     - -1.26 dB
+   * - slow_cold
+     - -8.61 dBm
+     - -7.81 dBm
+     - -0.80 dB
+     - -7.54 dBm
+     - -1.07 dB
+   * - fast_cold
+     - -7.09 dBm
+     - -6.40 dBm
+     - -0.69 dB
+     - no figure
+     - 
+
+At -40 dBm the model lies within 1.5 dB of the transistors at every corner in both modes, 1.24 dB over them at fast_hot at most. At -30 dBm fast_hot differs by 2.30 dB, because the transistors' two levels differ by 1.06 dB there, while they agree within 0.17 dB at the other corners. The transistors' products at fast_hot grow faster than the third power of the drive, which a third-order Volterra series cannot follow. The term that the model misses is Q3's base-collector charge ("Two-tone error by term" above), which needs each device's intrinsic junctions as nodes of the model. That is not built, and the item stays in ``signoff/pending``. On the extracted cores of the margin release the model read 4.0 dB over the transistors at fast_hot, against 1.24 dB here on the schematic, and which of the extraction and the retune moved it was not run apart. In the low-gain mode the model reads 0.7 to 1.3 dB under the transistors, so the row judged on it errs on the safe side, and the transistors miss the -6 dBm row as well (-7.81 dBm at slow_cold and -6.40 dBm at fast_cold at -40 dBm). The -30 dBm level of the low-gain mode at fast_cold stopped at 11 fs with "timestep too small" at ``vcc``, in a second run with ``reset`` before that level as well, and it gave no figure. Its -40 dBm figure was read from ``iip3_low.txt`` with the functions of ``measure/iip3.py``.
+
+Compression
+~~~~~~~~~~~
+
+``make p1db`` steps a one-tone transient at 31 GHz through the input power in both modes. It ran as ``signoff sim benches/p1db.toml p1db --schematic`` at tt and slow_cold on 2026-12-23 on the circuits of commit 7ba50b2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB, high gain
+     - Gain, high gain
+     - P1dB, low gain
+     - Gain, low gain
+   * - tt
+     - -16.1 dBm
+     - 15.6 dB
+     - -7.3 dBm
+     - 8.1 dB
+   * - slow_cold
+     - -18.5 dBm
+     - 14.4 dB
+     - -9.1 dBm
+     - 7.3 dB
+
+The low-gain mode compresses 9 dB later than the high-gain mode and no longer expands, because the gate level comes from the divider on VCC. ngspice warned "lower limit -1 should be 0" in both runs, and signoff counted them as failed. One tran held 1023 rows rather than 1024, so the earlier of the two windows that the drift check compares slipped by one point. At slow_cold this made the low-gain point at -12 dBm read a drift of 0.024 dB against the script's 0.02 dB, while its neighbours read 0.004 and 0.005 dB, so ``measure/p1db.py`` refused that mode. Its figure above was read with the same functions and the drift bound at 0.05 dB. The tt figures came from the script as it stands. The bench now runs two steps past its windows, and the known-cubic test passes with it. The sweep was not run again.
 
 Layout
 ------
@@ -833,6 +994,12 @@ Q2's base gain not printed
 
 Mirror left at the old coil
    When Le moved from 1.0 to 1.2 nH, the mirror kept the DC resistance of a 1.0 nH coil, and Ic1 read 2.2 % low. Each reference emitter resistor is now stated against its coil, and moved with L_E2 in this release.
+
+Bias deck's guess at slow_hot
+   See "Gain step", "The model". The model's deck of the bias network guessed the PTAT core's pg at a fixed 0.8 V. At slow_hot on the schematic cores its operating point failed and every node read NaN, so the ``model`` bench gave no figure there. It now guesses VCC less 0.7 V, as the amplifier benches' guide does, and the other corners' impedances are unchanged to nine digits.
+
+A compression window one point short
+   See "Gain step", "Compression". Each tran of ``make p1db`` stopped exactly at the end of its two windows, and one run held 1023 rows. ngspice clamped the earlier window's index from -1 to 0 with a warning, and that window slipped by one point. The bench now runs two steps past its windows.
 
 A coil moved without its mirror resistor
    See "Gain step", attempt 4. A trial on the extracted decks moved Le from 1.2 to 0.9 nH and left RE1 at the old coil's DC resistance. Q1's emitter then had 2.9 ohm less resistance than its mirror assumed, about 1.8 mV of Vbe or 7 % of Ic1 by calculation, and S21 at slow_hot read 0.15 dB over the run with RE1 moved. The trials now move RE1 with Le, and Le stays at 1.2 nH.

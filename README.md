@@ -29,7 +29,7 @@ The subcircuit is `truka_lna rfin rfout vcc gnd en gain_low` in `circuit/truka_l
 
 ## Results
 
-This release adds the gain step and retunes the coils around it. The figures below come from `signoff sim signoff/truka.toml sparam noise dc model startup powerdown` of 2026-12-23 on the sources of commit 7ba50b2 (the circuits of this release), with all four cores extracted and 20 mismatch samples at tt and slow_hot. Every locked and project row is met but one. The low-gain mode's IIP3 in the model reads -8.65 dBm at slow_cold against -6 dBm, and that row stands in `signoff/pending` with two items that are not built yet (the model's IIP3 against the transistors and the compression point on the final circuit).
+This release adds the gain step and retunes the coils around it. The figures below come from `signoff sim signoff/truka.toml sparam noise dc model startup powerdown` of 2026-12-23 on the sources of commit 7ba50b2 (the circuits of this release), with all four cores extracted and 20 mismatch samples at tt and slow_hot. Every locked and project row is met but one. The low-gain mode's IIP3 in the model reads -8.65 dBm at slow_cold against -6 dBm, and that row stands in `signoff/pending` with two items that are not finished: the model's IIP3 reads 2.3 dB over the transistor two-tone at fast_hot at -30 dBm a tone (within 1.24 dB at every corner of both modes at -40 dBm, schematic cores), and the compression sweep ran on the schematic cores with a bench defect since mended. The compression point is -16.1 dBm at tt and -18.5 dBm at slow_cold in the high-gain mode, and -7.3 and -9.1 dBm in the low-gain mode (design notes, "Gain step").
 
 | Row | Limit | Extracted, tt | Extracted, worst | Met |
 |---|---|---|---|---|
@@ -98,8 +98,8 @@ Four targets are not part of CI, and their results are recorded in the design no
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others, `GAIN_MODE=1` the low-gain mode) | over 90 minutes with all four cores extracted; about 30 minutes before |
-| `make p1db` | a one-tone transient at 31 GHz stepped in power until the gain has fallen 1 dB, in both gain modes, at tt and slow_cold | one to two hours a corner on the schematic cores, longer extracted |
+| `make iip3-transient` | the two-tone transient at tt, slow_cold and fast_cold (`IIP3_CORNERS=` takes others, `GAIN_MODE=1` the low-gain mode) | over 90 minutes with all four cores extracted; about 85 minutes a corner on the schematic cores (`--schematic`) with 10 runs sharing the 8 cores |
+| `make p1db` | a one-tone transient at 31 GHz stepped in power until the gain has fallen 1 dB, in both gain modes, at tt and slow_cold | about 100 minutes a corner on the schematic cores with 10 runs sharing the 8 cores, longer extracted |
 | `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C, and `powerdown` over the same samples at 1.6 V and -40 and 125 C | about 45 minutes |
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature | about 3 minutes |
 
