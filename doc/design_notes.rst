@@ -814,7 +814,7 @@ Attempts on the high-gain cost, each run on the sign-off's own decks of the extr
 2. Gate level from the divider, drain held by M_B, no gate resistor, 12 um. S21 at slow_hot came back to 8.6 dB, and a retune of Lp1 and Ls reached 11.0 dB. The extraction then showed 6.9 fF from the drain to ground, most of it the switch's own drain strip beside its grounded source strips and the metal of the route, besides 2.3 fF of C_BLK's bottom plate.
 3. The drain strip lost its Metal2 over the sources and the route moved to Metal5, which brought the drain's coupling to ground to 4.9 fF. S21 at slow_hot was 9.3 dB before a retune. The best retune of Lp1 and Ls alone gave 11.2 dB, but it lowers the collector's impedance and with it the step, to 7.5 dB at fast_hot. Ls at 0.80 nH and Lp2 at 0.33 nH give 10.83 dB at slow_hot with a step of 8.04 dB at fast_hot.
 
-4. The retune of the whole chain, with the step hardware fixed. Attempt 3 shipped in commit fd30475 with S21 at 10.83 dB at slow_hot and a mean less three sigma of 9.90 dB, under the 10 dB row. The sign-off's own decks of the extracted cores were rerun with Lp1, Ls, Lp2, Cc, Cout, R1, Le and L_E2 changed, by a coordinate search that kept the step at 8.4 dB or more at every corner and S11 at -14 dB or less. With the coils and capacitors alone the best figure at slow_hot was 10.84 dB with a step of 8.6 dB, no better than attempt 3, so these elements only trade the step for S21. Lp1 at 1.35 nH, Ls at 0.85 nH, Lp2 at 0.31 nH and Cout at 56 fF give 11.01 dB with a step of 8.42 dB or more. Le at 0.9 nH looked 0.1 dB better, but only because the trial kept RE1 at the old Le's DC resistance, which runs Q1 about 7 % hot by calculation. With RE1 moved by the mirror rule, Le at 1.2 nH reads 0.05 dB better, so Le stays. The last lever is L_E2: 0.05 nH gave 10.31 dB of mean less three sigma, but the model's IIP3 at slow_cold fell from -10.56 to -11.11 dBm. L_E2 at 0.055 nH gives 11.20 dB at slow_hot, a mean less three sigma of 10.17 dB, a step of 8.50 to 9.97 dB and a model IIP3 of -10.91 dBm at slow_cold (``signoff sim`` of 2026-12-23 on commit 7ba50b2).
+4. The retune of the whole chain, with the step hardware fixed. Attempt 3 shipped in commit fd30475 with S21 at 10.83 dB at slow_hot and a mean less three sigma of 9.90 dB, under the 10 dB row. The sign-off's own decks of the extracted cores were rerun with Lp1, Ls, Lp2, Cc, Cout, R1, Le and L_E2 changed, by a coordinate search that kept the step at 8.4 dB or more at every corner and S11 at -14 dB or less. With the coils and capacitors alone the best figure at slow_hot was 10.84 dB with a step of 8.6 dB, no better than attempt 3, so these elements only trade the step for S21. Lp1 at 1.35 nH, Ls at 0.85 nH, Lp2 at 0.31 nH and Cout at 56 fF give 11.01 dB with a step of 8.42 dB or more. Le at 0.9 nH looked 0.1 dB better, but only because the trial kept RE1 at the old Le's DC resistance, which runs Q1 about 7 % hot by calculation. With RE1 moved by the mirror rule, Le at 1.2 nH reads 0.05 dB better, so Le stays. The last lever is L_E2: 0.05 nH gave 10.31 dB of mean less three sigma, but the model's IIP3 at slow_cold fell to -11.11 dBm, against -10.56 dBm in the run with L_E2 at 0.06 nH (and Le at 0.9 nH with RE1 moved). L_E2 at 0.055 nH gives 11.20 dB at slow_hot, a mean less three sigma of 10.17 dB, a step of 8.50 to 9.97 dB and a model IIP3 of -10.91 dBm at slow_cold (``signoff sim`` of 2026-12-23 on commit 7ba50b2).
 
 Trials of a smaller C_BLK (0.15 pF) with a 10 um switch gained 0.1 dB at slow_hot but lost 4 dB of step, and a 14 or 16 um switch gains step but no S21. The retune's search modelled a switch of 10 to 15 um and a C_BLK of 0.15 to 0.38 pF by scaling the extracted devices and C_BLK's bottom plate, and every case lay on the same line, about 0.3 dB of S21 at slow_hot for 0.9 dB of step. What remains is the switch's own off capacitance and C_BLK's bottom plate. A 10 dB step from a shunt on this node needs them. The ways left are a collector node with more bandwidth (the flat-band retune of Lp1, Ls and Cc) or a step at a node of lower impedance with a larger switch.
 
