@@ -820,6 +820,45 @@ Trials of a smaller C_BLK (0.15 pF) with a 10 um switch gained 0.1 dB at slow_ho
 
 While the switch is off at a wake-up at 1.6 V, Q1's collector overshoots and carries the drain with it through C_BLK. With M_B at the gate level the drain reached 1.23 V over the switch's source at slow_hot. M_B now takes the tap at 4/7 of VCC and is 2 um wide, so it clamps the overshoot, and the largest thin-oxide voltage is the switch's gate level, 1.16 V at fast_cold (``powerdown`` on the schematic cores, 2026-12-23).
 
+Oxide stress under a strong input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``thin_oxide`` row takes the voltages through ramps and mode changes with no input. A one-tone transient at 31 GHz on the schematic cores at fast_cold and 1.6 V (3 ns from a live start, every terminal pair of every MOS of the two RF cores, run on 2026-12-23 on the circuits of commit 39b9b17, outside the project's benches) shows that a strong input carries the gain switch over 1.2 V. Q1's collector swings the off switch's drain through C_BLK, and in the low-gain mode the on switch's drain swings under ground while its gate sits at 1.14 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, available
+     - M_SW, high gain
+     - M_SW, low gain
+     - Largest thick-oxide pair
+   * - -20 dBm
+     - 1.00 V (drain-source)
+     -
+     -
+   * - -15 dBm
+     - 1.07 V (drain-source)
+     -
+     -
+   * - -10 dBm
+     - 1.21 V (drain-source)
+     - 1.20 V (gate-drain)
+     -
+   * - -5 dBm
+     -
+     - 1.25 V (gate-drain)
+     -
+   * - 0 dBm
+     - 2.57 V (drain-source)
+     - 1.34 V (gate-drain)
+     - 2.18 V (M_B)
+   * - +5 dBm
+     - 3.12 V (drain-source)
+     - 1.46 V (gate-source)
+     - 2.56 V (M_B)
+
+The compression points are -16.1 and -7.3 dBm at tt, so the switch holds 1.2 V up to about 6 dB past compression in the high-gain mode but not at the low-gain mode's compression point. Every thick-oxide device stays under 3.3 V up to +5 dBm. No bench gates the thin-oxide voltage under a signal yet, and the item stands in ``signoff/pending``. The ways to it are a drain bias that centres the swing, a stack of two switches, or a switch in an isolated well.
+
 IIP3 in the low-gain mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
