@@ -62,10 +62,15 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, with resistors, ca
      - 0.41 %
      - 0.41 % (tt)
      - extracted
-   * - Vce of any HBT at 1.6 V and 125 C
+   * - Vce of any HBT at 1.6 V and 125 C, at the operating point
      - ≤ 1.2 V
      - 0.94 V
      - 0.96 V (slow corners)
+     - extracted
+   * - Vce of any HBT over a supply ramp with ``en`` low, a wake-up through ``en`` and a power-down, 1.6 V, -40 and 125 C (project row, not met: Q1 and Q2 pass 1.2 V at a wake-up through ``en``)
+     - ≤ 1.2 V
+     - 1.32 V
+     - 1.35 V (slow, -40 C)
      - extracted
    * - Supply power at 1.5 V and 27 C
      - ≤ 9 mW

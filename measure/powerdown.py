@@ -99,6 +99,13 @@ def figures(cycle, live, devices):
     print(f"largest Vce with en low is {worst[len('vce_'):]} at {vce[worst]:.4f} V")
     result["vce_off_max_v"] = vce[worst]
 
+    # every HBT over the whole run: the supply ramp, the wake-up and the power-down included
+    peaks = {name: float(np.max(values)) for name, values in cycle.items() if name.startswith("vce_")}
+    worst = max(peaks, key=peaks.get)
+    at = time[int(np.argmax(cycle[worst]))]
+    print(f"largest Vce over the run is {worst[len('vce_'):]} at {peaks[worst]:.4f} V, {at * 1e6:.4f} us")
+    result["vce_run_max_v"] = peaks[worst]
+
     stress, where = thin_oxide_stress(cycle, devices)
     print(f"largest thin-oxide voltage is {where} at {stress:.4f} V")
     result["thin_oxide_max_v"] = stress

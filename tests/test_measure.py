@@ -365,7 +365,16 @@ def test_powerdown_rc_through_ngspice(tmp_path, taus):
     assert figures["ioff_ua"] == pytest.approx(8.0, rel=1e-6)
     assert figures["ioff_after_1us_ua"] == pytest.approx(8.0, rel=1e-6)
     assert figures["vce_off_max_v"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["vce_run_max_v"] == pytest.approx(1.25, abs=1e-9)
     assert figures["thin_oxide_max_v"] == pytest.approx(1.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("peak, device", [("1.25", "q1"), ("0.6", "q3")])
+def test_powerdown_largest_vce_over_the_run_either_device(tmp_path, peak, device):
+    code, figures = run_powerdown_deck(tmp_path, [("pulse_peak=1.25", f"pulse_peak={peak}")])
+    assert code == 0
+    assert figures["vce_run_max_v"] == pytest.approx(max(float(peak), 0.9), abs=1e-9)
+    assert f"largest Vce over the run is {device} at" in run_script.output
 
 
 @pytest.mark.parametrize("replace", [

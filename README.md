@@ -39,7 +39,8 @@ This release adds the gain step and retunes the coils around it. The figures bel
 | K, least from 1 to 80 GHz | > 1 | 22 | 19 (fast_cold) | yes |
 | Delta, greatest from 1 to 80 GHz | < 1 | 0.66 | 0.67 (fast_hot) | yes |
 | Bias error 200 ns after a 1 µs ramp | ≤ 2 % | 0.41 % | 0.41 % (tt) | yes |
-| Vce of any HBT at 1.6 V and 125 C | ≤ 1.2 V | 0.94 V | 0.96 V (slow) | yes |
+| Vce of any HBT at 1.6 V and 125 C, at the operating point | ≤ 1.2 V | 0.94 V | 0.96 V (slow) | yes |
+| Vce of any HBT over a supply ramp with `en` low, a wake-up through `en` and a power-down, 1.6 V, -40 and 125 C (project row) | ≤ 1.2 V | 1.32 V | 1.35 V (slow, -40 C) | no, pending: Q1 and Q2 pass 1.2 V at a wake-up through `en`, Q3 at the end of the ramp |
 | Supply power at 1.5 V and 27 C | ≤ 9 mW | 8.22 mW | | yes |
 | IIP3 at 31 GHz (model) | ≥ -12 dBm | -8.0 dBm | -10.9 dBm (slow_cold) | yes |
 | Model S21 less transistor S21 at 31 GHz | ≤ 1 dB | 0.10 dB | 0.18 dB (fast_hot) | yes |
