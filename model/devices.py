@@ -42,9 +42,10 @@ def thermal(folder, voltages):
         base = voltages[DEVICES[name][1][1]]
         lines += [line.replace(f" dc {base:.9g}", f" dc {base:.9g} sin({base:.9g} {THERMAL_SWING_VOLT:g} "
                                                  f"{DIFFERENCE_HZ:g})") for line in unit_lines(name, voltages, 1, 0)]
-    # Every terminal is held by a source, so the plain operating point converges. Gmin stepping from the start met
-    # 'singular matrix' at Q2's internal emitter with its base-collector junction forward biased by 0.18 V.
-    lines += [".control", "op"]
+    # Start every thermal node at zero rise. From ngspice's own first guess the temperature limit took a NaN at
+    # slow_hot, and the gmin stepping that followed met 'singular matrix' at Q2's internal emitter, whose
+    # base-collector junction is forward biased by 0.18 V.
+    lines += [".nodeset " + " ".join(f"v(x{name}.t)=0" for name in DEVICES), ".control", "op"]
     for name in DEVICES:
         lines += [f"let rise_{name} = v(x{name}.t)", f'echo "rise_{name} = $&rise_{name}"',
                   f"let ic_{name} = -i(v{name}_c)", f'echo "ic_{name} = $&ic_{name}"',

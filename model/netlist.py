@@ -274,9 +274,12 @@ def run_ngspice(folder, name, body):
         handle.write(f"Truka model, {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
                      f".include {os.environ['SIGNOFF_NETLIST']}\n{includes}\n{body}\n.end\n")
     print(f"running ngspice on {name}.sp", file=sys.stderr)
+    # keep ngspice's notes on stderr apart, then append them, because a note written while an echo sat in the
+    # output buffer split that echo's line
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                timeout=600)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.PIPE,
+                                text=True, errors="replace", timeout=600)
+        output.write(result.stderr)
     if result.returncode != 0:
         raise ModelError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {log}")
     try:
