@@ -12,7 +12,8 @@ Iip2 0 ip2 0.63m
 Ivb1 vb1 0 0.4u
 Ivb2 vb2 0 6u
 
-Xdut ip1 ip2 vb1 vb2 vcc 0 bias_mirror
+* hold enb low, as in operation
+Xdut ip1 ip2 vb1 vb2 vcc 0 0 enb1 bias_mirror
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Rlp1 col lp1 17.5
 * Q1's emitter current at 125 C, drawn out of rfin
 Ie rfin 0 0.69m
 
-* enb low keeps the header on, so the amplifier runs; gain_low is raised after the first operating point
+* enb1 low keeps the header on, so the amplifier runs; gain_low is raised after the first operating point
 Vgain_low gain_low 0 0
 Xdut rfin col lp1 vb1 vcc 0 0 0 0 gain_low cb_core
 

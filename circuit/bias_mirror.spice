@@ -1,5 +1,5 @@
 * Base-bias mirror
-.subckt bias_mirror ip1 ip2 vb1 vb2 vcc gnd
+.subckt bias_mirror ip1 ip2 vb1 vb2 vcc gnd enb enb1
 
 * DC resistance of each emitter coil, l x 1.9478e11 / 20 (coil_q10):
 * Le = 1.2 nH gives 11.687 ohm, L_E2 = 0.055 nH gives 0.5356 ohm.
@@ -38,5 +38,25 @@ XCB2b vb2 gnd cap_cmim w=57.73u l=57.73u
 * ground has no bias for its self-heating network and stopped gmin stepping with a singular matrix.
 XQD1 ip1 gnd gnd gnd npn13G2 Nx=1
 XQD2 ip2 gnd gnd gnd npn13G2 Nx=1
+
+* Ready flag for the input stage: enb1 closes the divider's header only once vb1 has caught up with ip1
+* With the header closed and no Ic1, Q1's collector sits at 0.8 VCC, 1.28 V at 1.6 V, so Q1 must carry
+* current before its collector is lifted. vb1 is the last node of Q1's bias to settle, behind C_B1.
+* Comparator, thick oxide: one 3 um finger on ip1 against eight on vb1 trips 30 to 40 mV before vb1 settles,
+* with room above the 0.2 to 3 mV that vb1 finally sits under ip1. The gates draw nothing from either node.
+XMCA ready ip1 tail gnd sg13_hv_nmos w=3u l=2u ng=1
+XMCB load vb1 tail gnd sg13_hv_nmos w=24u l=2u ng=8
+* R_T, 20 kohm: about 5 uA of tail current, which runs only while ip1 is up
+XRT tail gnd gnd rppd w=0.5u l=40u b=0
+XMLB load load vcc vcc sg13_hv_pmos w=4u l=2u ng=1
+XMLA ready load vcc vcc sg13_hv_pmos w=4u l=2u ng=1
+* reset from enb, and a weak latch from enb1, so a settled amplifier never lets go of its header
+XMRA ready enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMK ready enb1 vcc vcc sg13_hv_pmos w=0.3u l=4u ng=1
+* Output: fast off, slow on. R_D, 41 kohm, with the header's 2 to 3 pF of gate delays the closing by 50 to 80 ns,
+* while vb1 covers the comparator's last 30 to 40 mV.
+XMOP enb1 ready vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
+XMON enb1 ready slow gnd sg13_hv_nmos w=4u l=0.45u ng=1
+XRD slow gnd gnd rppd w=0.5u l=80u b=0
 
 .ends bias_mirror

@@ -30,25 +30,34 @@ XRb3 feed3 base3 gnd rppd w=1u l=3.6u b=0
 * Header of R_b3, thick oxide: opens Q3's base feed in power-down. It carries only Q3's base current.
 XMb3 feed3 enb vcc vcc sg13_hv_pmos w=20u l=0.4u ng=2
 
-* Q3's base hold in power-down: 13 equal rppd bars of 62 kohm, 4 above base3 and 9 below, put it at
-* 0.69 VCC for 2 uA at 1.6 V, so Vce3 = 0.31 VCC + Vbe3 and Vce2 = 0.69 VCC - Vbe3 both stay under
-* 1.15 V for any Vbe3 up to 0.65 V. MOS diode stacks moved the level from 0.74 to 1.40 V over the corners.
-* Its two switches are 1 um wide, because they carry only the 2 uA.
+* Q3's base hold in power-down: 11 equal rppd bars of 30 kohm, 3 above base3 and 8 below, put it at
+* 8/11 VCC for 4.8 uA at 1.6 V, so Vce3 = 0.27 VCC + Vbe3 and Vce2 = 0.73 VCC - Vbe3 both stay under
+* 1.2 V for any Vbe3 up to 0.76 V. MOS diode stacks moved the level from 0.74 to 1.40 V over the corners.
+* With 13 bars of 62 kohm at 9/13 VCC the hold lagged a 1 us supply ramp by 0.36 V at its end, and Q3 passed
+* 1.3 V at -40 C, where Q2's leakage holds Vbe3 near 0.6 V.
+* Its two switches are 1 um wide, because they carry only the 4.8 uA.
 XMht hold1 en vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1
-XRh1 hold1 hold2 gnd rppd w=0.5u l=120u b=0
-XRh2 hold2 hold3 gnd rppd w=0.5u l=120u b=0
-XRh3 hold3 hold4 gnd rppd w=0.5u l=120u b=0
-XRh4 hold4 base3 gnd rppd w=0.5u l=120u b=0
-XRh5 base3 hold5 gnd rppd w=0.5u l=120u b=0
-XRh6 hold5 hold6 gnd rppd w=0.5u l=120u b=0
-XRh7 hold6 hold7 gnd rppd w=0.5u l=120u b=0
-XRh8 hold7 hold8 gnd rppd w=0.5u l=120u b=0
-XRh9 hold8 hold9 gnd rppd w=0.5u l=120u b=0
-XRh10 hold9 hold10 gnd rppd w=0.5u l=120u b=0
-XRh11 hold10 hold11 gnd rppd w=0.5u l=120u b=0
-XRh12 hold11 hold12 gnd rppd w=0.5u l=120u b=0
-XRh13 hold12 hold13 gnd rppd w=0.5u l=120u b=0
-XMhb hold13 enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XRh1 hold1 hold2 gnd rppd w=0.5u l=58u b=0
+XRh2 hold2 hold3 gnd rppd w=0.5u l=58u b=0
+XRh3 hold3 base3 gnd rppd w=0.5u l=58u b=0
+XRh4 base3 hold4 gnd rppd w=0.5u l=58u b=0
+XRh5 hold4 hold5 gnd rppd w=0.5u l=58u b=0
+XRh6 hold5 hold6 gnd rppd w=0.5u l=58u b=0
+XRh7 hold6 hold7 gnd rppd w=0.5u l=58u b=0
+XRh8 hold7 hold8 gnd rppd w=0.5u l=58u b=0
+XRh9 hold8 hold9 gnd rppd w=0.5u l=58u b=0
+XRh10 hold9 hold10 gnd rppd w=0.5u l=58u b=0
+XRh11 hold10 hold11 gnd rppd w=0.5u l=58u b=0
+XMhb hold11 enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+* C_vb, 4.1 pF from VCC through R_vb, 1 kohm: carries Q3's base up with a supply ramp, which the hold's 65 kohm
+* with C_b3 alone follows 0.16 V late. It also slows the base's fall at a power-down, where Q2's collector
+* floats up behind it, so 4 pF sets Q3 at the end of a ramp at -40 C and Q2 at a power-down at 125 C to about
+* 1.15 V each, extracted. R_vb keeps the path off Q3's base at RF, where R_stop must damp it.
+XRvb vcc vbtop gnd rppd w=1u l=3.6u b=0
+XCvb vbtop base3 cap_cmim w=52u l=52u
+* Bleeder, about 2 uA while en is high: keeps Q3 on before Q2's current arrives at a wake-up, so Q2's
+* collector sits one Vbe under Q3's base and not at VCC less a leakage Vbe (1.31 V at 1.6 V and 125 C)
+XMbl mid en gnd gnd sg13_hv_nmos w=0.3u l=4u ng=1
 * C_b3, 2.0 pF: grounds Q3's base at RF
 * C_b3 and the supply bypass return on pins of their own, so that the stage can put 20 pH in each path.
 XCb3 base3 cb3 cap_cmim w=36.5u l=36.5u

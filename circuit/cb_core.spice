@@ -1,5 +1,5 @@
 * Common-base input core
-.subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1 enb gain_low
+.subckt cb_core rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1 enb1 gain_low
 
 * Input device, 6 units at 0.62 mA: 1/gm1 = 42 ohm, still a -19 dB match with Le, and more gain and less noise at slow_hot
 XQ1a col base rfin gnd npn13G2 Nx=1
@@ -25,7 +25,8 @@ XRdrop drop feed1 gnd rppd w=1u l=1.48u b=0
 XRtap drop gnd gnd rppd w=1u l=7.0u b=0
 * Header of the divider, thick oxide for its gate's full swing: opens R_drop in power-down, so Q1's
 * collector falls to ground with its emitter. 1000 um gives 10 ohm at tt, taken out of R_drop (0.458 kohm).
-XMdrop feed1 enb vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50
+* Its gate, enb1, comes from the mirror's ready flag and not from enb, so it closes only once Ic1 flows.
+XMdrop feed1 enb1 vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50
 * C_dec1, 2.0 pF: AC ground for the load below R_drop
 XCdec1 drop gnd_dec1 cap_cmim w=36.5u l=36.5u
 

@@ -1,7 +1,7 @@
 * Common-base input stage
-.subckt cb_stage rfin col vb1 vcc gnd enb gain_low
+.subckt cb_stage rfin col vb1 vcc gnd enb1 gain_low
 
-Xcore rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1 enb gain_low cb_core
+Xcore rfin col lp1 vb1 vcc gnd gnd_b1 gnd_dec1 enb1 gain_low cb_core
 
 * Le, 1.2 nH: resonates Q1's input capacitance and feeds its DC to ground
 XLe rfin emitter_return coil_q10 l=1.2e-09

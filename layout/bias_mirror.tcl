@@ -2,6 +2,11 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# land one via of a level at a point
+proc cut {level x y} {
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # read the kit HBT and make the generator devices
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -15,6 +20,16 @@ set re1_bottom [expr {6.0 - $re1_length / 2.0 - 0.055}]
 set re2 [magic::gencell_makecell sg13g2::rppd w 40.0 l 0.5 bar 0]
 set rs [magic::gencell_makecell sg13g2::rppd w 1.0 l 3.62 bar 0]
 set cb [magic::gencell_makecell sg13g2::cap_cmim w 57.73 l 57.73]
+# Split MCB into two halves of four fingers, so that MCA's one finger sits between them on the same centroid.
+set pairhalf [magic::gencell_makecell sg13g2::sg13_hv_nmos w 3.0 l 2.0 nf 4 guard 1]
+set pairone [magic::gencell_makecell sg13g2::sg13_hv_nmos w 3.0 l 2.0 nf 1 guard 1]
+set mirror [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4.0 l 2.0 nf 1 guard 1]
+set reset [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.0 l 0.45 guard 1]
+set latch [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.3 l 4.0 guard 1]
+set pullup [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4.0 l 0.4 nf 2 guard 1]
+set pulldown [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4.0 l 0.45 guard 1]
+# Draw RT as one bar and RD as two in series, in one array that shares a guard ring.
+set flagbars [magic::gencell_makecell sg13g2::rppd w 0.5 l 40.0 nx 3 bar 0]
 
 load bias_mirror
 
@@ -176,8 +191,218 @@ foreach {x plate} {3.34 0 116.0 1} {
 pin vb1 metal6 0.0 -42.425 3.0 -40.425
 pin vb2 metal6 119.06 -42.425 122.06 -40.425
 
-# vcc has no device in this core, so it is only a labelled pad on the top edge
+# label vcc on the top edge, where the ready flag's supply comes in
 pin vcc metal2 119.0 22.5 120.0 23.5
+
+# place the ready flag under CB1a: comparator row, PMOS row, then RT and RD
+# The capacitor leaves every layer below Metal5 free, so the flag takes no area of its own.
+set nrow -4.0
+set prow -12.0
+set pairx 18.97
+set halves [list [expr {$pairx - 6.97}] [expr {$pairx + 6.97}]]
+set resetx 34.2
+set outx 38.0
+set resx 26.0
+set resy -18.5
+set west [expr {$resx - 20.24}]
+set east [expr {$resx + 20.24}]
+
+# place the comparator pair, MCB's halves either side of MCA, with their guard rings overlapping
+foreach x $halves {
+    place $pairhalf $x $nrow
+}
+place $pairone $pairx $nrow
+
+# join the tail strips above the middle of the row and MCB's drains below it
+set tails [list [expr {$pairx - 1.19}]]
+set loads {}
+set gates {}
+foreach x $halves {
+    foreach offset {-4.76 0.0 4.76} { lappend tails [expr {$x + $offset}] }
+    foreach offset {-2.38 2.38} { lappend loads [expr {$x + $offset}] }
+    foreach offset {-3.57 -1.19 1.19 3.57} { lappend gates [expr {$x + $offset}] }
+}
+foreach x $tails { cut 2 $x [expr {$nrow + 0.9}] }
+foreach x $loads { cut 2 $x [expr {$nrow - 0.9}] }
+tag tail metal3 4.3 [expr {$nrow + 0.65}] [expr {[lindex $tails end] + 0.25}] [expr {$nrow + 1.15}]
+tag load metal3 [expr {[lindex $loads 0] - 0.25}] [expr {$nrow - 1.15}] [expr {[lindex $loads end] + 0.25}] \
+    [expr {$nrow - 0.65}]
+
+# bring vb1 down from RS1's lower end to MCB's lower gate contacts
+rect metal2 2.84 [expr {$nrow - 2.4}] 3.84 0.6
+stack 2 3 2.84 [expr {$nrow - 2.4}] 3.84 [expr {$nrow - 1.57}]
+rect metal3 2.84 [expr {$nrow - 1.87}] [expr {[lindex $gates end] + 0.3}] [expr {$nrow - 1.57}]
+foreach x $gates { cut 2 $x [expr {$nrow - 1.72}] }
+
+# take ip1 from its spine to MCA's upper gate contact on Metal4
+stack 2 4 2.84 9.6 3.84 10.6
+rect metal4 2.84 9.6 [expr {$pairx + 0.3}] 10.6
+rect metal4 [expr {$pairx - 0.3}] [expr {$nrow + 1.5}] [expr {$pairx + 0.3}] 10.6
+stack 3 4 [expr {$pairx - 0.3}] [expr {$nrow + 1.5}] [expr {$pairx + 0.3}] [expr {$nrow + 1.94}]
+cut 2 $pairx [expr {$nrow + 1.72}]
+
+# tie the comparator's ring up to the ground bus
+foreach x {9.0 28.0} {
+    rect metal1 $x [expr {$nrow + 2.01}] [expr {$x + 1.0}] 1.5
+}
+
+# place MRA and MON right of the pair, and tie MRA's source and both rings to a ground spine
+place $reset $resetx $nrow
+place $pulldown $outx $nrow
+rect metal1 [expr {$resetx + 0.4}] [expr {$nrow - 0.15}] [expr {$resetx + 0.9}] [expr {$nrow + 0.15}]
+rect metal1 [expr {$resetx + 0.9}] [expr {$nrow + 0.5}] [expr {$outx - 0.9}] [expr {$nrow + 0.9}]
+rect metal1 [expr {$outx + 0.9}] [expr {$nrow + 1.5}] 42.5 [expr {$nrow + 1.9}]
+rect metal1 41.5 [expr {$resy + 1.75}] 42.5 1.5
+
+# grow the gate pads of MRA and MON to the minimum area (M2.d)
+foreach {x reach pad} [list $resetx 1.5 0.575 $outx 3.0 2.075] {
+    rect metal2 [expr {$x - 0.115}] [expr {$nrow + $pad}] [expr {$x + 0.115}] [expr {$nrow + $reach}]
+    rect metal2 [expr {$x - 0.115}] [expr {$nrow - $reach}] [expr {$x + 0.115}] [expr {$nrow - $pad}]
+}
+
+# take enb from the top edge down to MRA's gate on Metal4
+cut 2 $resetx [expr {$nrow + 1.2}]
+stack 3 4 [expr {$resetx - 0.3}] [expr {$nrow + 0.9}] [expr {$resetx + 0.3}] [expr {$nrow + 1.5}]
+rect metal4 [expr {$resetx - 0.3}] [expr {$nrow + 0.9}] [expr {$resetx + 0.3}] 23.5
+pin enb metal4 [expr {$resetx - 0.3}] 22.5 [expr {$resetx + 0.3}] 23.5
+
+# join MRA's drain to MON's lower gate on Metal3
+cut 2 [expr {$resetx - 0.415}] $nrow
+rect metal3 [expr {$resetx - 0.665}] [expr {$nrow - 0.25}] 36.25 [expr {$nrow + 0.25}]
+rect metal3 35.75 [expr {$nrow - 2.85}] 36.25 [expr {$nrow + 0.25}]
+rect metal3 35.75 [expr {$nrow - 2.85}] [expr {$outx + 0.25}] [expr {$nrow - 2.35}]
+cut 2 $outx [expr {$nrow - 2.6}]
+
+# place the PMOS row in one well: the mirror under MCA with its drains facing, then MOP and MK
+set mirrorx [list [expr {$pairx - 1.7}] [expr {$pairx + 1.7}]]
+foreach x $mirrorx {
+    place $mirror $x $prow
+}
+set pullupx [expr {$pairx + 4.69}]
+set latchx [expr {$pairx + 10.63}]
+place $pullup $pullupx $prow
+place $latch $latchx $prow
+rect nwell [expr {$pairx - 4.17}] [expr {$prow - 3.36}] [expr {$latchx + 3.47}] [expr {$prow + 3.36}]
+set left [lindex $mirrorx 0]
+set right [lindex $mirrorx 1]
+
+# tie the outer sources to the ring
+rect metal1 [expr {$left - 1.7}] [expr {$prow - 0.2}] [expr {$left - 1.2}] [expr {$prow + 0.2}]
+rect metal1 [expr {$right + 1.2}] [expr {$prow - 0.2}] [expr {$right + 1.7}] [expr {$prow + 0.2}]
+rect metal1 [expr {$latchx + 2.3}] [expr {$prow - 0.105}] [expr {$latchx + 2.7}] [expr {$prow + 0.105}]
+
+# grow MK's drain on Metal1 (M1.d), clear of its gate pad and ring
+rect metal1 [expr {$latchx - 2.43}] [expr {$prow - 0.2}] [expr {$latchx - 2.16}] [expr {$prow + 0.2}]
+
+# grow MK's strips and MOP's gate pads to the minimum area (M2.d)
+foreach side {-1 1} {
+    set inner [expr {$latchx + $side * 2.09}]
+    set outer [expr {$latchx + $side * 2.75}]
+    rect metal2 [expr {min($inner, $outer)}] [expr {$prow - 0.145}] [expr {max($inner, $outer)}] [expr {$prow + 0.145}]
+    foreach x [list [expr {$pullupx - 0.39}] [expr {$pullupx + 0.39}]] {
+        set inner [expr {$prow + $side * 2.075}]
+        set outer [expr {$prow + $side * 2.92}]
+        rect metal2 [expr {$x - 0.13}] [expr {min($inner, $outer)}] [expr {$x + 0.13}] [expr {max($inner, $outer)}]
+    }
+}
+
+# run vcc over the sources on Metal3
+set vccline [expr {$prow + 1.2}]
+foreach x [list [expr {$left - 1.19}] [expr {$right + 1.19}] $pullupx] {
+    cut 2 $x $vccline
+}
+rect metal3 [expr {$left - 1.44}] [expr {$vccline - 0.25}] [expr {$latchx + 2.7}] [expr {$vccline + 0.25}]
+cut 2 [expr {$latchx + 2.19}] $prow
+rect metal3 [expr {$latchx + 1.94}] [expr {$prow - 0.25}] [expr {$latchx + 2.44}] $vccline
+
+# join MLB's drain and both mirror gates, and take load up to MCB's drains on Metal4
+set loadx [expr {$left + 1.19}]
+foreach x $mirrorx {
+    cut 2 $x [expr {$prow + 2.22}]
+}
+rect metal3 [expr {$left - 0.94}] [expr {$prow + 2.07}] [expr {$right + 0.94}] [expr {$prow + 2.37}]
+cut 3 $loadx [expr {$prow + 2.22}]
+cut 2 $loadx $prow
+stack 3 4 [expr {$loadx - 0.3}] [expr {$prow - 0.25}] [expr {$loadx + 0.3}] [expr {$prow + 0.25}]
+rect metal4 [expr {$loadx - 0.3}] [expr {$prow - 0.25}] [expr {$loadx + 0.3}] [expr {$nrow - 0.6}]
+cut 3 $loadx [expr {$nrow - 0.9}]
+
+# join the drains of MLA and MK on ready
+set latchdrain [expr {$latchx - 2.19}]
+cut 2 [expr {$right - 1.19}] $prow
+cut 2 $latchdrain $prow
+tag ready metal3 [expr {$right - 1.44}] [expr {$prow - 0.25}] [expr {$latchdrain + 0.25}] [expr {$prow + 0.25}]
+
+# lift MOP's upper gate pads onto ready
+foreach x [list [expr {$pullupx - 0.39}] [expr {$pullupx + 0.39}]] {
+    cut 2 $x [expr {$prow + 2.5}]
+}
+rect metal3 [expr {$pullupx - 0.62}] [expr {$prow + 2.3}] [expr {$pullupx + 0.62}] [expr {$prow + 2.7}]
+stack 3 4 [expr {$pullupx - 0.3}] [expr {$prow + 2.3}] [expr {$pullupx + 0.3}] [expr {$prow + 2.7}]
+rect metal4 [expr {$pullupx - 0.3}] [expr {$prow - 0.25}] [expr {$pullupx + 0.3}] [expr {$prow + 2.7}]
+stack 3 4 [expr {$pullupx - 0.3}] [expr {$prow - 0.25}] [expr {$pullupx + 0.3}] [expr {$prow + 0.25}]
+
+# take ready up to MCA's drain, and across between the rows to MRA and MON
+set readyx [expr {$pairx + 1.19}]
+cut 2 $readyx $nrow
+rect metal3 [expr {$readyx - 0.25}] [expr {$nrow - 0.25}] [expr {$readyx + 0.25}] [expr {$nrow + 0.25}]
+cut 3 $readyx $nrow
+cut 3 $readyx $prow
+rect metal4 [expr {$readyx - 0.3}] [expr {$prow - 0.3}] [expr {$readyx + 0.3}] [expr {$nrow + 0.3}]
+rect metal4 [expr {$readyx - 0.3}] -7.9 36.3 -7.3
+rect metal4 35.7 -7.9 36.3 [expr {$nrow - 2.3}]
+cut 3 36.0 [expr {$nrow - 2.6}]
+
+# collect enb1 from MOP's drains, MK's lower gate pad and MON's drain, and take it out at the left edge
+set enbline [expr {$prow - 1.2}]
+foreach x [list [expr {$pullupx - 0.78}] [expr {$pullupx + 0.78}]] {
+    cut 2 $x $enbline
+}
+cut 2 $latchx [expr {$prow - 0.37}]
+rect metal3 [expr {$latchx - 0.25}] [expr {$enbline - 0.25}] [expr {$latchx + 0.25}] [expr {$prow - 0.22}]
+set drain [expr {$outx - 0.415}]
+rect metal3 0.0 [expr {$enbline - 0.25}] [expr {$drain + 0.3}] [expr {$enbline + 0.25}]
+cut 3 $drain $enbline
+cut 2 $drain [expr {$nrow + 1.0}]
+stack 3 4 [expr {$drain - 0.3}] [expr {$nrow + 0.7}] [expr {$drain + 0.3}] [expr {$nrow + 1.3}]
+rect metal4 [expr {$drain - 0.3}] [expr {$enbline - 0.3}] [expr {$drain + 0.3}] [expr {$nrow + 1.3}]
+pin enb1 metal3 0.0 [expr {$enbline - 0.5}] 1.0 [expr {$enbline + 0.5}]
+
+# bring vcc from its pin down the right edge and under both capacitors to the PMOS row
+stack 2 4 119.0 22.5 120.0 23.5
+rect metal4 119.0 -16.4 120.0 23.5
+rect metal4 [expr {$latchx + 2.1}] -16.4 120.0 -15.4
+rect metal4 [expr {$latchx + 2.1}] -16.4 [expr {$latchx + 2.7}] [expr {$vccline + 0.25}]
+cut 3 [expr {$latchx + 2.4}] $vccline
+
+# place RT and RD below the PMOS row: RT is the upper bar, RD the other two in series
+place $flagbars $resx $resy 90
+set upper [expr {$resy + 0.98}]
+set lower [expr {$resy - 0.98}]
+
+# take tail down the left side to RT's west end
+stack 2 3 4.3 [expr {$nrow + 0.65}] 4.9 [expr {$nrow + 1.15}]
+rect metal2 4.3 [expr {$upper - 0.185}] 4.9 [expr {$nrow + 1.15}]
+rect metal2 4.3 [expr {$upper - 0.185}] [expr {$west + 0.185}] [expr {$upper + 0.185}]
+
+# join RD's bars at their west ends
+rect metal2 [expr {$west - 0.185}] [expr {$lower - 0.185}] [expr {$west + 0.185}] [expr {$resy + 0.185}]
+
+# tie the east ends of RT and RD's lower bar to the guard ring, which the spine grounds
+# Their unused Metal2 pads grow away from the middle bar to the minimum area (M2.d).
+foreach {y side} [list $upper 1 $lower -1] {
+    rect metal1 [expr {$east - 0.145}] [expr {$y - 0.145}] [expr {$resx + 20.95}] [expr {$y + 0.145}]
+    set outer [expr {$y + $side * 0.4}]
+    set inner [expr {$y - $side * 0.185}]
+    rect metal2 [expr {$east - 0.185}] [expr {min($inner, $outer)}] [expr {$east + 0.185}] [expr {max($inner, $outer)}]
+}
+
+# take slow from MON's source down to RD's east end
+cut 2 [expr {$outx + 0.415}] [expr {$nrow - 1.0}]
+rect metal3 [expr {$outx + 0.165}] [expr {$nrow - 1.25}] 40.6 [expr {$nrow - 0.75}]
+stack 2 3 40.0 [expr {$nrow - 1.25}] 40.6 [expr {$nrow - 0.75}]
+rect metal2 40.0 [expr {$resy - 0.185}] 40.6 [expr {$nrow - 0.75}]
+tag slow metal2 40.0 [expr {$resy - 0.185}] [expr {$east + 0.185}] [expr {$resy + 0.185}]
 
 # write the GDS by name from inside its folder, since a path would become the top cell's name
 cd build/gds

@@ -17,11 +17,14 @@ set cout [magic::gencell_makecell sg13g2::cap_cmim w 6.1 l 6.1]
 set cb3 [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
 set cdec2 [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
 set cdamp [magic::gencell_makecell sg13g2::cap_cmim w 63.2 l 63.2]
-# Draw the 13 hold bars and a dummy at each end as one array, so that they share a guard ring and neighbours.
-set hold [magic::gencell_makecell sg13g2::rppd w 0.5 l 120.0 nx 15 bar 0]
+# Draw the 11 hold bars and a dummy at each end as one array, so that they share a guard ring and neighbours.
+set hold [magic::gencell_makecell sg13g2::rppd w 0.5 l 58.0 nx 13 bar 0]
 set mb3 [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10.0 l 0.4 nf 2 guard 1]
 set mht [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1.0 l 0.4 guard 1]
 set mhb [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.0 l 0.45 guard 1]
+set rvb [magic::gencell_makecell sg13g2::rppd w 1.0 l 3.6 bar 0]
+set cvb [magic::gencell_makecell sg13g2::cap_cmim w 52.0 l 52.0]
+set mbl [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 4.0 guard 1]
 
 load cascode_core
 
@@ -188,15 +191,16 @@ rect metal1 111.5 48.7 112.5 56.0
 rect metal1 99.5 110.0 120.5 111.0
 
 # place the hold array left of C_b3 and C_damp, above R_stop
-# Bar 1 is second from the right and bar 13 second from the left, so the base3 tap lands next to C_b3.
-set holdx -16.89
-set holdy 107.8
+# Bar 1 is second from the right and bar 11 second from the left, so hold1 meets the vcc switch at the foot
+# and the base3 tap between bars 3 and 4 lands on the head's right half, by the riser to C_b3.
+set holdx -15.91
+set holdy 76.8
 set bars {}
-for {set index 0} {$index < 15} {incr index} {
-    lappend bars [expr {$holdx + ($index - 7) * 0.98}]
+for {set index 0} {$index < 13} {incr index} {
+    lappend bars [expr {$holdx + ($index - 6) * 0.98}]
 }
-set top [expr {$holdy + 60.24}]
-set bottom [expr {$holdy - 60.24}]
+set top [expr {$holdy + 29.24}]
+set bottom [expr {$holdy - 29.24}]
 place $hold $holdx $holdy
 
 # tie both ends of each dummy to the guard ring
@@ -204,36 +208,51 @@ place $hold $holdx $holdy
 set first [lindex $bars 0]
 set last [lindex $bars end]
 foreach {y out} [list $top 0.4 $bottom -0.4] {
-    rect metal1 [expr {$holdx - 7.75}] [expr {$y - 0.145}] [expr {$first + 0.23}] [expr {$y + 0.145}]
-    rect metal1 [expr {$last - 0.23}] [expr {$y - 0.145}] [expr {$holdx + 7.75}] [expr {$y + 0.145}]
+    rect metal1 [expr {$holdx - 6.77}] [expr {$y - 0.145}] [expr {$first + 0.23}] [expr {$y + 0.145}]
+    rect metal1 [expr {$last - 0.23}] [expr {$y - 0.145}] [expr {$holdx + 6.77}] [expr {$y + 0.145}]
     foreach x [list $first $last] {
         rect metal2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + $out}]
     }
 }
 
 # chain the bars end to end on Metal2
-foreach {left right name} {12 13 hold2 10 11 hold4 8 9 hold5 6 7 hold7 4 5 hold9 2 3 hold11} {
+foreach {left right name} {10 11 hold2 6 7 hold5 4 5 hold7 2 3 hold9} {
     tag $name metal2 [expr {[lindex $bars $left] - 0.18}] [expr {$top - 0.185}] \
         [expr {[lindex $bars $right] + 0.18}] [expr {$top + 0.185}]
 }
-foreach {left right name} {11 12 hold3 7 8 hold6 5 6 hold8 3 4 hold10 1 2 hold12} {
+foreach {left right name} {9 10 hold3 7 8 hold4 5 6 hold6 3 4 hold8 1 2 hold10} {
     tag $name metal2 [expr {[lindex $bars $left] - 0.18}] [expr {$bottom - 0.185}] \
         [expr {[lindex $bars $right] + 0.18}] [expr {$bottom + 0.185}]
 }
 
-# tap base3 between bars 4 and 5 and run it on Metal3 to C_b3's top plate
-set tap [expr {([lindex $bars 9] + [lindex $bars 10]) / 2.0}]
-rect metal2 [expr {[lindex $bars 9] - 0.18}] [expr {$bottom - 0.185}] [expr {[lindex $bars 10] + 0.18}] [expr {$bottom + 0.185}]
-rect via2 [expr {$tap - 0.25}] [expr {$bottom - 0.15}] [expr {$tap + 0.25}] [expr {$bottom + 0.15}]
-rect metal3 [expr {$tap - 0.35}] 47.3 4.0 47.8
+# tap base3 between bars 3 and 4 and run it down the right of the array on Metal3 to C_b3's top plate
+set tap [expr {([lindex $bars 8] + [lindex $bars 9]) / 2.0}]
+rect metal2 [expr {[lindex $bars 8] - 0.18}] [expr {$top - 0.185}] [expr {[lindex $bars 9] + 0.18}] [expr {$top + 0.185}]
+rect via2 [expr {$tap - 0.25}] [expr {$top - 0.15}] [expr {$tap + 0.25}] [expr {$top + 0.15}]
+rect metal3 [expr {$tap - 0.35}] [expr {$top - 0.25}] -7.9 [expr {$top + 0.25}]
+rect metal3 -8.4 47.3 -7.9 [expr {$top + 0.25}]
+rect metal3 -8.4 47.3 4.0 47.8
 stack 3 6 1.0 46.6 4.0 49.6
 rect metal6 1.0 46.6 7.0 49.6
 
-# place the hold switches in the gap right of the array, the vcc one at the bottom
+# place C_vb in the corner above C_dec2 and R_damp
+# The 52 um plate does not fit over the array below the top edge, so base3 and vbtop cross to it above C_damp,
+# 5.6 um or more clear of that plate, which keeps both slow wires off the supply bypass.
+set cvbx 93.8
+set cvby 143.0
+place $cvb $cvbx $cvby
+
+# lift base3 from the tap and run it right to C_vb's bottom plate on Metal5
+rect metal3 [expr {$tap - 0.35}] [expr {$top - 0.25}] [expr {$tap + 0.35}] [expr {$top + 1.0}]
+stack 3 5 [expr {$tap - 1.0}] [expr {$top + 1.0}] [expr {$tap + 1.0}] [expr {$top + 3.0}]
+rect metal5 [expr {$tap - 1.0}] [expr {$top + 1.0}] [expr {$tap + 1.0}] 136.0
+rect metal5 [expr {$tap - 1.0}] 134.0 [expr {$cvbx - 25.8}] 136.0
+
+# place the hold switches, the vcc one right of the array's foot and the ground one over its head
 set lowx -3.0
 set lowy 51.5
-set highx 0.0
-set highy 165.5
+set highx -18.5
+set highy 111.0
 place $mht $lowx $lowy
 place $mhb $highx $highy
 
@@ -246,27 +265,23 @@ rect metal3 -1.4 61.2 45.0 62.0
 rect metal3 44.0 57.0 45.0 62.0
 
 # feed hold1 from the lower switch's drain
-tag hold1 metal2 [expr {[lindex $bars 13] - 0.2}] 46.3 [expr {[lindex $bars 13] + 0.2}] [expr {$bottom + 0.185}]
-rect metal2 [expr {[lindex $bars 13] - 0.2}] 46.3 -7.0 46.7
+tag hold1 metal2 [expr {[lindex $bars 11] - 0.2}] 46.3 [expr {[lindex $bars 11] + 0.2}] [expr {$bottom + 0.185}]
+rect metal2 [expr {[lindex $bars 11] - 0.2}] 46.3 -7.0 46.7
 rect metal2 -7.4 46.3 -7.0 [expr {$lowy + 0.15}]
 rect metal2 -7.4 [expr {$lowy - 0.15}] [expr {$lowx - 0.29}] [expr {$lowy + 0.15}]
 
-# tie the upper switch's source and ring to the array's guard ring
+# tie the upper switch's source and ring down to the array's guard ring
 rect metal1 [expr {$highx + 0.265}] [expr {$highy - 0.2}] [expr {$highx + 1.005}] [expr {$highy + 0.2}]
-rect metal1 [expr {$holdx + 7.59}] [expr {$highy - 1.17}] [expr {$highx - 0.9}] [expr {$highy - 0.7}]
+rect metal1 [expr {$highx - 0.5}] [expr {$holdy + 29.91}] [expr {$highx + 0.5}] [expr {$highy - 1.01}]
 
-# take hold13 from bar 13 over the top of the array to the upper switch's drain
+# take hold11 from bar 11 up to the upper switch's drain
 set far [lindex $bars 1]
-rect metal2 [expr {$far - 0.2}] [expr {$top - 0.185}] [expr {$far + 0.2}] 169.9
-rect via2 [expr {$far - 0.2}] 169.45 [expr {$far + 0.2}] 169.85
-tag hold13 metal3 [expr {$far - 0.25}] 169.35 -1.5 169.95
-rect via2 -1.9 169.45 -1.5 169.85
-rect metal2 -1.9 [expr {$highy - 0.15}] -1.5 169.9
-rect metal2 -1.9 [expr {$highy - 0.15}] [expr {$highx - 0.315}] [expr {$highy + 0.15}]
+tag hold11 metal2 [expr {$far - 0.2}] [expr {$top - 0.185}] [expr {$far + 0.2}] [expr {$highy + 0.15}]
+rect metal2 [expr {$far - 0.2}] [expr {$highy - 0.15}] [expr {$highx - 0.315}] [expr {$highy + 0.15}]
 
 # grow the switches' unused gate pads to the Metal2 minimum area
 rect metal2 [expr {$lowx - 0.13}] [expr {$lowy - 1.3}] [expr {$lowx + 0.13}] [expr {$lowy - 0.575}]
-rect metal2 [expr {$highx - 0.115}] [expr {$highy + 0.575}] [expr {$highx + 0.115}] [expr {$highy + 1.4}]
+rect metal2 [expr {$highx - 0.115}] [expr {$highy - 1.4}] [expr {$highx + 0.115}] [expr {$highy - 0.575}]
 
 # run en and enb down from the top edge to the gates
 # enb turns right through the gap between C_b3 and C_damp to the R_b3 header.
@@ -277,8 +292,61 @@ rect metal2 [expr {$lowx - 0.13}] [expr {$lowy + 0.575}] [expr {$lowx + 0.13}] 5
 pin enb metal2 -3.5 169.5 -3.0 170.5
 rect metal2 -3.5 62.3 -3.0 170.5
 rect metal2 -3.5 62.3 [expr {$headx + 0.2}] 62.8
-rect metal2 -3.5 163.8 [expr {$highx + 0.115}] 164.2
-rect metal2 [expr {$highx - 0.115}] 163.8 [expr {$highx + 0.115}] [expr {$highy - 0.575}]
+
+# bridge enb over the en line on Metal3 to the upper switch's gate
+set bridge [expr {$highy + 1.5}]
+rect via2 -3.4 [expr {$bridge - 0.15}] -3.1 [expr {$bridge + 0.15}]
+rect metal3 [expr {$highx - 0.25}] [expr {$bridge - 0.25}] -3.0 [expr {$bridge + 0.25}]
+rect via2 [expr {$highx - 0.15}] [expr {$bridge - 0.15}] [expr {$highx + 0.15}] [expr {$bridge + 0.15}]
+rect metal2 [expr {$highx - 0.25}] [expr {$highy + 0.9}] [expr {$highx + 0.25}] [expr {$bridge + 0.25}]
+rect metal2 [expr {$highx - 0.115}] [expr {$highy + 0.575}] [expr {$highx + 0.115}] [expr {$highy + 1.0}]
+
+# place R_vb at the head of the vcc riser
+set rvbx -1.0
+set rvby 112.0
+place $rvb $rvbx $rvby
+
+# bring vcc up the riser to R_vb's lower end
+rect metal3 -1.4 62.0 -0.6 [expr {$rvby - 2.55}]
+rect metal2 [expr {$rvbx - 0.5}] [expr {$rvby - 2.55}] [expr {$rvbx + 0.5}] [expr {$rvby - 1.855}]
+rect via2 [expr {$rvbx - 0.4}] [expr {$rvby - 2.45}] [expr {$rvbx + 0.4}] [expr {$rvby - 1.95}]
+rect metal3 [expr {$rvbx - 0.5}] [expr {$rvby - 2.55}] [expr {$rvbx + 0.5}] [expr {$rvby - 1.85}]
+
+# take R_vb's upper end up to C_vb's top plate on TopMetal1
+rect metal2 [expr {$rvbx - 0.5}] [expr {$rvby + 1.855}] [expr {$rvbx + 0.5}] [expr {$rvby + 4.0}]
+stack 2 6 [expr {$rvbx - 1.5}] [expr {$rvby + 3.5}] [expr {$rvbx + 1.5}] [expr {$rvby + 6.5}]
+tag vbtop metal6 [expr {$rvbx - 1.5}] [expr {$rvby + 3.5}] [expr {$rvbx + 1.5}] 142.0
+rect metal6 [expr {$rvbx - 1.5}] 139.0 [expr {$cvbx - 25.0}] 142.0
+
+# tie R_vb's ring to the array's guard ring
+rect metal1 [expr {$holdx + 6.61}] [expr {$holdy + 29.91}] [expr {$rvbx + 0.5}] [expr {$holdy + 30.41}]
+rect metal1 [expr {$rvbx - 0.5}] [expr {$holdy + 29.91}] [expr {$rvbx + 0.5}] [expr {$rvby - 2.71}]
+
+# place the bleeder beside the left end of the mid link, clear of the HBT rows
+set blx 44.0
+set bly 16.9
+place $mbl $blx $bly
+
+# join its drain to the mid link and its source to its ring
+# The drain runs on the generator's narrow pad height, so that it adds little to mid.
+rect metal2 [expr {$blx + 2.09}] [expr {$bly - 0.145}] [expr {[lindex $units 0] - 0.4}] [expr {$bly + 0.145}]
+rect metal1 [expr {$blx - 2.78}] [expr {$bly - 0.105}] [expr {$blx - 2.04}] [expr {$bly + 0.105}]
+
+# grow its drain's Metal1 and its unused source pad to the minimum areas
+rect metal1 [expr {$blx + 2.12}] [expr {$bly - 0.3}] [expr {$blx + 2.44}] [expr {$bly + 0.3}]
+rect metal2 [expr {$blx - 2.75}] [expr {$bly - 0.145}] [expr {$blx - 2.09}] [expr {$bly + 0.145}]
+
+# tie its ring down to the ground rail, left of the Q2 base strap
+rect metal1 39.9 [expr {$bly - 0.3}] [expr {$blx - 2.62}] [expr {$bly + 0.3}]
+rect metal1 39.9 0.0 40.5 [expr {$bly + 0.3}]
+
+# branch en over the vcc switch on Metal4 and run it down between C_b3 and Cc to the bleeder's gate
+stack 2 4 -6.1 55.6 -5.4 56.4
+rect metal4 -6.1 55.6 0.6 56.4
+stack 2 4 -0.1 55.6 0.6 56.4
+rect metal2 0.0 21.2 0.5 56.4
+rect metal2 0.0 21.2 42.7 21.7
+rect metal2 42.2 [expr {$bly + 0.225}] 42.7 21.7
 
 # write the GDS by name from inside its folder, since a path would become the top cell's name
 cd build/gds

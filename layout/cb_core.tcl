@@ -13,7 +13,7 @@ set rtap [magic::gencell_makecell sg13g2::rppd w 1.0 l 7.0 bar 0]
 set rone [magic::gencell_makecell sg13g2::rsil w 8.0 l 1.58 bar 0 guard 0]
 # The dialog would clamp a cap_cmim at 30 um, but gencell_makecell draws 36.5 um as asked.
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5]
-# Contact the header's gates on one side only and move its well ring 1 um further out, to land Via1 for enb there.
+# Contact the header's gates on one side only and move its well ring 1 um further out, to land Via1 for enb1 there.
 # Keep that step at 1 um: further out, the ring gets a ThickGateOx strip of its own, 0.84 um wide (TGO.f wants 0.86).
 # The generator's own vias do not fit these 0.26 um strips, so the script draws them.
 set header [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20.0 l 0.4 nf 50 guard 1 topc 1 botc 0 conn_gates 1 \
@@ -172,12 +172,12 @@ pin vcc metal3 [expr {$headx + 1.0}] [expr {$top - 1.0}] [expr {$headx + 9.0}] $
 # tie R_drop's guard ring to the ground rail
 rect metal1 78.5 [expr {$dropy + 1.0}] 79.5 56.7
 
-# take the gate bar out through Via1 and down to enb on the bottom edge
+# take the gate bar out through Via1 and down to enb1 on the bottom edge
 set gatex [expr {$headx + 10.045}]
 rect metal1 $gatex [expr {$heady - 19.6}] [expr {$gatex + 0.855}] [expr {$heady - 17.6}]
 rect via1 [expr {$gatex + 0.155}] [expr {$heady - 19.45}] [expr {$gatex + 0.7}] [expr {$heady - 17.75}]
 rect metal2 $gatex 1.0 [expr {$gatex + 0.855}] [expr {$heady - 17.6}]
-pin enb metal2 $gatex 0.0 [expr {$gatex + 0.855}] 1.0
+pin enb1 metal2 $gatex 0.0 [expr {$gatex + 0.855}] 1.0
 
 # place C_BLK over the collector strap, left of the col stack
 # Its top plate, which has the smaller substrate parasitic, takes col. The bottom plate keeps 1.3 um clear of
@@ -354,7 +354,7 @@ rect metal3 40.0 $glby 40.4 60.3
 rect metal3 [expr {$inverterx - 0.2}] 59.9 40.4 60.3
 stack 2 3 [expr {$inverterx - 0.2}] 59.9 [expr {$inverterx + 0.2}] 60.3
 
-# take gain_low from the bottom edge beside enb, up the gap right of C_dec1, to inverter I's gates
+# take gain_low from the bottom edge beside enb1, up the gap right of C_dec1, to inverter I's gates
 set lowx 76.45
 rect metal2 $lowx 1.0 [expr {$lowx + 0.855}] 42.2
 pin gain_low metal2 $lowx 0.0 [expr {$lowx + 0.855}] 1.0

@@ -27,6 +27,7 @@ AMPLIFIER_NETS = {
     "vb2": "xdut.vb2",
     "vcc": "vcc",
     "enb": "xdut.enb",
+    "enb1": "xdut.enb1",
     "feed1": "xdut.xinput.xcore.feed1",
     "feed3": "xdut.xgain.xcore.feed3",
 }

@@ -42,20 +42,25 @@ PASSIVES = {
     "c_dec2": ("cascode_core", {"vcc", "gnd_dec2"}),
     "r_damp": ("cascode_core", {"vcc", "damp"}),
     "c_damp": ("cascode_core", {"damp", "gnd_dec2"}),
+    "r_vb": ("cascode_core", {"vcc", "vbtop"}),
+    "c_vb": ("cascode_core", {"vbtop", "base3"}),
 }
 
 # power-down headers, on with en high, each in series with the resistor that it opens: (drain, gate, source)
 HEADERS = {
-    "r_drop": ("cb_core", ("feed1", "enb", "vcc")),
+    "r_drop": ("cb_core", ("feed1", "enb1", "vcc")),
     "r_b3": ("cascode_core", ("feed3", "enb", "vcc")),
 }
 
 # Q3's base hold for power-down: its two switches are off with en high, so the model leaves out the hold
-# and the 13 bars behind them, whose few femtofarads at base3 sit beside C_b3's 2 pF.
+# and the 11 bars behind them, whose few femtofarads at base3 sit beside C_b3's 2 pF.
 HOLD_CORE = "cascode_core"
 HOLD_SWITCHES = 2
-HOLD_BARS = 13
-HOLD_BAR = {"w": 0.5e-6, "l": 120e-6}
+HOLD_BARS = 11
+HOLD_BAR = {"w": 0.5e-6, "l": 58e-6}
+
+# the bleeder on Q2's collector: its 2 uA and under 1 fF at mid sit beside Q2's 3 mA, so the model leaves it out
+BLEEDER = ("cascode_core", ("mid", "en", "gnd"))
 THICK_OXIDE = ("sg13_hv_pmos", "sg13_hv_nmos")
 
 # the gain step at Q1's collector: every element on its own nets is simulated alone, as one branch from col
@@ -63,7 +68,7 @@ THICK_OXIDE = ("sg13_hv_pmos", "sg13_hv_nmos")
 # divider's unlabelled taps join it.
 STEP_CORE = "cb_core"
 STEP_NETS = {"swd", "swg", "glb", "gain_low", "vgate", "vg1", "vg3", "vg4", "vg5", "vg6"}
-CARRIED_NETS = {"col", "base", "rfin", "lp1", "drop", "feed1", "vcc", "gnd", "gnd_b1", "gnd_dec1", "vb1", "enb"}
+CARRIED_NETS = {"col", "base", "rfin", "lp1", "drop", "feed1", "vcc", "gnd", "gnd_b1", "gnd_dec1", "vb1", "enb1"}
 STEP_SWITCH = ("sg13_lv_nmos", ("swd", "swg", "gnd"))
 STEP_BLOCK = ("cap_cmim", {"col", "swd"})
 
@@ -207,6 +212,8 @@ def core_contents(cells):
                          if owner == core and nets[1] == gate and {nets[0], nets[2]} == {drain, source}]
                 if found:
                     headers[found[0]].append((model, nets[:4], parameters))
+                elif core == BLEEDER[0] and nets[1] == BLEEDER[1][1] and {nets[0], nets[2]} == {BLEEDER[1][0], BLEEDER[1][2]}:
+                    continue
                 elif core == HOLD_CORE and nets[1] in ("en", "enb"):
                     hold["switches"] += 1
                 else:

@@ -6,8 +6,8 @@ from amplifier import UNIT_OPTIONS
 from netlist import GRID_SWEEPS, HEADERS, ModelError, element_nets, is_unnamed, read_grid, run_ngspice, step_nets
 
 # wiring on nets that the model does not carry: a header's drain sits within tens of ohms of VCC, the controls
-# are driven levels, and the hold's nets lie behind its off switches and 62 kohm bars
-WIRE_NETS = {"feed1": "vcc", "feed3": "vcc", "en": "gnd", "enb": "gnd", "gain_low": "gnd"}
+# are driven levels, and the hold's nets lie behind its off switches and 30 kohm bars
+WIRE_NETS = {"feed1": "vcc", "feed3": "vcc", "en": "gnd", "enb": "gnd", "enb1": "gnd", "gain_low": "gnd"}
 WIRE_DROPPED = re.compile(r"hold\d+")
 
 
@@ -115,7 +115,7 @@ def step_admittances(folder, step, voltages):
 def bias_impedances(folder, feed_henry, base_currents, loads):
     """Impedance of the bias network at each stage's base-bias node, loaded by the stage's base current."""
     lines = ["Vsupply supply 0 {vdd}", f"Lfeed supply vcc {feed_henry:g}", "Ren supply en 1k",
-             "Xptat ip1 ip2 vcc 0 en enb ptat_core", "Xmirror ip1 ip2 vb1 vb2 vcc 0 bias_mirror",
+             "Xptat ip1 ip2 vcc 0 en enb ptat_core", "Xmirror ip1 ip2 vb1 vb2 vcc 0 enb enb1 bias_mirror",
              f"Ibase1 vb1 0 dc {base_currents['vb1']:.6g}", f"Ibase2 vb2 0 dc {base_currents['vb2']:.6g}",
              "Iprobe1 0 vb1 dc 0 ac 0", "Iprobe2 0 vb2 dc 0 ac 0",
              *[f"Xwire_{net} {net} 0 cparasitic c={farad:g}" for net, farad in loads if net in ("ip1", "ip2")],

@@ -9,8 +9,8 @@ module truka_lna;
   // nodes of the amplifier, 0 is ground
   localparam int PORT1 = 1, RFIN = 2, BASE = 3, COL = 4, LP1 = 5, DROP = 6, VB1 = 7, GND_B1 = 8, GND_DEC1 = 9;
   localparam int LS2 = 10, BASE2 = 11, E2 = 12, MID = 13, BASE3 = 14, COL3 = 15, LP2 = 16, RFOUT = 17, VB2 = 18;
-  localparam int VCC = 19, DAMP = 20, GND_B3 = 21, GND_DEC2 = 22, CB3 = 23;
-  localparam int NODES = 23;
+  localparam int VCC = 19, DAMP = 20, GND_B3 = 21, GND_DEC2 = 22, CB3 = 23, VBTOP = 24;
+  localparam int NODES = 24;
 
   // coil_q10: series and shunt loss, each a Q of 20 at 31 GHz
   localparam real COIL_Q_RADIANS = 1.9478e11;
@@ -32,7 +32,7 @@ module truka_lna;
 
   // tables: each device's unit Y-matrix to ground (base, collector, emitter), the passives of the cores, the bias network,
   // the gain step
-  localparam int PASSIVES = 16;
+  localparam int PASSIVES = 18;
   localparam int Y_DEVICE = 0, PASSIVE = 9 * DEVICES, Z_VB1 = PASSIVE + PASSIVES, Z_VB2 = Z_VB1 + 1;
   localparam int Y_STEP = Z_VB2 + 1;
   localparam int TABLES = Y_STEP + 1;
@@ -49,9 +49,10 @@ module truka_lna;
   int wire_count;
 
   // nets of each passive and of each device (collector, base, emitter)
-  int passive_a [0:PASSIVES-1] = '{VB1, BASE, LP1, DROP, DROP, DROP, LS2, VB2, VCC, BASE3, LP2, COL3, VCC, VCC, DAMP, CB3};
+  int passive_a [0:PASSIVES-1] = '{VB1, BASE, LP1, DROP, DROP, DROP, LS2, VB2, VCC, BASE3, LP2, COL3, VCC, VCC, DAMP, CB3,
+                                   VCC, VBTOP};
   int passive_b [0:PASSIVES-1] = '{BASE, GND_B1, DROP, VCC, 0, GND_DEC1, BASE2, BASE2, BASE3, CB3, VCC, RFOUT,
-                                   GND_DEC2, DAMP, GND_DEC2, GND_B3};
+                                   GND_DEC2, DAMP, GND_DEC2, GND_B3, VBTOP, BASE3};
   int device_collector [0:DEVICES-1] = '{COL, MID, COL3};
   int device_base [0:DEVICES-1] = '{BASE, BASE2, BASE3};
   int device_emitter [0:DEVICES-1] = '{RFIN, E2, MID};
@@ -59,9 +60,10 @@ module truka_lna;
   // names in the parameter file, each at its index
   string node_names [0:NODES] = '{"gnd", "port1", "rfin", "base", "col", "lp1", "drop", "vb1", "gnd_b1", "gnd_dec1",
                                   "ls2", "base2", "e2", "mid", "base3", "col3", "lp2", "rfout", "vb2", "vcc", "damp",
-                                  "gnd_b3", "gnd_dec2", "cb3"};
+                                  "gnd_b3", "gnd_dec2", "cb3", "vbtop"};
   string passive_names [0:PASSIVES-1] = '{"r_iso1", "c_b1", "r1", "r_drop", "r_tap", "c_dec1", "c_c", "r_iso2", "r_b3",
-                                          "c_b3", "r2", "c_out", "c_dec2", "r_damp", "c_damp", "r_stop"};
+                                          "c_b3", "r2", "c_out", "c_dec2", "r_damp", "c_damp", "r_stop", "r_vb",
+                                          "c_vb"};
   string device_names [0:DEVICES-1] = '{"q1", "q2", "q3"};
   string field_names [0:DEVICE_FIELDS-1] = '{"units", "a1", "a2", "a3", "b1", "b2", "b3", "ic", "ib", "vce", "vbe",
                                              "ic_per_kelvin", "ib_per_kelvin", "a1_per_kelvin", "b1_per_kelvin",

@@ -183,9 +183,9 @@ def extracted_cores(tmp_path, extra_cb="", extra_cascode=""):
     for core in ("cb_core", "cascode_core"):
         text += open(os.path.join(ROOT, "circuit", f"{core}.spice")).read()
     finger = "sg13_hv_pmos w=500u l=0.4u ng=25"
-    text = text.replace("XMdrop feed1 enb vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50",
-                        f"X0 feed1 enb vcc vcc {finger}\nX1 vcc enb feed1 vcc {finger}\n{extra_cb}")
-    text = text.replace("XRh1 ", f"XRdummy gnd gnd gnd rppd w=0.5u l=120u b=0\n{extra_cascode}XRh1 ")
+    text = text.replace("XMdrop feed1 enb1 vcc vcc sg13_hv_pmos w=1000u l=0.4u ng=50",
+                        f"X0 feed1 enb1 vcc vcc {finger}\nX1 vcc enb1 feed1 vcc {finger}\n{extra_cb}")
+    text = text.replace("XRh1 ", f"XRdummy gnd gnd gnd rppd w=0.5u l=58u b=0\n{extra_cascode}XRh1 ")
     path = tmp_path / "cells.spice"
     path.write_text(text)
     return netlist.read_subcircuits(str(path))
@@ -193,19 +193,20 @@ def extracted_cores(tmp_path, extra_cb="", extra_cascode=""):
 
 def test_core_contents_takes_extracted_fingers(tmp_path):
     units, passives, headers, wires, step = netlist.core_contents(extracted_cores(tmp_path))
-    assert [nets for _, nets, _ in headers["r_drop"]] == [["feed1", "enb", "vcc", "vcc"], ["vcc", "enb", "feed1", "vcc"]]
+    assert [nets for _, nets, _ in headers["r_drop"]] == [["feed1", "enb1", "vcc", "vcc"], ["vcc", "enb1", "feed1", "vcc"]]
     assert len(headers["r_b3"]) == 1
 
 
 @pytest.mark.parametrize("extra_cb, extra_cascode, message", [
-    ("X2 drop enb vcc vcc sg13_hv_pmos w=1u l=0.4u\n", "", "does not place"),
-    ("", "XRextra base3 hold13 gnd rppd w=0.5u l=120u b=0\n", "14 bars"),
-    ("", "XMextra hold13 en gnd gnd sg13_hv_nmos w=1u l=0.45u\n", "3 switches"),
+    ("X2 drop enb1 vcc vcc sg13_hv_pmos w=1u l=0.4u\n", "", "does not place"),
+    ("", "XRextra base3 hold11 gnd rppd w=0.5u l=58u b=0\n", "12 bars"),
+    ("", "XMextra hold11 en gnd gnd sg13_hv_nmos w=1u l=0.45u\n", "3 switches"),
+    ("", "XMextra base2 en gnd gnd sg13_hv_nmos w=0.3u l=4u\n", "3 switches"),
     ("XMturned swg swd gnd gnd sg13_lv_nmos w=1u l=0.13u\n", "", "not on its switch's nets"),
     ("XCextra col swd cap_cmim w=11.5u l=11.5u\n", "", "2 DC blocks"),
     ("XMthin drop col gnd gnd sg13_lv_nmos w=1u l=0.13u\n", "", "does not know"),
-], ids=["header on the wrong net", "extra hold bar", "extra hold switch", "switch turned", "second block",
-        "thin-oxide device off the step"])
+], ids=["header on the wrong net", "extra hold bar", "extra hold switch", "bleeder off Q2's collector", "switch turned",
+        "second block", "thin-oxide device off the step"])
 def test_core_contents_fails_on_unplaced_switch_parts(tmp_path, extra_cb, extra_cascode, message):
     with pytest.raises(netlist.ModelError, match=message):
         netlist.core_contents(extracted_cores(tmp_path, extra_cb, extra_cascode))
