@@ -52,9 +52,10 @@ XMhb hold11 enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 * C_vb, 4.1 pF from VCC through R_vb, 1 kohm: carries Q3's base up with a supply ramp, which the hold's 65 kohm
 * with C_b3 alone follows 0.16 V late. It also slows the base's fall at a power-down, where Q2's collector
 * floats up behind it, so 4 pF sets Q3 at the end of a ramp at -40 C and Q2 at a power-down at 125 C to about
-* 1.15 V each, extracted. R_vb keeps the path off Q3's base at RF, where R_stop must damp it.
-XRvb vcc vbtop gnd rppd w=1u l=3.6u b=0
-XCvb vbtop base3 cap_cmim w=52u l=52u
+* 1.15 V each, extracted. R_vb sits on the base's side and C_vb's bottom plate on VCC, because the plate's
+* 35 fF to the substrate, hung on the base past R_stop, cost 0.06 dB of S21 at slow_hot.
+XRvb base3 vbtop gnd rppd w=1u l=3.6u b=0
+XCvb vbtop vcc cap_cmim w=52u l=52u
 * Bleeder, about 2 uA while en is high: keeps Q3 on before Q2's current arrives at a wake-up, so Q2's
 * collector sits one Vbe under Q3's base and not at VCC less a leakage Vbe (1.31 V at 1.6 V and 125 C)
 XMbl mid en gnd gnd sg13_hv_nmos w=0.3u l=4u ng=1

@@ -236,17 +236,14 @@ stack 3 6 1.0 46.6 4.0 49.6
 rect metal6 1.0 46.6 7.0 49.6
 
 # place C_vb in the corner above C_dec2 and R_damp
-# The 52 um plate does not fit over the array below the top edge, so base3 and vbtop cross to it above C_damp,
-# 5.6 um or more clear of that plate, which keeps both slow wires off the supply bypass.
+# The 52 um plate does not fit over the array below the top edge, so vbtop crosses to it above C_damp,
+# 10 um or more clear of that plate, which keeps the slow wire off the supply bypass.
 set cvbx 93.8
 set cvby 143.0
 place $cvb $cvbx $cvby
 
-# lift base3 from the tap and run it right to C_vb's bottom plate on Metal5
-rect metal3 [expr {$tap - 0.35}] [expr {$top - 0.25}] [expr {$tap + 0.35}] [expr {$top + 1.0}]
-stack 3 5 [expr {$tap - 1.0}] [expr {$top + 1.0}] [expr {$tap + 1.0}] [expr {$top + 3.0}]
-rect metal5 [expr {$tap - 1.0}] [expr {$top + 1.0}] [expr {$tap + 1.0}] 136.0
-rect metal5 [expr {$tap - 1.0}] 134.0 [expr {$cvbx - 25.8}] 136.0
+# drop C_vb's bottom plate to vcc at R_damp's lower end on Metal5
+rect metal5 85.0 103.0 89.0 [expr {$cvby - 25.8}]
 
 # place the hold switches, the vcc one right of the array's foot and the ground one over its head
 set lowx -3.0
@@ -301,25 +298,22 @@ rect via2 [expr {$highx - 0.15}] [expr {$bridge - 0.15}] [expr {$highx + 0.15}] 
 rect metal2 [expr {$highx - 0.25}] [expr {$highy + 0.9}] [expr {$highx + 0.25}] [expr {$bridge + 0.25}]
 rect metal2 [expr {$highx - 0.115}] [expr {$highy + 0.575}] [expr {$highx + 0.115}] [expr {$highy + 1.0}]
 
-# place R_vb at the head of the vcc riser
-set rvbx -1.0
-set rvby 112.0
+# place R_vb on the base3 tap, above the array's head
+# Everything past R_vb is cut off from base3 at RF, so only the 3 um link below it loads Q3's base.
+set rvbx $tap
+set rvby 111.0
 place $rvb $rvbx $rvby
 
-# bring vcc up the riser to R_vb's lower end
-rect metal3 -1.4 62.0 -0.6 [expr {$rvby - 2.55}]
-rect metal2 [expr {$rvbx - 0.5}] [expr {$rvby - 2.55}] [expr {$rvbx + 0.5}] [expr {$rvby - 1.855}]
-rect via2 [expr {$rvbx - 0.4}] [expr {$rvby - 2.45}] [expr {$rvbx + 0.4}] [expr {$rvby - 1.95}]
-rect metal3 [expr {$rvbx - 0.5}] [expr {$rvby - 2.55}] [expr {$rvbx + 0.5}] [expr {$rvby - 1.85}]
+# join R_vb's lower end to the tap on Metal2
+rect metal2 [expr {$rvbx - 0.5}] [expr {$top - 0.185}] [expr {$rvbx + 0.5}] [expr {$rvby - 1.855}]
 
 # take R_vb's upper end up to C_vb's top plate on TopMetal1
-rect metal2 [expr {$rvbx - 0.5}] [expr {$rvby + 1.855}] [expr {$rvbx + 0.5}] [expr {$rvby + 4.0}]
-stack 2 6 [expr {$rvbx - 1.5}] [expr {$rvby + 3.5}] [expr {$rvbx + 1.5}] [expr {$rvby + 6.5}]
-tag vbtop metal6 [expr {$rvbx - 1.5}] [expr {$rvby + 3.5}] [expr {$rvbx + 1.5}] 142.0
+rect metal2 [expr {$rvbx - 0.5}] [expr {$rvby + 1.855}] [expr {$rvbx + 0.5}] [expr {$rvby + 3.0}]
+stack 2 6 [expr {$rvbx - 1.5}] [expr {$rvby + 2.5}] [expr {$rvbx + 1.5}] [expr {$rvby + 5.5}]
+tag vbtop metal6 [expr {$rvbx - 1.5}] [expr {$rvby + 2.5}] [expr {$rvbx + 1.5}] 142.0
 rect metal6 [expr {$rvbx - 1.5}] 139.0 [expr {$cvbx - 25.0}] 142.0
 
 # tie R_vb's ring to the array's guard ring
-rect metal1 [expr {$holdx + 6.61}] [expr {$holdy + 29.91}] [expr {$rvbx + 0.5}] [expr {$holdy + 30.41}]
 rect metal1 [expr {$rvbx - 0.5}] [expr {$holdy + 29.91}] [expr {$rvbx + 0.5}] [expr {$rvby - 2.71}]
 
 # place the bleeder beside the left end of the mid link, clear of the HBT rows

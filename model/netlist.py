@@ -42,8 +42,8 @@ PASSIVES = {
     "c_dec2": ("cascode_core", {"vcc", "gnd_dec2"}),
     "r_damp": ("cascode_core", {"vcc", "damp"}),
     "c_damp": ("cascode_core", {"damp", "gnd_dec2"}),
-    "r_vb": ("cascode_core", {"vcc", "vbtop"}),
-    "c_vb": ("cascode_core", {"vbtop", "base3"}),
+    "r_vb": ("cascode_core", {"base3", "vbtop"}),
+    "c_vb": ("cascode_core", {"vbtop", "vcc"}),
 }
 
 # power-down headers, on with en high, each in series with the resistor that it opens: (drain, gate, source)

@@ -50,9 +50,9 @@ module truka_lna;
 
   // nets of each passive and of each device (collector, base, emitter)
   int passive_a [0:PASSIVES-1] = '{VB1, BASE, LP1, DROP, DROP, DROP, LS2, VB2, VCC, BASE3, LP2, COL3, VCC, VCC, DAMP, CB3,
-                                   VCC, VBTOP};
+                                   BASE3, VBTOP};
   int passive_b [0:PASSIVES-1] = '{BASE, GND_B1, DROP, VCC, 0, GND_DEC1, BASE2, BASE2, BASE3, CB3, VCC, RFOUT,
-                                   GND_DEC2, DAMP, GND_DEC2, GND_B3, VBTOP, BASE3};
+                                   GND_DEC2, DAMP, GND_DEC2, GND_B3, VBTOP, VCC};
   int device_collector [0:DEVICES-1] = '{COL, MID, COL3};
   int device_base [0:DEVICES-1] = '{BASE, BASE2, BASE3};
   int device_emitter [0:DEVICES-1] = '{RFIN, E2, MID};
