@@ -56,7 +56,7 @@ XMhb hold11 enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 * 35 fF to the substrate, hung on the base past R_stop, cost 0.06 dB of S21 at slow_hot.
 XRvb base3 vbtop gnd rppd w=1u l=3.6u b=0
 XCvb vbtop vcc cap_cmim w=52u l=52u
-* Bleeder, about 2 uA while en is high: keeps Q3 on before Q2's current arrives at a wake-up, so Q2's
+* Bleeder, 2 to 7 uA while en is high: keeps Q3 on before Q2's current arrives at a wake-up, so Q2's
 * collector sits one Vbe under Q3's base and not at VCC less a leakage Vbe (1.31 V at 1.6 V and 125 C)
 XMbl mid en gnd gnd sg13_hv_nmos w=0.3u l=4u ng=1
 * C_b3, 2.0 pF: grounds Q3's base at RF

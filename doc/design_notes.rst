@@ -71,8 +71,14 @@ Sizes
      - sg13_hv_pmos, 20/0.4 um
      - Carries only Q3's base current
    * - Q3's base hold
-     - 13 rppd bars of 62 kohm, 4 over 9
-     - 9/13 of VCC for 2 uA at 1.6 V
+     - 11 rppd bars of 30 kohm, 3 over 8, and C_vb 4.1 pF through R_vb 1 kohm from VCC
+     - 8/11 of VCC for 4.8 uA at 1.6 V, and C_vb carries the base along a supply ramp (see "Wake-up stress")
+   * - Ready flag
+     - thick-oxide comparator, one 3/2 um finger on ``ip1`` against eight on ``vb1``, R_T 20 kohm, R_D 41 kohm
+     - Trips 30 to 40 mV before ``vb1`` settles, and R_D with the divider header's gate delays the header by 50 to 80 ns
+   * - Bleeder
+     - sg13_hv_nmos, 0.3/4 um, gated by ``en``
+     - 2 to 7 uA through Q3 while Q2 waits for its bias
    * - R_RAMP, C_RAMP
      - 40 kohm, 0.33 pF
      - Ramp the core's switched rail over about 70 ns at a wake-up, so no thin-oxide drain sees the whole supply
@@ -601,6 +607,8 @@ Crossings
      - 0.91 V
      - 0.8 %
 
+On commit c03c26b the gain step at 31 GHz at the crossing of ff, bcs, 1.4 V and 125 C is 7.94 dB, under the project's 8 dB row, which the five corners hold (8.50 dB at fast_hot). It is listed in ``signoff/pending`` and not mended.
+
 ``powerdown`` runs at each crossing's own supply, so the 1.4 V crossings give its figures at 1.4 V.
 
 .. list-table::
@@ -643,17 +651,17 @@ Q2's collector-base junction is forward biased at every corner (-0.18 V at tt an
 Power-down
 ----------
 
-``en`` drives three thick-oxide inverters in the PTAT core, each from VCC. ``hdr`` gates the core's header and is pulled up hard but pulled down through R_RAMP, so the header opens at once and closes slowly. ``clamp`` gates the clamps and is pulled up weakly but pulled down hard, so the clamps engage late and let go at once. ``enb`` is a plain inverter for the headers and the hold switch of the two RF cores.
+``en`` drives three thick-oxide inverters in the PTAT core, each from VCC. ``hdr`` gates the core's header and is pulled up hard but pulled down through R_RAMP, so the header opens at once and closes slowly. ``clamp`` gates the clamps and is pulled up weakly but pulled down hard, so the clamps engage late and let go at once. ``enb`` is a plain inverter for R_b3's header, the hold's lower switch and the reset of the mirror's ready flag. The divider's header in ``cb_core`` takes ``enb1``, the ready flag (see "Wake-up stress").
 
 With ``en`` low:
 
 * The 400 um header opens the switched rail ``vsw``, which carries the sources and wells of every PMOS of the core, C_H and R_SU. With R_SU on that rail the start-up's path is open, and no current runs in it.
 * Weak 1 um clamps hold ``vsw`` (gated from ``hdr``), nb, ``ip1`` and ``ip2`` at ground. Each clamp is far weaker than the core that it holds, so a live core overrides it during either transition, and no thin-oxide drain is pulled down while its source is still at VCC.
-* The 1000 um header of ``cb_core`` opens R_drop at VCC, so Q1's collector falls to ground with its emitter.
-* The 20 um header of ``cascode_core`` opens R_b3, and Q2's base follows ``ip2`` to ground through R_S2 and R_iso2. Thirteen equal rppd bars behind two thick-oxide switches hold Q3's base at 9/13 of VCC, 1.11 V at 1.6 V, for 2 uA.
+* The 1000 um header of ``cb_core`` opens R_drop at VCC, so Q1's collector falls to ground with its emitter. At a wake-up it closes only once the mirror's ready flag reports ``vb1`` settled.
+* The 20 um header of ``cascode_core`` opens R_b3, and Q2's base follows ``ip2`` to ground through R_S2 and R_iso2. Eleven equal rppd bars behind two thick-oxide switches hold Q3's base at 8/11 of VCC, 1.16 V at 1.6 V, for 4.8 uA, and C_vb from VCC carries it along a supply ramp.
 * C_B1 and C_B2 discharge through the clamps, so every wake-up starts with the filters empty, which is the worst case.
 
-The supply current with ``en`` low is 1.79 to 2.31 uA at 1.6 V and 1.56 uA at slow_hot on its own 1.4 V, almost all of it in the hold's bars (2.0 uA at 1.6 V with 0.8 Mohm). 1 us after ``en`` falls it is at most 2.22 uA. The largest HBT Vce with ``en`` low is 1.08 V (Q3, slow process, 1.6 V, -40 C), and the largest thin-oxide voltage over a ramp with ``en`` low, a wake-up and a power-down at 1.6 V is 1.06 V (MO1 from drain to source, slow_hot). All four come from ``powerdown`` in the ``signoff run`` of 2026-12-23, extracted.
+The supply current with ``en`` low is 4.22 to 5.36 uA at 1.6 V and 3.66 uA at slow_hot on its own 1.4 V, almost all of it in the hold's bars (4.8 uA at 1.6 V with 0.33 Mohm). 1 us after ``en`` falls it is at most 5.34 uA. The largest HBT Vce with ``en`` low is 1.03 V (Q3, slow process, 1.6 V, -40 C), the largest over the whole run, the supply ramp, the wake-up and the power-down included, is 1.15 V (Q2 at the power-down, fast process, 1.6 V, 125 C, and Q3 at the end of the ramp at -40 C), and the largest thin-oxide voltage over the run at 1.6 V is 1.14 V (M_SW from gate to drain, fast_cold). All four come from ``powerdown`` in ``signoff sim signoff/truka.toml sparam noise dc model startup powerdown`` of 2026-12-24 on commit c03c26b, extracted.
 
 The thin-oxide row takes gate-source, gate-drain and drain-source voltages. Every thin-oxide PMOS has its body on its source (``vsw``) and every thin-oxide NMOS on ground, its source, so the body pairs are the source pairs and are covered too. The thick-oxide devices are not measured by a row. Their terminals lie between the core's nodes and the supply, and over every ``powerdown`` run of the ``signoff run`` of 2026-12-23 the PTAT core's saved nets stay between -0.28 and 1.59 V, so no thick-oxide pair exceeds about 1.9 V against its 3.3 V rating.
 
@@ -674,19 +682,22 @@ The wake-up at slow_cold (1.4 V, -40 C), extracted, runs as follows, counted fro
      - Time
      - Plan's estimate
    * - Header: ``vsw`` at 10, 50 and 90 % of VCC
-     - 34, 58 and 103 ns
+     - 34, 57 and 102 ns
      - a few nanoseconds
    * - Core: the PTAT current within 2 %
-     - 112 ns
+     - 107 ns
      - about 170 ns from release
-   * - Mirrors: ``ip2`` and ``ip1`` within 2 %
-     - 122 and 189 ns
+   * - Mirrors: ``ip1`` and ``ip2`` within 2 %
+     - 193 and 242 ns
      -
-   * - Filters: Ic2 and Ic1 within 2 %
-     - 203 and 231 ns
+   * - Filters: Ic1 and Ic2 within 2 %
+     - 227 and 281 ns
      - about 70 ns to charge C_B1
+   * - Divider header closes (Vce1 past 0.5 V)
+     - 229 ns
+     -
 
-The wake-up row, the largest error of Ic1, Ic2 and the PTAT current 500 ns after ``en`` rises, is 0.51 % at its worst (slow_hot) and 0.06 % at slow_cold. The plan's aim of 200 ns is not met: at 200 ns the largest error is 25.5 % at slow_hot and 15.1 % at slow_cold, and it is under 3 % only at tt and fast_hot.
+The times come from ``powerdown`` in the run of 2026-12-24 on commit c03c26b. The last excursion past 2 % of ``ip2`` and Ic2 comes when the divider's header closes and its current step pulls the supply through the 0.2 nH feed. The wake-up row, the largest error of Ic1, Ic2 and the PTAT current 500 ns after ``en`` rises, is 0.51 % at its worst (slow_hot) and 0.04 % at slow_cold. The plan's aim of 200 ns is not met: at 200 ns the largest error is 101 % at slow_cold, where the header has not yet closed, 35 % at slow_hot, and under 5 % only at tt and fast_hot.
 
 The ramp of ``vsw`` is deliberate. A header that closes in a few nanoseconds puts the whole supply on thin-oxide drains that are still at ground: MO1's and MO2's outputs wait for C_B1 and C_B2, and MA's drain for nb. The Miller capacitor C_RAMP from ``vsw`` to ``hdr`` and R_RAMP set the slew, so the core starts on a ramp of about 70 ns, much as it does on a supply ramp. The 200 ns aim would need a faster ramp, which the thin-oxide row does not allow with the filters empty, and precharged filters.
 
@@ -744,7 +755,45 @@ The start-up device M_S1 gets its gate from su, which R_SU would lift to VCC wit
 Q3's base hold
 ~~~~~~~~~~~~~~
 
-The hold was first a stack of MOS diodes, because a resistive divider under 1 uA needs megaohms of rppd. A thick-oxide PMOS diode above two NMOS diodes put Q3's base at 0.86 V at fast_cold and 1.6 V, and Q3 at 1.24 V. Three NMOS diodes sat at 0.74 to 0.91 V, lower still, from the body effect of the upper ones. A wide PMOS over three long NMOS diodes reached 1.00 V at slow_cold but 1.40 V at fast_hot, where Q2 then saw 1.19 V. Every such stack sets its level by subthreshold currents, which move by decades over the corners. Thirteen equal rppd bars of 62 kohm (0.5 by 120 um), four above Q3's base and nine below, hold 9/13 of VCC at every corner for 2 uA at 1.6 V, and they are drawn as one array with a dummy at each end.
+The hold was first a stack of MOS diodes, because a resistive divider under 1 uA needs megaohms of rppd. A thick-oxide PMOS diode above two NMOS diodes put Q3's base at 0.86 V at fast_cold and 1.6 V, and Q3 at 1.24 V. Three NMOS diodes sat at 0.74 to 0.91 V, lower still, from the body effect of the upper ones. A wide PMOS over three long NMOS diodes reached 1.00 V at slow_cold but 1.40 V at fast_hot, where Q2 then saw 1.19 V. Every such stack sets its level by subthreshold currents, which move by decades over the corners. Equal rppd bars hold a ratio of VCC at every corner. Thirteen bars of 62 kohm at 9/13 of VCC came first, for 2 uA at 1.6 V. They followed a supply ramp too slowly (see "Wake-up stress"), and eleven bars of 30 kohm (0.5 by 58 um), three above Q3's base and eight below, now hold 8/11 of VCC for 4.8 uA. They are drawn as one array with a dummy at each end. Vce2 = 0.73 VCC - Vbe3 and Vce3 = 0.27 VCC + Vbe3 then stay under 1.2 V at 1.6 V for any Vbe3 from 0 to 0.76 V, and at -40 C, where leakage holds Vbe3 near 0.6 V with ``en`` low, Q3 has more room than at 9/13.
+
+Wake-up stress
+~~~~~~~~~~~~~~
+
+``powerdown`` first judged Vce only at two instants with ``en`` low. Once it took every HBT's greatest Vce over the whole run, the row ``wake_breakdown`` read 1.30 to 1.35 V at 1.6 V at every corner, at -40 and 125 C, on the extracted cores of commit 6c03bd7. Three causes stood behind it:
+
+* Q1 reached 1.29 V from about 5 ns to 70 to 150 ns after ``en`` rose. The divider's header closed from ``enb`` within nanoseconds, but Ic1 flowed only once the PTAT core's rail had ramped and C_B1 had charged, so Q1's collector sat at 0.8 VCC with its emitter at ground. Vce1 falls under 1.2 V only once Ic1 passes about 0.21 mA.
+* Q2 reached 1.31 V about 40 ns after ``en`` rose. R_b3's header lifted Q3's base to VCC in a few nanoseconds while Q2 was still off, and Q2's collector floated up to a leakage Vbe under it.
+* Q3 reached 1.35 V at the end of the 1 us supply ramp with ``en`` low. The 62 kohm bars with C_b3 lagged the ramp by 0.36 V, and at -40 C Q2's leakage holds Vbe3 near 0.6 V.
+
+The fixes act at each cause:
+
+* The mirror gets a ready flag, ``enb1``, which drives the divider's header. A thick-oxide comparator takes ``vb1`` against ``ip1``, the mirror's own input, so it needs no reference of its own. One 3 um finger on ``ip1`` against eight on ``vb1`` sets an offset of 30 to 40 mV, so it trips while ``vb1`` is still settling and still trips at the 0.2 to 3 mV that ``vb1`` finally sits under ``ip1``. R_D, 41 kohm in the output's pull-down, and the header's 2 to 3 pF of gate delay the header by another 50 to 80 ns, in which ``vb1`` covers those 30 to 40 mV. ``enb`` resets the flag at once, so the header opens before Ic1 stops at a power-down, and a weak PMOS latches it, so a strong input that moves ``vb1`` cannot open the header.
+* A 0.3/4 um thick-oxide NMOS on Q2's collector, gated by ``en``, draws 2 to 7 uA through Q3 while Q2 waits for its bias, so Q2's collector sits one Vbe under Q3's base.
+* The hold is faster (30 kohm bars), and C_vb, 4.1 pF through R_vb from VCC, carries Q3's base along a ramp. C_vb also slows the base's fall at a power-down, where Q2's collector floats up behind it once Ic2 stops, so its size sets Q3 at the end of a ramp at -40 C against Q2 at a power-down at 125 C. With 2 pF Q3 reached 1.19 V at slow_cold, extracted, and with 4.1 pF both stay at 1.15 V. C_vb's bottom plate sits on VCC and R_vb on the base's side, because the plate's 35 fF to the substrate, hung on Q3's base past R_stop, cost 0.11 dB of S21 at slow_hot.
+
+These attempts ran on the schematic in trial decks of the wake-up at 1.6 V and were not kept:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result
+   * - Comparator of ``vb1`` against ``ip1`` with equal sides
+     - Never tripped, because ``vb1`` settles 0.2 to 3 mV under ``ip1``
+   * - R_b3's header and the hold on the same ready flag as the divider
+     - Q3's base current through the hold pulled its base down while Q2 ran, and Q3 reached 1.44 to 1.55 V
+   * - Sides in the ratio 1.5, and a capacitor on the comparator's output for the delay
+     - Tripped within 2 to 9 mV of the settled value, too close for mismatch, and the slewed capacitor held the header back 100 to 300 ns
+   * - The hold at 13 bars of 62 kohm with 4.7 pF from VCC, fully compensated
+     - Followed the ramp, but Q2 reached 1.22 V at a power-down at fast_hot
+   * - The hold at half the resistance, no capacitor
+     - Q3 still reached 1.33 V at the end of the ramp at -40 C
+   * - The bleeder as a 1 um switch into a 100 kohm bar
+     - The bar's body leaked onto Q2's collector in power-down, and Q3 reached 1.39 V at fast_cold. With ``en`` closing the switch before R_b3's header lifted the base, Q3 also touched 1.2 V at the wake-up at -40 C.
+
+With the fixes, ``wake_breakdown`` reads 1.15 V at its worst, and every other row holds where it held before, in the run of 2026-12-24 on commit c03c26b. The divider's header now closes 110 to 230 ns after ``en`` rises, so the 200 ns aim of the wake-up is further off (see "Wake-up"), and the hold's current raises the off current from about 2 to about 5 uA. The ready flag's pair draws mismatch in the 20 samples at tt and at slow_hot of ``sparam`` in that run, and every sample keeps its gain, which it could not with the header open, so the flag trips at DC in each of them. Its timing under mismatch has not been run: ``make breakdown-mismatch`` was not run on this circuit.
 
 Gain step
 ---------
@@ -980,7 +1029,7 @@ Each of the four cores is one Magic Tcl script under ``layout/``, and ``make lay
 
 The PTAT core's ΔVbe pair is an 11 by 10 array of npn13G2 units: the 8 QA units sit in two mirror-image quads inside the 9 by 8 centre, among the 64 QB units, so both share the array's centroid, and the 38 units of the outer ring are dummies with their collectors on pg. Its PMOS mirror is three rows of two-finger units in one well. MB sits at the centre and MO1's units in three columns around it, so MO1's centroid is MB's, and MO2's is 0.14 um off it. MA sits one slot beside MB, because one unit cannot be symmetric with it. MO1's fingers are 4.68 um against 4.5 um for the others, the 8.32 units of the Ic1 rise. R_SU is ten 39 um bars in series. The header and the thick-oxide drivers share one well on VCC, and the clamps sit in a band above the mirror.
 
-``cb_core`` grew to the right for the divider header, 50 fingers of 20 um turned 90 degrees under R_drop, so that ``feed1`` stays about 4 um long. ``cascode_core`` grew upward for the hold: its 13 bars and two dummies stand as one array left of C_b3, with the base3 tap between bars 4 and 5 next to C_b3's top plate.
+``cb_core`` grew to the right for the divider header, 50 fingers of 20 um turned 90 degrees under R_drop, so that ``feed1`` stays about 4 um long. ``cascode_core`` grew upward for the hold: its 11 bars and two dummies stand as one array left of C_b3, with the base3 tap between bars 3 and 4 at the array's head, where R_vb sits. C_vb sits at the top right above C_dec2, its bottom plate on VCC. The bleeder sits beside the left end of Q2's collector strap. The mirror's ready flag sits under C_B1a, whose plates are on Metal5 and TopMetal1, in three rows: the comparator pair with ``ip1``'s finger between two halves of ``vb1``'s, the PMOS devices, and the resistors.
 
 .. list-table::
    :header-rows: 1
@@ -1068,7 +1117,13 @@ Two-tone window too early
    See the IIP3 section.
 
 Q3's base hold from MOS diodes
-   See "Q3's base hold". The level moved from 0.74 to 1.40 V over the corners. Thirteen equal rppd bars hold 9/13 of VCC.
+   See "Q3's base hold". The level moved from 0.74 to 1.40 V over the corners. Equal rppd bars hold 8/11 of VCC.
+
+Collectors lifted before their bias at a wake-up
+   The divider's header and R_b3's header closed within nanoseconds of ``en``, before Ic1 and Ic2 flowed, and Q1 and Q2 reached 1.29 and 1.31 V at 1.6 V. The mirror's ready flag now closes the divider's header, and a bleeder keeps Q3 on (see "Wake-up stress").
+
+Q3's base hold behind a supply ramp
+   The 62 kohm bars with C_b3 lagged a 1 us ramp with ``en`` low by 0.36 V, and Q3 reached 1.35 V at -40 C. The bars are 30 kohm, and C_vb carries the base along the ramp.
 
 Thin-oxide drains under a fast header
    With R_RAMP alone the switched rail rose in 5 ns at a wake-up, while ``ip1``, ``ip2`` and nb were still near ground, and MO1 saw 1.57 V from drain to source at slow_hot. C_RAMP now sets the rail's slew (see "Wake-up").

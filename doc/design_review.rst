@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, case 26 from the model's check against the transistor two-tone, cases 27 to 32 from a review of the extracted release and of the plan for the power-down and gain-step modes, cases 33 to 37 from the same review's findings on the power-down mode and the undrawn PTAT core, and cases 38 to 40 from its findings on the model's IIP3 and on the gain step. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
+The plan of Truka was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked by reading and hand calculation, and ran no simulation. A second reading of the plan against the specification added cases 10 to 13, which were checked here by the shortest simulation that shows each. Cases 14 to 21 come from a review of the first whole-amplifier circuit and its runs, cases 22 to 25 from a review of the changed plan, case 26 from the model's check against the transistor two-tone, cases 27 to 32 from a review of the extracted release and of the plan for the power-down and gain-step modes, cases 33 to 37 from the same review's findings on the power-down mode and the undrawn PTAT core, cases 38 to 40 from its findings on the model's IIP3 and on the gain step, and cases 41 and 42 from reports on the wake-up and on the documents. The table gives each failing case, its severity, the fix, and the test or run that covers it. "Now" means that the test runs in CI in this release; anything else names the part that will bring it, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
    * - 35
      - With R_b3 merely opened, nanoamperes of leakage through Q2 lift Q3's base, and Q3 sees 1.42 V at fast_cold. Holding the base at VCC/2 against R_b3 would draw 0.8 mA.
      - serious
-     - R_b3 has its own header, Q2's base follows ``ip2`` to ground, and 13 equal rppd bars behind two thick-oxide switches hold Q3's base at 9/13 of VCC for 2 uA. A stack of MOS diodes was tried first and moved the level from 0.74 to 1.40 V over the corners.
+     - R_b3 has its own header, Q2's base follows ``ip2`` to ground, and 11 equal rppd bars behind two thick-oxide switches hold Q3's base at 8/11 of VCC for 4.8 uA (see case 41). A stack of MOS diodes was tried first and moved the level from 0.74 to 1.40 V over the corners.
      - Now: ``powerdown_breakdown`` at 1.6 V and -40 C at fast_cold, and the planted fault ``hold_switch_on_enb``, which pulls Q3's base to ground and must fail that row.
    * - 36
      - Devices gated from VCC-level controls see the whole supply on thin oxide, and at a wake-up at full supply su charges to VCC in about 4 ns, before the release, so M_S1 sees 1.6 V from gate to source.
@@ -195,7 +195,7 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
    * - 37
      - Wake-up in 200 ns does not fit the plan's own time-constant rule. pg's pole is about 52 ns, the core needs about 170 ns from release to 2 %, and C_B1 takes about 70 ns to charge, so the Ic1 error at 200 ns would be 2.5 to 3 % at slow_cold.
      - serious
-     - The row is at 500 ns and the aim stays at 200 ns. C_N is halved, which brings the PTAT current within 2 % 112 ns after ``en`` rises at slow_cold, and Ic1 within 2 % at 231 ns. C_B1 and C_B2 are neither held nor precharged, because the 500 ns row holds without it (design notes, "Power-down").
+     - The row is at 500 ns and the aim stays at 200 ns. C_N is halved, which brings the PTAT current within 2 % 107 ns after ``en`` rises at slow_cold, and Ic1 within 2 % at 227 ns. C_B1 and C_B2 are neither held nor precharged, because the 500 ns row holds without it (design notes, "Power-down").
      - Now: the row ``wake_up`` at every corner, with each current's error printed at 200 and 500 ns.
    * - 38
      - The model judges the IIP3 row but read 3.7 dB above the transistor two-tone at fast_hot and 0.9 dB above it at slow_hot. Its second-order currents are quasi-static from DC sweeps, and it leaves out the junction charges that carry the 62 GHz products and Q2's base-collector charge near forward bias.
@@ -212,4 +212,13 @@ The plan of Truka was reviewed before any design work by reviewers who had no pa
      - serious
      - The gain step's off switch and drain cost 1.05 dB at slow_hot with the old coils, more than the budget. A retune of Lp1, Ls, Lp2, Cout and L_E2 around the switch won back 0.37 dB, for 0.2 dB of the model's IIP3 at slow_cold (design notes, "Gain step", attempt 4). The 0.2 dB budget is still exceeded (S21 at slow_hot 11.20 dB against 11.88 dB before the step).
      - Now: the row ``gain_three_sigma`` reads 10.17 dB at slow_hot, and the locked row over every sample 10.54 dB (``signoff sim`` of 2026-12-23 on commit 7ba50b2).
-
+   * - 41
+     - At a wake-up at 1.6 V, Q1 and Q2 reached 1.29 and 1.31 V before their currents flowed, and Q3 1.35 V after a ramp with ``en`` low.
+     - serious
+     - Mirror ready flag, Q3 bleeder, faster hold.
+     - Now: ``wake_breakdown``, and fault ``header_on_enb``.
+   * - 42
+     - The documents gave no supply ramp or input level for the Vce rows, no frequency for the step, and no history for the wake-up time.
+     - moderate
+     - Stated, with runs named.
+     - Datasheet.

@@ -59,7 +59,7 @@ HOLD_SWITCHES = 2
 HOLD_BARS = 11
 HOLD_BAR = {"w": 0.5e-6, "l": 58e-6}
 
-# the bleeder on Q2's collector: its 2 uA and under 1 fF at mid sit beside Q2's 3 mA, so the model leaves it out
+# the bleeder on Q2's collector: its 2 to 7 uA and under 1 fF at mid sit beside Q2's 3 mA, so the model leaves it out
 BLEEDER = ("cascode_core", ("mid", "en", "gnd"))
 THICK_OXIDE = ("sg13_hv_pmos", "sg13_hv_nmos")
 
