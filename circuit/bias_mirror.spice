@@ -48,13 +48,17 @@ XMCA ready ip1 tail gnd sg13_hv_nmos w=3u l=2u ng=1
 XMCB load vb1 tail gnd sg13_hv_nmos w=24u l=2u ng=8
 * R_T, 20 kohm: about 5 uA of tail current, which runs only while ip1 is up
 XRT tail gnd gnd rppd w=0.5u l=40u b=0
+* PMOS mirror, 4/2 um: long channel, so its copy does not move with the output's swing
 XMLB load load vcc vcc sg13_hv_pmos w=4u l=2u ng=1
 XMLA ready load vcc vcc sg13_hv_pmos w=4u l=2u ng=1
 * reset from enb, and a weak latch from enb1, so a settled amplifier never lets go of its header
+* The 1/0.45 um reset overrides the 0.3/4 um latch at once.
 XMRA ready enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XMK ready enb1 vcc vcc sg13_hv_pmos w=0.3u l=4u ng=1
-* Output: fast off, slow on. R_D, 41 kohm, with the header's 2 to 3 pF of gate delays the closing by 50 to 80 ns,
-* while vb1 covers the comparator's last 30 to 40 mV.
+* Output: fast off, slow on. R_D, 41 kohm, with the header's gate (about 2 pF from its area) delays the closing
+* by 50 to 85 ns, while vb1 covers the comparator's last 30 to 40 mV. The 16 um pull-up, as in the PTAT core's
+* enable inverter, opens the 1000 um header within about 10 ns of en falling, and the 4 um pull-down leaves R_D
+* to set the slew.
 XMOP enb1 ready vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
 XMON enb1 ready slow gnd sg13_hv_nmos w=4u l=0.45u ng=1
 XRD slow gnd gnd rppd w=0.5u l=80u b=0

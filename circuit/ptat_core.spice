@@ -181,6 +181,7 @@ XMK1 ip1 clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XMK2 ip2 clamp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * inverted enable for the R_b3 header, the hold and the reset of the mirror's ready flag
+* 8 and 4 um, as when it drove the 1000 um divider header, so the ready flag resets within nanoseconds.
 XMEP enb en vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
 XMEN enb en gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
 

@@ -335,7 +335,7 @@ The input compression point comes from ``make p1db``, a one-tone transient at 31
      - -9.1 dBm
      - 7.3 dB
 
-Neither mode expands before it compresses. Past the high-gain compression point Q3 passes 1.2 V collector-emitter at 1.6 V and 125 C: a one-tone transient of -14 dBm available at 31 GHz, outside CI on the extracted cores of commit c03c26b, put Q3's peak at 1.32 V at tt and 1.59 V at fast_hot over its last 10 ns. The Vce rows hold with no input signal, and the largest safe input level is not yet given. The sweep's windows came one point short in one tran of each run, and ngspice warned of it, so signoff counted both runs as failed. At slow_cold that slip put one low-gain point over the script's drift bound, and its low-gain figure was read with the bound at 0.05 dB (design notes, "Gain step"). The bench has since been mended and has not run again.
+Neither mode expands before it compresses. Past the high-gain compression point Q3 passes 1.2 V collector-emitter at 1.6 V and 125 C: a one-tone transient of -14 dBm available at 31 GHz, outside CI on the extracted cores of commit c03c26b, put Q3's peak at 1.32 V at tt and 1.59 V at fast_hot over its last 10 ns, within 4 mV of its peak over the 10 ns before, so the bias had settled. The transient printed no other bias node. The Vce rows hold with no input signal, and the largest safe input level is not yet given. The sweep's windows came one point short in one tran of each run, and ngspice warned of it, so signoff counted both runs as failed. At slow_cold that slip put one low-gain point over the script's drift bound, and its low-gain figure was read with the bound at 0.05 dB (design notes, "Gain step"). The bench has since been mended and has not run again.
 
 S-parameters and noise
 ----------------------

@@ -75,7 +75,7 @@ Sizes
      - 8/11 of VCC for 4.8 uA at 1.6 V, and C_vb carries the base along a supply ramp (see "Wake-up stress")
    * - Ready flag
      - thick-oxide comparator, one 3/2 um finger on ``ip1`` against eight on ``vb1``, R_T 20 kohm, R_D 41 kohm
-     - Trips 30 to 40 mV before ``vb1`` settles, and R_D with the divider header's gate delays the header by 50 to 80 ns
+     - Trips 30 to 40 mV before ``vb1`` settles, and R_D with the divider header's gate delays the header by 50 to 85 ns
    * - Bleeder
      - sg13_hv_nmos, 0.3/4 um, gated by ``en``
      - 2 to 7 uA through Q3 while Q2 waits for its bias
@@ -768,7 +768,7 @@ Wake-up stress
 
 The fixes act at each cause:
 
-* The mirror gets a ready flag, ``enb1``, which drives the divider's header. A thick-oxide comparator takes ``vb1`` against ``ip1``, the mirror's own input, so it needs no reference of its own. One 3 um finger on ``ip1`` against eight on ``vb1`` sets an offset of 30 to 40 mV, so it trips while ``vb1`` is still settling and still trips at the 0.2 to 3 mV that ``vb1`` finally sits under ``ip1``. R_D, 41 kohm in the output's pull-down, and the header's 2 to 3 pF of gate delay the header by another 50 to 80 ns, in which ``vb1`` covers those 30 to 40 mV. ``enb`` resets the flag at once, so the header opens before Ic1 stops at a power-down, and a weak PMOS latches it, so a later dip of ``vb1`` against ``ip1`` does not open the header again.
+* The mirror gets a ready flag, ``enb1``, which drives the divider's header. A thick-oxide comparator takes ``vb1`` against ``ip1``, the mirror's own input, so it needs no reference of its own. One 3 um finger on ``ip1`` against eight on ``vb1`` sets an offset of 30 to 40 mV, so it trips while ``vb1`` is still settling and still trips at the 0.2 to 3 mV that ``vb1`` finally sits under ``ip1``. R_D, 41 kohm in the output's pull-down, and the header's gate, about 2 pF from its area, delay the header by another 50 to 85 ns, in which ``vb1`` covers those 30 to 40 mV. ``enb`` resets the flag at once, so the header opens before Ic1 stops at a power-down, and a weak PMOS latches it, so a later dip of ``vb1`` against ``ip1`` does not open the header again.
 * A 0.3/4 um thick-oxide NMOS on Q2's collector, gated by ``en``, draws 2 to 7 uA through Q3 while Q2 waits for its bias, so Q2's collector sits one Vbe under Q3's base.
 * The hold is faster (30 kohm bars), and C_vb, 4.1 pF through R_vb from VCC, carries Q3's base along a ramp. C_vb also slows the base's fall at a power-down, where Q2's collector floats up behind it once Ic2 stops, so its size sets Q3 at the end of a ramp at -40 C against Q2 at a power-down at 125 C. With 2 pF Q3 reached 1.19 V at slow_cold, extracted, and with 4.1 pF both stay at 1.15 V. C_vb's bottom plate sits on VCC and R_vb on the base's side, because the plate's 35 fF to the substrate, hung on Q3's base past R_stop, cost 0.11 dB of S21 at slow_hot.
 

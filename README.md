@@ -106,7 +106,7 @@ Four targets are not part of CI, and their results are recorded in the design no
 | `make breakdown-mismatch` | `dc` over 20 seeded samples at each process, at 1.6 V and 125 C, at 1.6 V and -40 C, and at 1.4 V and 125 C, and `powerdown` over the same samples at 1.6 V and -40 and 125 C | about 45 minutes |
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature | about 3 minutes |
 
-The last full `.ci/run` recorded here, on a clean clone of commit 25c6584, took 34 minutes (2061 s) on 8 cores, over the 20 minutes that CI aims at. The toggle transient takes most of it.
+The last full `.ci/run` recorded here, on a clean clone of commit 93f700f, took 31 minutes (1859 s) on 8 cores, over the 20 minutes that CI aims at. Its sign-off of `signoff/truka.toml` took 29 minutes, 21 in the rows and 8 in the planted faults.
 
 Only the last line SIGNOFF PASS of `signoff run` is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN.
 
